@@ -1,0 +1,89 @@
+"""Loop gain and phase margin from a Tian probe
+
+The deck runs two AC analyses with the probe's voltage source and then its current source
+switched on, and writes i(probe) and v(node) of each with wrdata into voltage.txt and
+current.txt. Prints the phase margin, the crossover frequency and the DC loop gain.
+"""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_ac(path):
+    """Frequency, i(probe) and v(node) as complex arrays from one wrdata file"""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if table.shape[0] < 3 or table.shape[1] != 6:
+        raise MeasureError(f"{path}: expected 6 columns (f, re, im of i and of v), got {table.shape}")
+    if not np.allclose(table[:, 0], table[:, 3]):
+        raise MeasureError(f"{path}: the two vectors have different frequencies")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5]
+
+
+def tian_gain(voltage_run, current_run):
+    """Loop gain T from the two runs, positive at DC for negative feedback
+
+    The probe source runs from the driver side X to the load side Y with V(X) - V(Y) = 1 in
+    the first run, and a unit current is pushed into Y in the second. Middlebrook's double
+    injection then gives T from the voltage ratio Tv and the current ratio Ti.
+    """
+    frequency, _, load_voltage = voltage_run
+    other, probe_current, _ = current_run
+    if len(frequency) != len(other) or not np.allclose(frequency, other):
+        raise MeasureError("the two runs have different frequency points")
+    voltage_ratio = -(load_voltage + 1) / load_voltage
+    current_ratio = -probe_current / (1 + probe_current)
+    return frequency, (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def margin(frequency, gain):
+    """Phase margin in degrees at the first unity crossing, and that frequency"""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above 1")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls below 1 in the swept range")
+    k = below[0]
+    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossing = math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * np.pi * round(phase[0] / (2 * np.pi))
+    at_crossing = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return 180 + math.degrees(at_crossing), crossing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--prefix", default="")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    print(f"reading Tian probe runs in {folder}")
+    frequency, gain = tian_gain(read_ac(folder / f"{args.prefix}voltage.txt"), read_ac(folder / f"{args.prefix}current.txt"))
+    phase_margin, crossing = margin(frequency, gain)
+    print(f"dc_gain_db = {20 * math.log10(abs(gain[0])):.2f}")
+    print(f"ugf_khz = {crossing / 1e3:.3f}")
+    print(f"pm_deg = {phase_margin:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"error: {error}")
+        sys.exit(1)

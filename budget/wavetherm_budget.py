@@ -1,0 +1,246 @@
+"""wavetherm error budget
+
+Works out each error source of the duty-cycle reading from the kit's model and mismatch
+parameters, after a plain offset trim at 27 C, and prints the table with its totals.
+"""
+import math
+import sys
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent))
+from budget import kit
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+KELVIN = 273.15
+NOMINAL = 27.0
+ENDS = (-40.0, 125.0)
+LIMIT = 3.0
+
+
+@dataclass(frozen=True)
+class Design:
+    """Sizes taken from cells/"""
+    units: int = 16                  # npn13G2 per group (wt_core)
+    ratio: int = 8                   # I_A / I_B (wt_mirror, 16 units against 2)
+    r1_segments: int = 10            # wt_core
+    r2_segments: int = 28            # wt_core
+    segment_squares: float = 21.0    # rppd w=1u l=21u
+    k_ptat: float = 1 / 2            # steered PTAT copy over I_B
+    k_vbe: float = 1 / 6             # steered VBE copy over I_V
+    pair1_area: float = 36 * 36      # um2, op-amp 1 input devices
+    load1_area: float = 12 * 50      # um2, op-amp 1 loads
+    load_gm_ratio: float = 0.5       # gm of a load over gm of a pair device, long-L loads
+    pair2_area: float = 8 * 10       # um2, op-amp 2 input devices
+    mirror_unit_area: float = 4 * 20 # um2, PMOS mirror unit
+    mirror_gm_over_id: float = 12.0  # 1/V, unit in moderate inversion
+    vbe_degeneration: float = 3.6    # gm*Ru of a degenerated VBE unit
+    dead_fraction: float = 0.002     # dead time per half over the period
+    opamp_gain_db: float = 80.0      # DC gain of op-amp 1
+    g1_swing: float = 0.6            # V, op-amp 1 output movement over -40 to 125 C
+    counts: int = 10000              # counter counts per conversion (convert bench)
+
+    @property
+    def alpha(self):
+        return self.k_ptat / self.k_vbe * self.r2_segments / self.r1_segments
+
+
+@dataclass(frozen=True)
+class Shift:
+    """A perturbation of the sensor, each field zero at nominal"""
+    is_a: float = 0.0           # relative IS change of group A
+    is_b: float = 0.0           # relative IS change of group B
+    sheet: float = 0.0          # relative rppd sheet change
+    offset1: float = 0.0        # V, op-amp 1 input offset (adds to dVBE)
+    offset2: float = 0.0        # V, op-amp 2 input offset (adds to VBE)
+    gain: float = 0.0           # relative error of the steered current ratio
+    dead: float = 0.0           # dead time per half over the period
+    series: bool = False        # emitter and base resistance
+    beta: bool = False          # finite current gain of the diode-connected units
+    leakage: bool = False       # collector-substrate leakage at temperature
+    opamp_gain: float = 0.0     # dB, finite gain of op-amp 1 (0 is ideal)
+
+
+class Sensor:
+    def __init__(self, npn, passives, design=Design(), alpha=None):
+        self.npn, self.passives, self.design = npn, passives, design
+        self.alpha = design.alpha if alpha is None else alpha
+        self.r1 = design.r1_segments * design.segment_squares * passives.rppd_sheet["typ"]
+
+    def thermal_voltage(self, celsius):
+        return BOLTZMANN_OVER_Q * (celsius + KELVIN)
+
+    def scaled(self, value, celsius, exponent, gap, emission):
+        """VBIC temperature scaling of a saturation current"""
+        t, tn = celsius + KELVIN, NOMINAL + KELVIN
+        vt = self.thermal_voltage(celsius)
+        return value * ((t / tn) ** exponent * math.exp(-gap * (1 - t / tn) / vt)) ** (1 / emission)
+
+    def saturation(self, celsius, relative=0.0):
+        """IS(T) of one unit, and its emission coefficient at that temperature"""
+        # Scale IS with NF at TNOM and apply TNF to the junction alone, as ngspice's VBIC does.
+        # With NF(T) in the scaling as well, the zero-curvature alpha moves from 8.4 to 9.4,
+        # away from the transistor sweep.
+        npn = self.npn
+        nf = npn.emission * (1 + npn.emission_tc * (celsius - NOMINAL))
+        return self.scaled(npn.saturation_current * (1 + relative), celsius, npn.is_exponent, npn.gap_ev, npn.emission), nf
+
+    def vbe(self, current, celsius, relative=0.0, shift=Shift()):
+        """VBE of one unit carrying current into its diode-connected collector and base"""
+        saturation, nf = self.saturation(celsius, relative)
+        vt = self.thermal_voltage(celsius)
+        collector = current
+        if shift.beta:
+            npn = self.npn
+            junction = nf * vt * math.log(current / saturation)
+            base = self.scaled(npn.base_ideal * (1 + relative), celsius, npn.base_ideal_exponent, npn.base_ideal_gap_ev,
+                               npn.base_ideal_emission) * math.exp(junction / (npn.base_ideal_emission * vt))
+            base += self.scaled(npn.base_nonideal * (1 + relative), celsius, npn.base_nonideal_exponent,
+                                npn.base_nonideal_gap_ev, npn.base_nonideal_emission) * math.exp(junction / (npn.base_nonideal_emission * vt))
+            collector = current - base
+        if shift.leakage:
+            t, tn = celsius + KELVIN, NOMINAL + KELVIN
+            collector += self.npn.substrate_current * (t / tn) ** 3 * math.exp(-self.npn.substrate_gap_ev * (1 / vt - 1 / self.thermal_voltage(NOMINAL)))
+        voltage = nf * vt * math.log(collector / saturation)
+        if shift.series:
+            voltage += current * (self.npn.emitter_ohm + self.npn.base_ohm * (current - collector) / current)
+        return voltage
+
+    def point(self, celsius, shift=Shift()):
+        """Core currents and the duty cycle at one temperature"""
+        d = self.design
+        r1 = self.r1 * (1 + shift.sheet)
+        r2 = r1 * d.r2_segments / d.r1_segments
+        gain_error = 10 ** (-shift.opamp_gain / 20) if shift.opamp_gain else 0.0
+        current_b = 1e-6
+        for _ in range(60):
+            unit_a, unit_b = d.ratio * current_b / d.units, current_b / d.units
+            vbe_a = self.vbe(unit_a, celsius, shift.is_a, shift)
+            vbe_b = self.vbe(unit_b, celsius, shift.is_b, shift)
+            residual = d.g1_swing * (celsius - NOMINAL) / (ENDS[1] - ENDS[0]) * gain_error
+            current_b = (vbe_a - vbe_b + shift.offset1 + residual) / r1
+        i_ptat = d.k_ptat * current_b * (1 + shift.gain)
+        i_vbe = d.k_vbe * (vbe_a + shift.offset2) / r2 * d.k_ptat / d.k_ptat
+        i_vbe *= self.alpha / d.alpha
+        mu = i_ptat / (i_ptat + i_vbe)
+        return mu + shift.dead * (1 - 2 * mu) / (1 + 2 * shift.dead)
+
+
+def readout(sensor, temperatures):
+    """A and B of T = A*mu + B, a least-squares line through the nominal sensor"""
+    mu = np.array([sensor.point(t) for t in temperatures])
+    slope, intercept = np.polyfit(mu, temperatures, 1)
+    return slope, intercept
+
+
+def trimmed_error(sensor, shift, slope, intercept, at=ENDS):
+    """Reading error at each temperature of at, after trimming B at 27 C"""
+    reading = lambda t: slope * sensor.point(t, shift) + intercept
+    offset = reading(NOMINAL) - NOMINAL
+    return [reading(t) - offset - t for t in at]
+
+
+def curvature_alpha(npn, passives, design=Design()):
+    """alpha at which d2mu/dT2 vanishes at 27 C"""
+    def second(alpha):
+        sensor = Sensor(npn, passives, design, alpha)
+        step = 5.0
+        return sensor.point(NOMINAL + step) - 2 * sensor.point(NOMINAL) + sensor.point(NOMINAL - step)
+    low, high = 2.0, 30.0
+    if second(low) * second(high) > 0:
+        raise ValueError("no alpha between 2 and 30 gives zero curvature at 27 C")
+    for _ in range(80):
+        middle = (low + high) / 2
+        if second(low) * second(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def sigmas(npn, passives, mos, design=Design()):
+    """One-sigma random perturbations from the kit's mismatch parameters"""
+    group = npn.area_sigma / math.sqrt(design.units)
+    pair1 = mos.pmos_avt / math.sqrt(design.pair1_area) * math.sqrt(2)
+    load1 = mos.nmos_avt / math.sqrt(design.load1_area) * math.sqrt(2) * design.load_gm_ratio
+    offset1 = math.hypot(pair1, load1)
+    offset2 = math.hypot(mos.pmos_avt / math.sqrt(design.pair2_area) * math.sqrt(2),
+                         mos.nmos_avt / math.sqrt(design.load1_area) * math.sqrt(2) * design.load_gm_ratio)
+    unit = mos.pmos_avt / math.sqrt(design.mirror_unit_area) * design.mirror_gm_over_id
+    ptat_copy = unit * math.sqrt(1 + 1 / 2)
+    vbe_copy = unit / (1 + design.vbe_degeneration) * math.sqrt(1 + 1 / 6)
+    resistors = passives.rppd_sigma * math.sqrt(1 / design.r1_segments + 1 / design.r2_segments)
+    return {"group": group, "offset1": offset1, "offset2": offset2,
+            "ratio": math.sqrt(ptat_copy ** 2 + vbe_copy ** 2 + resistors ** 2)}
+
+
+def worst(errors):
+    """The error of largest magnitude, sign kept"""
+    return max(errors, key=abs)
+
+
+def budget(npn=None, passives=None, mos=None, design=Design()):
+    npn, passives, mos = npn or kit.npn(), passives or kit.passives(), mos or kit.mos()
+    sensor = Sensor(npn, passives, design)
+    temperatures = np.arange(ENDS[0], ENDS[1] + 0.1, 5.0)
+    slope, intercept = readout(sensor, temperatures)
+    sigma = sigmas(npn, passives, mos, design)
+    baseline = trimmed_error(sensor, Shift(), slope, intercept)
+    error = lambda shift: [value - base for value, base in zip(trimmed_error(sensor, shift, slope, intercept), baseline)]
+    rows = []
+
+    # random terms, 3 sigma, worse sign of each end
+    random = {
+        "npn13G2 IS mismatch, 2 x 16 units": worst(error(Shift(is_a=-3 * sigma["group"] / math.sqrt(2),
+                                                                is_b=3 * sigma["group"] / math.sqrt(2)))),
+        "op-amp 1 offset": worst(error(Shift(offset1=3 * sigma["offset1"]))),
+        "op-amp 2 offset": worst(error(Shift(offset2=3 * sigma["offset2"]))),
+        "mirror, steering and R2/R1 ratios": worst(error(Shift(gain=3 * sigma["ratio"]))),
+    }
+
+    # process corners, the kit's pairs and both crossings
+    process = {}
+    for hbt in ("wcs", "bcs"):
+        for res in ("wcs", "bcs"):
+            shift = Shift(is_a=npn.is_corner[hbt] - 1, is_b=npn.is_corner[hbt] - 1,
+                          sheet=passives.rppd_sheet[res] / passives.rppd_sheet["typ"] - 1)
+            process[f"hbt {hbt}, res {res}"] = worst(error(shift))
+
+    # systematic terms
+    systematic = {
+        f"dead time at {design.dead_fraction:.1%} of the period": worst(error(Shift(dead=design.dead_fraction))),
+        "curvature left after alpha": worst(baseline),
+        "finite beta": worst(error(Shift(beta=True))),
+        "series resistance": worst(error(Shift(series=True))),
+        "hot collector leakage": worst(error(Shift(leakage=True))),
+        f"finite op-amp gain, {design.opamp_gain_db:.0f} dB": worst(error(Shift(opamp_gain=design.opamp_gain_db))),
+        f"counter quantization, {design.counts} counts": slope / design.counts,
+    }
+    random_total = math.sqrt(sum(value ** 2 for value in random.values()))
+    systematic_rest = sum(abs(value) for value in systematic.values())
+    return {"alpha_design": design.alpha, "alpha_zero_curvature": curvature_alpha(npn, passives, design),
+            "slope": slope, "intercept": intercept, "sigma": sigma, "random": random, "process": process,
+            "systematic": systematic, "random_total": random_total,
+            "totals": {name: abs(value) + systematic_rest + random_total for name, value in process.items()}}
+
+
+def main():
+    result = budget()
+    print(f"alpha as built {result['alpha_design']:.3f}, zero curvature at 27 C {result['alpha_zero_curvature']:.3f}")
+    print(f"reading T = {result['slope']:.1f} * mu {result['intercept']:+.1f} C (model, nominal)")
+    print(f"{'source':52s} {'error after trim, K':>20s}")
+    for group in ("random", "process", "systematic"):
+        print(f"-- {group}" + (" (3 sigma)" if group == "random" else ""))
+        for name, value in result[group].items():
+            print(f"{name:52s} {value:20.3f}")
+    print(f"{'random total, root sum of squares':52s} {result['random_total']:20.3f}")
+    for name, total in result["totals"].items():
+        verdict = "within" if total <= LIMIT else "OVER"
+        print(f"{'total at ' + name:52s} {total:20.3f}  {verdict} {LIMIT} C")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+* wavetherm top level
+* Benches include the eight leaf blocks before this file. The C entries are estimated wire
+* loads of the nets that run between blocks, not devices.
+
+* Bias core with both op-amp loops. Each loop is closed one level up by giving its two
+* ports the same net (G1O with G1, G2O with G2), so a loop bench can open it with a probe.
+.subckt wt_bias VDD VSS G1O G1 G2O G2 IP IV ICMP READY
+XCORE VSS A B R2T T1 D1X D1Y T2 D2X D2Y wt_core
+XOP1 VDD VSS VBP T1 D1X D1Y G1O wt_opamp
+XOP2 VDD VSS VBP T2 D2X D2Y G2O wt_opamp
+XMIR VDD VSS G1 G2 VC VBN VBP A B IP IV R2T ICMP wt_mirror
+XSU VDD VSS G1 VBN READY wt_startup
+
+* wire estimates
+CWG1 G1 VSS 50f
+CWG2 G2 VSS 30f
+CWVC VC VSS 50f
+CWVBP VBP VSS 40f
+CWA A VSS 30f
+CWB B VSS 30f
+CWR2T R2T VSS 20f
+.ends wt_bias
+
+.subckt wavetherm VDD VSS VDDD VTH DOUT
+XBIAS VDD VSS G1 G1 G2 G2 IP IV ICMP READY wt_bias
+
+* oscillator
+XSTEER VDD VSS IP IV PH PHB RAMP DUMP wt_steer
+XRAMP VSS RAMP RST wt_ramp
+XCMP VDD VSS RAMP VTH ICMP CMP wt_comparator
+XCTL VDD VSS VDDD CMP READY RST PH PHB DOUT wt_control
+
+* wire estimates
+CWIP IP VSS 30f
+CWIV IV VSS 30f
+CWICMP ICMP VSS 20f
+CWRAMP RAMP VSS 40f
+CWVTH VTH VSS 30f
+CWCMP CMP VSS 20f
+CWRST RST VSS 20f
+CWPH PH VSS 20f
+CWPHB PHB VSS 20f
+CWREADY READY VSS 20f
+CWDOUT DOUT VSS 50f
+.ends wavetherm

@@ -1,0 +1,24 @@
+* wavetherm start-up and ready
+* A weak pull-up holds node S high while the core is off, so the injector pulls G1 down and
+* current flows. Once VBN rises, the 0.5 uA sink wins, S falls, the injector turns off and
+* READY rises. Only the pull-up's trickle remains.
+.subckt wt_startup VDD VSS G1 VBN READY
+
+* sense
+XMPU1 S VSS P1 VDD sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; three in series, weak against the sink
+XMPU2 P1 VSS P2 VDD sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPU3 P2 VSS VDD VDD sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSN1 S VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; two 0.5 uA units of VBN
+XMSN2 S VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* injector
+XMIN G1 S VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; a few uA, pulls G1 down
+
+* ready, three inverters so READY is high when S is low
+XMI1P S1 S VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI1N S1 S VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; weak pull-down, trips low
+XMI2P S2 S1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI2N S2 S1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI3P READY S2 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI3N READY S2 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends wt_startup

@@ -1,0 +1,201 @@
+// Duty-cycle conversion counter
+
+module wt_convert #(
+    parameter int PERIODS           = 64,
+    parameter int MIN_PERIOD_CYCLES = 250,
+    parameter int MAX_PERIOD_CYCLES = 2000,
+    parameter int TIMEOUT_CYCLES    = 2000
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        dout,
+    output logic [15:0] mu,
+    output logic        valid,
+    output logic        error
+);
+
+    localparam int MIN_TOTAL     = PERIODS * MIN_PERIOD_CYCLES;
+    localparam int MAX_TOTAL     = PERIODS * MAX_PERIOD_CYCLES;
+    localparam int COUNT_WIDTH   = $clog2(MAX_TOTAL + 1);
+    localparam int PERIOD_WIDTH  = $clog2(PERIODS + 1);
+    localparam int QUIET_WIDTH   = $clog2(TIMEOUT_CYCLES + 1);
+    localparam int QUOTIENT_BITS = 17;
+
+    // Synchronise dout and find its edges
+    // The flops reset to 1 so that only a sampled low can arm a start. A reset
+    // to 0 released in the high phase would look like a rising edge.
+    logic sync_meta, sync_level, sync_last;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync_meta  <= 1'b1;
+            sync_level <= 1'b1;
+            sync_last  <= 1'b1;
+        end else begin
+            sync_meta  <= dout;
+            sync_level <= sync_meta;
+            sync_last  <= sync_level;
+        end
+    end
+
+    wire rise   = sync_level & ~sync_last;
+    wire toggle = sync_level ^ sync_last;
+
+    // Time out when no edge arrives
+    logic [QUIET_WIDTH-1:0] quiet_cycles;
+
+    wire timeout = !toggle && quiet_cycles == QUIET_WIDTH'(TIMEOUT_CYCLES - 1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            quiet_cycles <= '0;
+        else if (toggle)
+            quiet_cycles <= '0;
+        else if (quiet_cycles != QUIET_WIDTH'(TIMEOUT_CYCLES))
+            quiet_cycles <= quiet_cycles + 1'b1;
+    end
+
+    // Count high cycles and all cycles over whole periods
+    typedef enum logic [1:0] {WAIT_LOW, ARMED, COUNTING} state_t;
+
+    state_t                  state;
+    logic [COUNT_WIDTH-1:0]  n_high;
+    logic [COUNT_WIDTH-1:0]  n_total;
+    logic [PERIOD_WIDTH-1:0] period_index;
+
+    wire last_rise = state == COUNTING && rise && period_index == PERIOD_WIDTH'(PERIODS - 1);
+    wire too_long  = state == COUNTING && !last_rise && n_total == COUNT_WIDTH'(MAX_TOTAL);
+    wire too_short = last_rise && n_total < COUNT_WIDTH'(MIN_TOTAL);
+    wire fault     = timeout || too_long || too_short;
+    wire good_end  = last_rise && !too_short;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= WAIT_LOW;
+            n_high       <= '0;
+            n_total      <= '0;
+            period_index <= '0;
+        end else if (fault) begin
+            state        <= WAIT_LOW;
+            n_high       <= '0;
+            n_total      <= '0;
+            period_index <= '0;
+        end else begin
+            case (state)
+                WAIT_LOW:
+                    if (!sync_level)
+                        state <= ARMED;
+                ARMED:
+                    if (rise) begin
+                        state        <= COUNTING;
+                        n_high       <= COUNT_WIDTH'(1);
+                        n_total      <= COUNT_WIDTH'(1);
+                        period_index <= '0;
+                    end
+                COUNTING:
+                    if (last_rise) begin
+                        n_high       <= COUNT_WIDTH'(1);
+                        n_total      <= COUNT_WIDTH'(1);
+                        period_index <= '0;
+                    end else begin
+                        if (rise)
+                            period_index <= period_index + 1'b1;
+                        if (sync_level && n_high != '1)
+                            n_high <= n_high + 1'b1;
+                        if (n_total != '1)
+                            n_total <= n_total + 1'b1;
+                    end
+                default:
+                    state <= WAIT_LOW;
+            endcase
+        end
+    end
+
+    // Hold finished counts until the divider is free
+    // A newer conversion overwrites an unread pair as a whole, so the divider
+    // never sees counts from two conversions.
+    logic                   pending;
+    logic [COUNT_WIDTH-1:0] held_high;
+    logic [COUNT_WIDTH-1:0] held_total;
+    logic                   divider_busy;
+
+    wire divider_start = pending && !divider_busy;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pending    <= 1'b0;
+            held_high  <= '0;
+            held_total <= '0;
+        end else if (good_end) begin
+            pending    <= 1'b1;
+            held_high  <= n_high;
+            held_total <= n_total;
+        end else if (divider_start) begin
+            pending <= 1'b0;
+        end
+    end
+
+    // Divide by shift and subtract
+    // n_high <= n_total, so the quotient of (n_high << 16) / n_total has 17
+    // bits and the first step needs no shift.
+    logic [COUNT_WIDTH:0]     remainder;
+    logic [COUNT_WIDTH-1:0]   divisor;
+    logic [QUOTIENT_BITS-1:0] quotient;
+    logic [4:0]               divider_step;
+
+    wire                       fits          = remainder >= {1'b0, divisor};
+    wire [COUNT_WIDTH:0]       reduced       = fits ? remainder - {1'b0, divisor} : remainder;
+    wire [QUOTIENT_BITS-1:0]   quotient_next = {quotient[QUOTIENT_BITS-2:0], fits};
+    wire                       divider_done  = divider_busy && divider_step == 5'(QUOTIENT_BITS - 1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            divider_busy <= 1'b0;
+            divider_step <= '0;
+            remainder    <= '0;
+            divisor      <= '0;
+            quotient     <= '0;
+        end else if (divider_start) begin
+            divider_busy <= 1'b1;
+            divider_step <= '0;
+            remainder    <= {1'b0, held_high};
+            divisor      <= held_total;
+            quotient     <= '0;
+        end else if (divider_busy) begin
+            remainder    <= reduced << 1;
+            quotient     <= quotient_next;
+            divider_step <= divider_step + 1'b1;
+            if (divider_done)
+                divider_busy <= 1'b0;
+        end
+    end
+
+    // Publish mu and flag errors
+    // error clears with valid, and only if no fault came after the good
+    // conversion that is being published.
+    logic fault_last;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mu         <= '0;
+            valid      <= 1'b0;
+            error      <= 1'b0;
+            fault_last <= 1'b0;
+        end else begin
+            valid <= divider_done;
+            if (divider_done)
+                mu <= quotient_next[QUOTIENT_BITS-1] ? 16'hFFFF : quotient_next[15:0];
+
+            if (fault)
+                fault_last <= 1'b1;
+            else if (good_end)
+                fault_last <= 1'b0;
+
+            if (fault)
+                error <= 1'b1;
+            else if (divider_done && !fault_last)
+                error <= 1'b0;
+        end
+    end
+
+endmodule

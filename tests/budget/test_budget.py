@@ -1,0 +1,102 @@
+# Error budget tests
+import math
+import shutil
+from dataclasses import replace
+
+import pytest
+
+from budget import kit
+from budget import wavetherm_budget as wb
+
+
+@pytest.fixture(scope="module")
+def parts():
+    return kit.npn(), kit.passives(), kit.mos()
+
+
+def ideal(npn):
+    return replace(npn, emission=1.0, emission_tc=0.0)
+
+
+def test_delta_vbe_is_vt_ln8_at_300k(parts):
+    npn, passives, _ = parts
+    sensor = wb.Sensor(ideal(npn), passives)
+    celsius = 300.15 - wb.KELVIN
+    delta = sensor.vbe(8e-6 / 16, celsius) - sensor.vbe(1e-6 / 16, celsius)
+    expected = 1.380649e-23 * 300.15 / 1.602176634e-19 * math.log(8)
+    assert delta == pytest.approx(expected, rel=1e-4)
+    assert delta == pytest.approx(0.05378, abs=2e-5)
+
+
+def test_alpha_root_has_zero_curvature(parts):
+    npn, passives, _ = parts
+    alpha = wb.curvature_alpha(npn, passives)
+    sensor = wb.Sensor(npn, passives, alpha=alpha)
+    second = sensor.point(32.0) - 2 * sensor.point(27.0) + sensor.point(22.0)
+    assert abs(second) < 1e-9
+    assert 7.0 < alpha < 10.0
+    for wrong in (alpha / 2, alpha * 2):
+        off = wb.Sensor(npn, passives, alpha=wrong)
+        assert abs(off.point(32.0) - 2 * off.point(27.0) + off.point(22.0)) > 1e-6
+
+
+def test_trimmed_error_of_known_gain_error(parts):
+    npn, passives, _ = parts
+    sensor = wb.Sensor(npn, passives)
+    temperatures = [float(t) for t in range(-40, 126, 5)]
+    slope, intercept = wb.readout(sensor, temperatures)
+    base = wb.trimmed_error(sensor, wb.Shift(), slope, intercept)
+    one = wb.trimmed_error(sensor, wb.Shift(gain=0.01), slope, intercept)
+    two = wb.trimmed_error(sensor, wb.Shift(gain=0.02), slope, intercept)
+    low, high = one[0] - base[0], one[1] - base[1]
+    # a PTAT gain error e moves mu by e*mu*(1-mu), about -17 e K cold and +3 e K hot after trim
+    assert low == pytest.approx(-0.17, abs=0.03)
+    assert high == pytest.approx(0.03, abs=0.01)
+    assert (two[0] - base[0]) / low == pytest.approx(2.0, rel=0.05)
+    minus = wb.trimmed_error(sensor, wb.Shift(gain=-0.01), slope, intercept)
+    assert (minus[0] - base[0]) == pytest.approx(-low, rel=0.05)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert wb.worst([-2.0, 1.0]) == -2.0
+    assert wb.worst([1.0, -2.0]) == -2.0
+    assert wb.worst([2.0, -1.0]) == 2.0
+    assert wb.worst([-1.0, 2.0]) == 2.0
+
+
+def test_crossed_process_corner_is_worse_than_paired(parts):
+    result = wb.budget(*parts)
+    process = result["process"]
+    assert abs(process["hbt wcs, res bcs"]) > abs(process["hbt wcs, res wcs"])
+    assert process["hbt wcs, res wcs"] == pytest.approx(-1.1, abs=0.15)
+
+
+def copy_models(tmp_path):
+    folder = tmp_path / "ihp-sg13g2/libs.tech/ngspice/models"
+    shutil.copytree(kit.model_folder(), folder)
+    return folder
+
+
+def test_missing_parameter_fails(tmp_path):
+    folder = copy_models(tmp_path)
+    card = folder / "sg13g2_hbt_mod.lib"
+    text = card.read_text(errors="replace")
+    start = text.index(".subckt npn13G2 c b e bn")
+    end = text.index(".ends npn13G2")
+    card.write_text(text[:start] + text[start:end].replace("+ xis = 2.30", "") + text[end:])
+    with pytest.raises(kit.KitError, match="xis"):
+        kit.npn(folder)
+
+
+def test_garbled_parameter_fails(tmp_path):
+    folder = copy_models(tmp_path)
+    corners = folder / "cornerRES.lib"
+    corners.write_text(corners.read_text().replace(".param rsh_rppd  = 286.0", ".param rsh_rppd  = abc", 1))
+    with pytest.raises(kit.KitError, match="rsh_rppd"):
+        kit.passives(folder)
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.KitError):
+        kit.model_folder()

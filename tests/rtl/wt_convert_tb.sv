@@ -1,0 +1,614 @@
+// Conversion counter testbench
+
+`timescale 1ns/1ps
+
+// Reference counts from the raw dout samples
+// The monitor samples dout at every rising clock edge, as the first
+// synchroniser flop does, and keeps the index and the running count of high
+// samples at each sampled rising edge. A valid mu must equal the one computed
+// from the PERIODS whole periods that end at the last rising edge the counter
+// can have seen (sampled at least four clock edges before valid is seen).
+// With conversions shorter than the divider, LOOKBACK > 1 also accepts the
+// windows that end at earlier rising edges.
+module convert_monitor #(
+    parameter int PERIODS  = 4,
+    parameter int LOOKBACK = 1,
+    parameter int DEPTH    = 256
+) (
+    input logic        clk,
+    input logic        rst_n,
+    input logic        dout,
+    input logic [15:0] mu,
+    input logic        valid,
+    input logic        error
+);
+
+    longint rise_index [DEPTH];
+    longint rise_ones  [DEPTH];
+    longint rises;
+    longint index;
+    longint ones;
+    logic   previous;
+    logic   reset_seen;
+
+    int     valid_count;
+    int     mismatches;
+    int     unknowns;
+    longint last_high;
+    longint last_total;
+    longint last_expected;
+
+    initial begin
+        rises       = 0;
+        index       = 0;
+        ones        = 0;
+        previous    = 1'b1;
+        reset_seen  = 1'b0;
+        valid_count = 0;
+        mismatches  = 0;
+        unknowns    = 0;
+        last_high   = 0;
+        last_total  = 0;
+        last_expected = -1;
+    end
+
+    function automatic longint expected_mu(longint high, longint total);
+        longint value;
+        value = (high * 65536) / total;
+        return value > 65535 ? 65535 : value;
+    endfunction
+
+    always @(posedge clk) begin
+        longint k;
+        longint first;
+        longint last;
+        longint high;
+        longint total;
+        bit     matched;
+
+        // Check outputs for unknown values once reset has been seen
+        // Each output is tested alone, because Icarus 13 reports a
+        // concatenation of these nets as unknown even when every bit is known.
+        if (!rst_n)
+            reset_seen = 1'b1;
+        if (reset_seen && ($isunknown(mu) || $isunknown(valid) || $isunknown(error))) begin
+            unknowns = unknowns + 1;
+            if (unknowns <= 5)
+                $display("  %m: unknown output at %0t", $time);
+        end
+
+        // Check every valid mu against the reference window
+        if (reset_seen && valid === 1'b1) begin
+            valid_count = valid_count + 1;
+            k = rises - 1;
+            while (k >= 0 && rise_index[k % DEPTH] > index - 4)
+                k = k - 1;
+            if (k < PERIODS) begin
+                mismatches = mismatches + 1;
+                $display("  %m: valid at %0t without %0d whole periods", $time, PERIODS);
+            end else begin
+                matched = 1'b0;
+                for (longint back = LOOKBACK - 1; back >= 0; back--) begin
+                    if (k - back >= PERIODS) begin
+                        last  = k - back;
+                        first = last - PERIODS;
+                        total = rise_index[last % DEPTH] - rise_index[first % DEPTH];
+                        high  = rise_ones[last % DEPTH] - rise_ones[first % DEPTH];
+                        if (mu === expected_mu(high, total))
+                            matched = 1'b1;
+                    end
+                end
+                last_total    = total;
+                last_high     = high;
+                last_expected = expected_mu(high, total);
+                if (!matched) begin
+                    mismatches = mismatches + 1;
+                    $display("  %m: mu %0d at %0t, expected %0d (n_high %0d, n_total %0d)",
+                             mu, $time, last_expected, last_high, last_total);
+                end
+            end
+        end
+
+        // Record the sample
+        if (dout === 1'b1 && previous === 1'b0) begin
+            rise_index[rises % DEPTH] = index;
+            rise_ones[rises % DEPTH]  = ones;
+            rises = rises + 1;
+        end
+        if (dout === 1'b1)
+            ones = ones + 1;
+        previous = dout;
+        index    = index + 1;
+    end
+
+endmodule
+
+
+module wt_convert_tb;
+
+    localparam realtime CLOCK_PERIOD = 20.0;
+
+    localparam int SMALL_PERIODS = 4;
+    localparam int SMALL_MIN     = 25;
+    localparam int SMALL_MAX     = 100;
+    localparam int SMALL_TIMEOUT = 100;
+
+    localparam int FULL_PERIODS  = 64;
+
+    logic clk = 1'b0;
+    logic dout = 1'b0;
+    logic rst_small = 1'b1;
+    logic rst_full = 1'b1;
+    logic rst_fast = 1'b1;
+
+    logic [15:0] mu_small, mu_full, mu_fast;
+    logic        valid_small, valid_full, valid_fast;
+    logic        error_small, error_full, error_fast;
+
+    always #(CLOCK_PERIOD / 2) clk = ~clk;
+
+    // Assert every reset with a real edge
+    initial begin
+        #1.0;
+        rst_small = 1'b0;
+        rst_full  = 1'b0;
+        rst_fast  = 1'b0;
+    end
+
+    wt_convert #(
+        .PERIODS          (SMALL_PERIODS),
+        .MIN_PERIOD_CYCLES(SMALL_MIN),
+        .MAX_PERIOD_CYCLES(SMALL_MAX),
+        .TIMEOUT_CYCLES   (SMALL_TIMEOUT)
+    ) dut (
+        .clk  (clk),
+        .rst_n(rst_small),
+        .dout (dout),
+        .mu   (mu_small),
+        .valid(valid_small),
+        .error(error_small)
+    );
+
+    convert_monitor #(.PERIODS(SMALL_PERIODS)) check_small (
+        .clk  (clk),
+        .rst_n(rst_small),
+        .dout (dout),
+        .mu   (mu_small),
+        .valid(valid_small),
+        .error(error_small)
+    );
+
+    wt_convert dut_full (
+        .clk  (clk),
+        .rst_n(rst_full),
+        .dout (dout),
+        .mu   (mu_full),
+        .valid(valid_full),
+        .error(error_full)
+    );
+
+    convert_monitor #(.PERIODS(FULL_PERIODS)) check_full (
+        .clk  (clk),
+        .rst_n(rst_full),
+        .dout (dout),
+        .mu   (mu_full),
+        .valid(valid_full),
+        .error(error_full)
+    );
+
+    // Conversions shorter than the divider
+    wt_convert #(
+        .PERIODS          (2),
+        .MIN_PERIOD_CYCLES(1),
+        .MAX_PERIOD_CYCLES(SMALL_MAX),
+        .TIMEOUT_CYCLES   (SMALL_TIMEOUT)
+    ) dut_fast (
+        .clk  (clk),
+        .rst_n(rst_fast),
+        .dout (dout),
+        .mu   (mu_fast),
+        .valid(valid_fast),
+        .error(error_fast)
+    );
+
+    convert_monitor #(.PERIODS(2), .LOOKBACK(8)) check_fast (
+        .clk  (clk),
+        .rst_n(rst_fast),
+        .dout (dout),
+        .mu   (mu_fast),
+        .valid(valid_fast),
+        .error(error_fast)
+    );
+
+    // Square wave source for dout
+    // Clock edges fall on whole 10 ns steps and every dout edge falls on an
+    // odd picosecond, so no dout edge meets a clock edge. A change of wave
+    // takes effect at the end of the current period.
+    realtime wave_high = 100.0;
+    realtime wave_low  = 100.0;
+    bit      wave_run  = 1'b0;
+    bit      wave_idle = 1'b1;
+    logic    wave_level = 1'b0;
+    event    wave_change;
+
+    always begin
+        if (wave_run) begin
+            wave_idle = 1'b0;
+            dout = 1'b1;
+            #(wave_high);
+            dout = 1'b0;
+            #(wave_low);
+        end else begin
+            wave_idle = 1'b1;
+            dout = wave_level;
+            @(wave_change);
+        end
+    end
+
+    function automatic realtime even_ps(realtime value);
+        return $rtoi(value * 500.0 + 0.5) / 500.0;
+    endfunction
+
+    task automatic start_wave(input real period_cycles, input real duty);
+        realtime period;
+        period = period_cycles * CLOCK_PERIOD;
+        wave_high = even_ps(period * duty);
+        wave_low  = even_ps(period) - wave_high;
+        if (!wave_run) begin
+            @(posedge clk);
+            #1.001;
+            wave_run = 1'b1;
+            -> wave_change;
+        end
+        $display("  dout period %0.3f cycles, high %0.3f ns, low %0.3f ns",
+                 period_cycles, wave_high, wave_low);
+    endtask
+
+    task automatic stop_wave(input logic level);
+        wave_level = level;
+        wave_run   = 1'b0;
+    endtask
+
+    task automatic settle_low;
+        stop_wave(1'b0);
+        wait (wave_idle);
+        cycles(20);
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    task automatic rises(input int count);
+        repeat (count) @(posedge dout);
+    endtask
+
+    // Case bookkeeping
+    int     passed = 0;
+    int     failed = 0;
+    int     case_failures;
+    int     mismatch_start;
+    int     unknown_start;
+    string  case_name;
+
+    task automatic begin_case(input string name);
+        case_name      = name;
+        case_failures  = 0;
+        mismatch_start = check_small.mismatches + check_full.mismatches + check_fast.mismatches;
+        unknown_start  = check_small.unknowns + check_full.unknowns + check_fast.unknowns;
+        $display("case: %s", name);
+    endtask
+
+    task automatic expect_true(input bit condition, input string what);
+        if (condition) begin
+            $display("  ok    %s", what);
+        end else begin
+            $display("  FAIL  %s", what);
+            case_failures = case_failures + 1;
+        end
+    endtask
+
+    task automatic end_case;
+        int mismatches;
+        int unknowns;
+        mismatches = check_small.mismatches + check_full.mismatches + check_fast.mismatches
+                     - mismatch_start;
+        unknowns   = check_small.unknowns + check_full.unknowns + check_fast.unknowns
+                     - unknown_start;
+        expect_true(mismatches == 0, $sformatf("every valid mu matches the reference (%0d wrong)", mismatches));
+        expect_true(unknowns == 0, $sformatf("outputs never unknown (%0d cycles)", unknowns));
+        if (case_failures == 0) begin
+            passed = passed + 1;
+            $display("  passed: %s", case_name);
+        end else begin
+            failed = failed + 1;
+            $display("  failed: %s", case_name);
+        end
+    endtask
+
+    // Reset helpers
+    // Release follows a clock edge, as the system synchroniser would give it.
+    task automatic reset_small;
+        rst_small = 1'b0;
+        cycles(4);
+        #1.0;
+        rst_small = 1'b1;
+    endtask
+
+    task automatic wait_valid_small(input int limit, output bit seen);
+        int start;
+        start = check_small.valid_count;
+        seen  = 1'b0;
+        for (int i = 0; i < limit && !seen; i++) begin
+            @(posedge clk);
+            seen = check_small.valid_count > start;
+        end
+    endtask
+
+    task automatic wait_valid_full(input int limit, output bit seen);
+        int start;
+        start = check_full.valid_count;
+        seen  = 1'b0;
+        for (int i = 0; i < limit && !seen; i++) begin
+            @(posedge clk);
+            seen = check_full.valid_count > start;
+        end
+    endtask
+
+    // Compare with the ideal duty cycle
+    // Each high phase can gain or lose one count at its two edges, and the
+    // window length one count, so n_high is within PERIODS counts and n_total
+    // within one count of the ideal. That bounds mu to (PERIODS + 1) counts of
+    // n_total, plus one LSB for the floor.
+    task automatic expect_duty(input logic [15:0] mu, input int periods, input real period_cycles,
+                               input real duty, input string what);
+        real ideal;
+        real limit;
+        ideal = 65536.0 * duty;
+        limit = 65536.0 * (periods + 1) / (periods * period_cycles) + 1.0;
+        expect_true(mu >= ideal - limit && mu <= ideal + limit,
+                    $sformatf("%s: mu %0d within %0.0f LSB of ideal %0.1f", what, mu, limit, ideal));
+    endtask
+
+    // Cases
+    localparam int SMALL_LIMIT = (SMALL_PERIODS + 3) * SMALL_MAX + 100;
+
+    initial begin : cases
+        bit      seen;
+        int      valid_before;
+        logic [15:0] mu_before;
+        logic [15:0] mu_low_duty;
+        real     period;
+        real     duty;
+        realtime rise_time;
+        realtime offsets [4];
+        string   points [4];
+        real     trial_periods [4];
+
+        $display("wt_convert testbench, small set PERIODS=%0d window %0d to %0d cycles, time-out %0d",
+                 SMALL_PERIODS, SMALL_MIN, SMALL_MAX, SMALL_TIMEOUT);
+
+        // Case 1
+        begin_case("reset released with dout low, duty 0.4");
+        settle_low();
+        reset_small();
+        cycles(5);
+        period = 61.73;
+        duty   = 0.4;
+        start_wave(period, duty);
+        wait_valid_small(SMALL_LIMIT, seen);
+        expect_true(seen, "first valid");
+        expect_true(check_small.last_total > 0,
+                    $sformatf("reference n_high %0d, n_total %0d, mu %0d", check_small.last_high,
+                              check_small.last_total, check_small.last_expected));
+        expect_duty(mu_small, SMALL_PERIODS, period, duty, "first valid");
+        expect_true(error_small === 1'b0, "error low");
+        wait_valid_small(SMALL_LIMIT, seen);
+        expect_true(seen, "second valid");
+        expect_duty(mu_small, SMALL_PERIODS, period, duty, "second valid");
+        end_case();
+
+        // Case 2
+        begin_case("reset released in the high phase");
+        period = 60.37;
+        duty   = 0.4;
+        start_wave(period, duty);
+        offsets[0] = 0.0;
+        offsets[1] = wave_high / 2;
+        offsets[2] = wave_high - 4 * CLOCK_PERIOD;
+        offsets[3] = wave_high - 2 * CLOCK_PERIOD;
+        points[0]  = "early";
+        points[1]  = "middle";
+        points[2]  = "late";
+        points[3]  = "one cycle before the fall";
+        for (int point = 0; point < 4; point++) begin
+            @(negedge dout);
+            #3.0;
+            rst_small = 1'b0;
+            @(posedge dout);
+            rise_time = $realtime;
+            #(offsets[point]);
+            @(posedge clk);
+            #1.0;
+            rst_small = 1'b1;
+            $display("  reset released %0.1f ns after the rise (%s), high phase %0.1f ns",
+                     $realtime - rise_time, points[point], wave_high);
+            expect_true(dout === 1'b1, $sformatf("%s: dout high at release", points[point]));
+            wait_valid_small(SMALL_LIMIT, seen);
+            expect_true(seen, $sformatf("%s: first valid", points[point]));
+            expect_duty(mu_small, SMALL_PERIODS, period, duty, points[point]);
+            expect_true(error_small === 1'b0, $sformatf("%s: error low", points[point]));
+        end
+        end_case();
+
+        // Case 3
+        begin_case("time-out in mid-conversion");
+        period = 55.55;
+        duty   = 0.45;
+        settle_low();
+        reset_small();
+        cycles(5);
+        start_wave(period, duty);
+        wait_valid_small(SMALL_LIMIT, seen);
+        expect_true(seen, "valid before the stall");
+
+        rises(2);
+        valid_before = check_small.valid_count;
+        mu_before    = mu_small;
+        stop_wave(1'b1);
+        @(negedge dout);
+        @(posedge dout);
+        cycles(3 * SMALL_TIMEOUT);
+        expect_true(dout === 1'b1, "dout held high");
+        expect_true(error_small === 1'b1, "stuck high: error set");
+        expect_true(check_small.valid_count == valid_before, "stuck high: no valid");
+        expect_true(mu_small == mu_before, "stuck high: mu unchanged");
+        start_wave(period, duty);
+        wait_valid_small(SMALL_LIMIT, seen);
+        expect_true(seen, "stuck high: valid after recovery");
+        expect_duty(mu_small, SMALL_PERIODS, period, duty, "stuck high recovery");
+        cycles(1);
+        expect_true(error_small === 1'b0, "stuck high: error cleared");
+
+        rises(1);
+        valid_before = check_small.valid_count;
+        mu_before    = mu_small;
+        stop_wave(1'b0);
+        @(negedge dout);
+        cycles(3 * SMALL_TIMEOUT);
+        expect_true(dout === 1'b0, "dout held low");
+        expect_true(error_small === 1'b1, "stuck low: error set");
+        expect_true(check_small.valid_count == valid_before, "stuck low: no valid");
+        expect_true(mu_small == mu_before, "stuck low: mu unchanged");
+        start_wave(period, duty);
+        wait_valid_small(SMALL_LIMIT, seen);
+        expect_true(seen, "stuck low: valid after recovery");
+        expect_duty(mu_small, SMALL_PERIODS, period, duty, "stuck low recovery");
+        cycles(1);
+        expect_true(error_small === 1'b0, "stuck low: error cleared");
+        end_case();
+
+        // Case 4
+        begin_case("dout far too fast (missing VTH)");
+        settle_low();
+        reset_small();
+        cycles(5);
+        valid_before = check_small.valid_count;
+        start_wave(8.3, 0.5);
+        rises(60);
+        expect_true(error_small === 1'b1, "from reset: error set");
+        expect_true(check_small.valid_count == valid_before, "from reset: never valid");
+
+        start_wave(58.1, 0.4);
+        wait_valid_small(SMALL_LIMIT, seen);
+        expect_true(seen, "valid with a good wave");
+        start_wave(8.3, 0.5);
+        rises(SMALL_PERIODS + 4);
+        cycles(40);
+        valid_before = check_small.valid_count;
+        mu_before    = mu_small;
+        rises(60);
+        expect_true(error_small === 1'b1, "after a good reading: error set");
+        expect_true(check_small.valid_count == valid_before, "after a good reading: never valid");
+        expect_true(mu_small == mu_before, $sformatf("after a good reading: mu held at %0d", mu_before));
+        end_case();
+
+        // Case 5
+        begin_case("period at the edges of the window");
+        trial_periods = '{100.6, 24.6, 99.4, 25.6};
+        for (int trial = 0; trial < 4; trial++) begin
+            real trial_period;
+            bit  in_window;
+            trial_period = trial_periods[trial];
+            in_window    = trial > 1;
+            settle_low();
+            reset_small();
+            cycles(5);
+            valid_before = check_small.valid_count;
+            start_wave(trial_period, 0.4);
+            rises(3 * SMALL_PERIODS);
+            cycles(40);
+            if (in_window) begin
+                expect_true(check_small.valid_count > valid_before,
+                            $sformatf("period %0.1f cycles: valid", trial_period));
+                expect_true(error_small === 1'b0,
+                            $sformatf("period %0.1f cycles: error low", trial_period));
+                expect_duty(mu_small, SMALL_PERIODS, trial_period, 0.4,
+                            $sformatf("period %0.1f cycles", trial_period));
+            end else begin
+                expect_true(check_small.valid_count == valid_before,
+                            $sformatf("period %0.1f cycles: never valid", trial_period));
+                expect_true(error_small === 1'b1,
+                            $sformatf("period %0.1f cycles: error set", trial_period));
+            end
+        end
+        end_case();
+
+        // Case 6
+        begin_case("duty 0.3 and 0.6");
+        settle_low();
+        reset_small();
+        cycles(5);
+        start_wave(70.3, 0.3);
+        wait_valid_small(SMALL_LIMIT, seen);
+        wait_valid_small(SMALL_LIMIT, seen);
+        expect_true(seen, "duty 0.3: valid");
+        expect_duty(mu_small, SMALL_PERIODS, 70.3, 0.3, "duty 0.3");
+        mu_low_duty = mu_small;
+        start_wave(45.9, 0.6);
+        wait_valid_small(SMALL_LIMIT, seen);
+        wait_valid_small(SMALL_LIMIT, seen);
+        expect_true(seen, "duty 0.6: valid");
+        expect_duty(mu_small, SMALL_PERIODS, 45.9, 0.6, "duty 0.6");
+        expect_true(mu_low_duty < 16'd32768 && mu_small > 16'd32768,
+                    $sformatf("order: mu %0d for 0.3 and %0d for 0.6", mu_low_duty, mu_small));
+        end_case();
+
+        // Case 7
+        begin_case("default parameters at 50 MHz, reset in the high phase");
+        rst_small = 1'b0;
+        period = 750.55;
+        duty   = 0.4;
+        start_wave(period, duty);
+        @(posedge dout);
+        #(wave_high / 2);
+        @(posedge clk);
+        #1.0;
+        rst_full = 1'b1;
+        wait_valid_full((FULL_PERIODS + 2) * 800, seen);
+        expect_true(seen, "first valid");
+        expect_true(check_full.last_total > 0,
+                    $sformatf("reference n_high %0d, n_total %0d, mu %0d", check_full.last_high,
+                              check_full.last_total, check_full.last_expected));
+        expect_duty(mu_full, FULL_PERIODS, period, duty, "first valid");
+        wait_valid_full((FULL_PERIODS + 2) * 800, seen);
+        expect_true(seen, "second valid");
+        expect_duty(mu_full, FULL_PERIODS, period, duty, "second valid");
+        expect_true(error_full === 1'b0, "error low");
+        end_case();
+
+        // Case 8
+        begin_case("conversions shorter than the divider");
+        rst_full = 1'b0;
+        settle_low();
+        rst_fast = 1'b1;
+        cycles(5);
+        valid_before = check_fast.valid_count;
+        start_wave(5.3, 0.45);
+        rises(200);
+        expect_true(check_fast.valid_count - valid_before >= 40,
+                    $sformatf("%0d valid readings in 200 periods of 5.3 cycles",
+                              check_fast.valid_count - valid_before));
+        expect_true(error_fast === 1'b0, "error low");
+        end_case();
+
+        // Stop silently on a failure
+        // Under vvp -N, $stop exits with status 1, where $fatal would print
+        // after the summary line.
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $stop(0);
+        $finish(0);
+    end
+
+endmodule
