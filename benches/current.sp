@@ -1,13 +1,32 @@
-* supply current trial
+* wavetherm supply current over one period
 .include $ROOT/cells/wt_core.spice
-.include cells/wt_opamp.spice
-XCORE 0 A B R2T T1 D1X D1Y T2 D2X D2Y wt_core
+.include $ROOT/cells/wt_opamp.spice
+.include $ROOT/cells/wt_mirror.spice
+.include $ROOT/cells/wt_startup.spice
+.include $ROOT/cells/wt_steer.spice
+.include $ROOT/cells/wt_ramp.spice
+.include $ROOT/cells/wt_comparator.spice
+.include $ROOT/cells/wt_control.spice
+.include $ROOT/cells/wavetherm.spice
+
 VDD VDD 0 {vdd}
-R1 VDD A 100k
+VDDD VDDD 0 {vddd}
+VTHS VTHS 0 1.0
+RTH VTHS VTH 10k
+XDUT VDD 0 VDDD VTH DOUT wavetherm
+CSYNC DOUT 0 10f
+VHALF HALF 0 {vddd/2}
+
 .control
-op
-print v(a)
-let idd_ua = -i(vdd)*1e6
-print idd_ua
+save v(dout) v(half) i(vdd) i(vddd)
+tran 10n 50u 0 20n
+let half = v(half)[0]
+meas tran t_first when v(dout)=$&half rise=2
+meas tran t_second when v(dout)=$&half rise=3
+meas tran i_analog avg i(vdd) from=$&t_first to=$&t_second
+meas tran i_logic avg i(vddd) from=$&t_first to=$&t_second
+let period_us = (t_second - t_first)*1e6
+let idd_ua = -(i_analog + i_logic)*1e6
+print period_us idd_ua
 .endc
 .end

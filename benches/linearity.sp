@@ -1,0 +1,28 @@
+* wavetherm linearity from a DC sweep of the two steered currents
+.include $ROOT/cells/wt_core.spice
+.include $ROOT/cells/wt_opamp.spice
+.include $ROOT/cells/wt_mirror.spice
+.include $ROOT/cells/wt_startup.spice
+.include $ROOT/cells/wt_steer.spice
+.include $ROOT/cells/wt_ramp.spice
+.include $ROOT/cells/wt_comparator.spice
+.include $ROOT/cells/wt_control.spice
+.include $ROOT/cells/wavetherm.spice
+
+* bias core with both steered outputs held at mid-ramp
+VDD VDD 0 {vdd}
+VTHS VTHS 0 1.0
+RTH VTHS VTH 10k
+XBIAS VDD 0 G1 G1 G2 G2 IP IV ICMP READY wt_bias
+VP IP 0 0.55
+VV IV 0 0.55
+XCMP VDD 0 RAMP VTH ICMP CMP wt_comparator
+VRAMP RAMP 0 0
+CCMP CMP 0 20f
+
+.control
+set wr_singlescale
+dc temp -40 125 5
+wrdata linearity.txt i(vp) i(vv)
+.endc
+.end

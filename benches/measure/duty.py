@@ -1,0 +1,104 @@
+"""Duty cycle of DOUT from its edge times
+
+DOUT is high during the VBE half, so mu is the high time over whole periods, counted from
+one rising edge to a later one. Edge times come from linear interpolation of a wrdata file
+(time, voltage) at half the logic supply.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_wave(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if table.shape[1] < 2 or table.shape[0] < 10:
+        raise MeasureError(f"{path}: expected time and voltage columns, got {table.shape}")
+    time, voltage = table[:, 0], table[:, 1]
+    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(voltage)):
+        raise MeasureError(f"{path}: time goes backwards or a voltage is not a number")
+    return time, voltage
+
+
+def edges(time, voltage, threshold):
+    """Rising and falling crossing times, interpolated"""
+    above = voltage > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    crossing = time[index] + (threshold - voltage[index]) * (time[index + 1] - time[index]) / (voltage[index + 1] - voltage[index])
+    rising = above[index + 1]
+    return crossing[rising], crossing[~rising]
+
+
+def duty(time, voltage, threshold, start=0.0, periods=None):
+    """mu over whole periods after start, and the mean period
+
+    The first rising edge after start opens the window and the last rising edge that closes
+    a whole number of periods (all of them, or the given number) ends it.
+    """
+    rising, falling = edges(time, voltage, threshold)
+    rising = rising[rising >= start]
+    if len(rising) < 2:
+        raise MeasureError(f"fewer than two rising edges after {start:.3g} s, so no whole period")
+    count = len(rising) - 1 if periods is None else periods
+    if count > len(rising) - 1:
+        raise MeasureError(f"{count} periods asked, only {len(rising) - 1} whole periods after {start:.3g} s")
+    first, last = rising[0], rising[count]
+    high = 0.0
+    for rise in rising[:count]:
+        fall = falling[falling > rise]
+        if len(fall) == 0 or fall[0] > last:
+            raise MeasureError(f"no falling edge after the rising edge at {rise:.6g} s")
+        high += fall[0] - rise
+    return high / (last - first), (last - first) / count
+
+
+def reading(mu, slope, intercept):
+    return slope * mu + intercept
+
+
+def trimmed_errors(mu_by_temperature, slope, intercept, trim_at=27.0):
+    """Reading error at each temperature after trimming the intercept at trim_at"""
+    if trim_at not in mu_by_temperature:
+        raise MeasureError(f"no reading at the trim temperature {trim_at}")
+    offset = reading(mu_by_temperature[trim_at], slope, intercept) - trim_at
+    return {temperature: reading(mu, slope, intercept) - offset - temperature for temperature, mu in mu_by_temperature.items()}
+
+
+def worst(errors):
+    """The error of largest magnitude, sign kept"""
+    if not errors:
+        raise MeasureError("no errors to compare")
+    values = list(errors.values()) if isinstance(errors, dict) else list(errors)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("an error is not a number")
+    return max(values, key=abs)
+
+
+def load_readout(path):
+    """Slope A and intercept B of T = A*mu + B from the committed readout file"""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        name, _, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: cannot read {line!r}") from None
+    if {"slope", "intercept"} - values.keys():
+        raise MeasureError(f"{path}: needs slope and intercept")
+    return values["slope"], values["intercept"]

@@ -1,0 +1,61 @@
+"""Endpoint-fit nonlinearity of mu from the steered currents
+
+Reads linearity.txt (temperature, I(VP), I(VV)) that the linearity deck writes. mu is the
+PTAT current over the sum of both, and the line through the two end points turns it into a
+temperature. Prints the largest departure from that line in C.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+from benches.measure import duty  # noqa: E402
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise duty.MeasureError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise duty.MeasureError(f"{path}: unreadable ({error})") from None
+    if table.shape[1] != 3 or table.shape[0] < 3:
+        raise duty.MeasureError(f"{path}: expected temperature and two currents, got {table.shape}")
+    return table.T
+
+
+def endpoint_inl(temperature, mu):
+    """Signed departure at each point from the line through both end points, in C"""
+    if np.any(np.diff(temperature) <= 0):
+        raise duty.MeasureError("temperatures must rise")
+    span = mu[-1] - mu[0]
+    if span == 0:
+        raise duty.MeasureError("mu does not move with temperature")
+    fitted = temperature[0] + (mu - mu[0]) * (temperature[-1] - temperature[0]) / span
+    return fitted - temperature
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    temperature, ptat, vbe = read(Path(args.folder) / "linearity.txt")
+    ptat, vbe = np.abs(ptat), np.abs(vbe)
+    mu = ptat / (ptat + vbe)
+    inl = endpoint_inl(temperature, mu)
+    print(f"mu_cold = {mu[0]:.6f}")
+    print(f"mu_hot = {mu[-1]:.6f}")
+    print(f"inl_c = {float(np.max(np.abs(inl))):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except duty.MeasureError as error:
+        print(f"error: {error}")
+        sys.exit(1)

@@ -1,0 +1,67 @@
+"""Start-up times from the 10 us supply ramp
+
+Reads startup.txt (time, DOUT, V(B), V(A)) that the startup deck writes. The core has
+settled once V(B) stays within TOLERANCE of its value at the end of the run and the op-amp
+holds A and B together. The first full oscillator period ends at DOUT's second rising edge.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+from benches.measure import duty  # noqa: E402
+
+TOLERANCE = 1e-3
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise duty.MeasureError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise duty.MeasureError(f"{path}: unreadable ({error})") from None
+    if table.shape[1] != 4 or table.shape[0] < 10:
+        raise duty.MeasureError(f"{path}: expected time, DOUT, V(B) and V(A) columns, got {table.shape}")
+    return table.T
+
+
+def settle_time(time, value, tolerance=TOLERANCE, final_window=5e-6):
+    """Last time the value was outside tolerance of its final mean"""
+    tail = time >= time[-1] - final_window
+    final = float(np.mean(value[tail]))
+    if np.ptp(value[tail]) > tolerance:
+        raise duty.MeasureError(f"still moving by {np.ptp(value[tail]) * 1e3:.2f} mV at the end of the run")
+    outside = np.nonzero(np.abs(value - final) > tolerance)[0]
+    return 0.0 if len(outside) == 0 else float(time[min(outside[-1] + 1, len(time) - 1)])
+
+
+def first_period_end(time, dout, threshold):
+    rising, _ = duty.edges(time, dout, threshold)
+    if len(rising) < 2:
+        raise duty.MeasureError(f"DOUT rose {len(rising)} times, so no full period was completed")
+    return float(rising[1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    time, dout, node_b, node_a = read(Path(args.folder) / "startup.txt")
+    core = max(settle_time(time, node_b), settle_time(time, node_b - node_a))
+    print(f"core_us = {core * 1e6:.3f}")
+    print(f"oscillator_us = {first_period_end(time, dout, vddd / 2) * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except duty.MeasureError as error:
+        print(f"error: {error}")
+        sys.exit(1)

@@ -1,0 +1,78 @@
+"""Whole-sensor transient runs for the command benches
+
+Writes one ngspice deck around the top level, with the corner's header and the cells that
+signoff supplies, runs it, and returns the DOUT waveform of each run.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.measure import duty  # noqa: E402
+
+LEAVES = ("wt_core", "wt_opamp", "wt_mirror", "wt_startup", "wt_steer", "wt_ramp", "wt_comparator", "wt_control")
+SETTLE = 12e-6
+STOP = 62e-6
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix.*aborted", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment_files():
+    """Header and netlist that signoff supplies, or the ones a developer names"""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise BenchError(f"{path} is missing")
+    return Path(header), Path(netlist)
+
+
+def circuit(vdd="{vdd}", vth=1.0):
+    """The sensor with its bench sources and load"""
+    return f"""
+.include {ROOT}/cells/wavetherm.spice
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {{vddd}}
+VTHS VTHS 0 {vth}
+RTH VTHS VTH 10k
+XDUT VDD 0 VDDD VTH DOUT wavetherm
+CSYNC DOUT 0 10f
+"""
+
+
+def deck(header, netlist, body, title):
+    return f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+
+
+def run(folder, text, name):
+    """Run one deck in folder and return its log, failing on any simulator error"""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    print(f"running {path.name} in {folder}", flush=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = ERROR.findall(log)
+    if done.returncode != 0 or problems:
+        raise BenchError(f"ngspice failed on {path} (exit {done.returncode}): {problems[:2]}; see {name}.log")
+    return log
+
+
+def transient_lines(label, stop=STOP):
+    """Control lines that run one transient and write DOUT and VDD current as label.txt"""
+    return [f"tran 10n {stop} 0 20n", f"wrdata {label}.txt v(dout) i(vdd)"]
+
+
+def dout_duty(folder, label, vddd, start=SETTLE, periods=2):
+    """mu and period over whole periods of one written run"""
+    time, voltage = duty.read_wave(Path(folder) / f"{label}.txt")
+    return duty.duty(time, voltage, vddd / 2, start=start, periods=periods)

@@ -1,0 +1,72 @@
+"""Trimmed reading error at -40 and 125 C
+
+One ngspice session runs the whole sensor at -40, 27 and 125 C, so a mismatch sample keeps
+its draw at all three. The reading is trimmed at 27 C by its intercept alone.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import oscillator  # noqa: E402
+from benches.measure import duty  # noqa: E402
+
+TEMPERATURES = (-40.0, 27.0, 125.0)
+READOUT = oscillator.ROOT / "benches/readout.txt"
+DRAW = "@q.xdut.xbias.xcore.xqa1.qnpn13g2[area]"
+
+
+def body(temperatures):
+    lines = [oscillator.circuit(), ".control", "set wr_singlescale"]
+    for temperature in temperatures:
+        label = f"t{temperature:+.0f}".replace("+", "p").replace("-", "m")
+        lines += [f"set temp = {temperature}", *oscillator.transient_lines(label), f"print {DRAW}", "reset"]
+    return "\n".join(lines + [".endc"])
+
+
+def draws(log):
+    """The sampled area factor of one npn13G2 unit, once for each run"""
+    return [float(value) for value in re.findall(r"qnpn13g2\[area\]\s*=\s*(\S+)", log, re.I)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    header, netlist = oscillator.environment_files()
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    slope, intercept = duty.load_readout(READOUT)
+    log = oscillator.run(args.folder, oscillator.deck(header, netlist, body(TEMPERATURES), "trim bench"), "trim")
+
+    found = draws(log)
+    if len(found) != len(TEMPERATURES):
+        raise oscillator.BenchError(f"expected {len(TEMPERATURES)} mismatch draws in the log, found {len(found)}")
+    if max(found) != min(found):
+        raise oscillator.BenchError(f"the mismatch draw changed between temperatures: {found}")
+    print(f"draw_area = {found[0]:.6f}")
+
+    mu = {}
+    for temperature in TEMPERATURES:
+        label = f"t{temperature:+.0f}".replace("+", "p").replace("-", "m")
+        mu[temperature], period = oscillator.dout_duty(args.folder, label, vddd)
+        print(f"mu_{label} = {mu[temperature]:.6f}")
+        print(f"period_{label}_us = {period * 1e6:.4f}")
+    errors = duty.trimmed_errors(mu, slope, intercept)
+    for temperature in (-40.0, 125.0):
+        print(f"error_{'m40' if temperature < 0 else '125'}_c = {errors[temperature]:.4f}")
+    worst = duty.worst({t: e for t, e in errors.items() if t != 27.0})
+    if not math.isfinite(worst):
+        raise oscillator.BenchError("the trimmed error is not a number")
+    print(f"error_c = {abs(worst):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (oscillator.BenchError, duty.MeasureError) as error:
+        print(f"error: {error}")
+        sys.exit(1)
