@@ -10,9 +10,10 @@
 .include $ROOT/cells/wavetherm.spice
 
 * sensor with an on-chip threshold behind 10 kOhm
+* The threshold comes up after the run starts, so the operating point holds the ramp in reset.
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
-VTHS VTHS 0 1.0
+VTHS VTHS 0 PWL(0 0 0.2u 0 1.2u 1.0)
 RTH VTHS VTH 10k
 XDUT VDD 0 VDDD VTH DOUT wavetherm
 CSYNC DOUT 0 10f
@@ -48,7 +49,7 @@ BMU MU_A 0 V=(v(M15)*32768 + v(M14)*16384 + v(M13)*8192 + v(M12)*4096 + v(M11)*2
 .control
 set wr_singlescale
 save v(dout) v(mu_a) v(valid_a) v(err_a)
-tran 10n 64u 0 20n
+tran 10n 64u 0 5n
 wrdata convert.txt v(dout) v(mu_a) v(valid_a) v(err_a)
 .endc
 .end

@@ -11,7 +11,7 @@
 
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
-VTHS VTHS 0 1.0
+VTHS VTHS 0 PWL(0 0 0.2u 0 1.2u 1.0)
 RTH VTHS VTH 10k
 XDUT VDD 0 VDDD VTH DOUT wavetherm
 CSYNC DOUT 0 10f
@@ -19,7 +19,7 @@ VHALF HALF 0 {vddd/2}
 
 .control
 save v(dout) v(half) i(vdd) i(vddd)
-tran 10n 50u 0 20n
+tran 10n 50u 0 5n
 let half = v(half)[0]
 meas tran t_first when v(dout)=$&half rise=2
 meas tran t_second when v(dout)=$&half rise=3

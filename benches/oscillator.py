@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 from benches.measure import duty  # noqa: E402
 
 LEAVES = ("wt_core", "wt_opamp", "wt_mirror", "wt_startup", "wt_steer", "wt_ramp", "wt_comparator", "wt_control")
-SETTLE = 12e-6
-STOP = 62e-6
+SETTLE = 10e-6
+STOP = 64e-6
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix.*aborted", re.I | re.M)
 
 
@@ -36,12 +36,17 @@ def environment_files():
 
 
 def circuit(vdd="{vdd}", vth=1.0):
-    """The sensor with its bench sources and load"""
+    """The sensor with its bench sources and load
+
+    The threshold rises from 0 V once the run has started, as an on-chip reference that
+    comes up late would. The operating point then holds the ramp in reset with the
+    comparator high, the state the level-sensitive reset must recover from.
+    """
     return f"""
 .include {ROOT}/cells/wavetherm.spice
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {{vddd}}
-VTHS VTHS 0 {vth}
+VTHS VTHS 0 PWL(0 0 0.2u 0 1.2u {vth})
 RTH VTHS VTH 10k
 XDUT VDD 0 VDDD VTH DOUT wavetherm
 CSYNC DOUT 0 10f
@@ -69,7 +74,7 @@ def run(folder, text, name):
 
 def transient_lines(label, stop=STOP):
     """Control lines that run one transient and write DOUT and VDD current as label.txt"""
-    return [f"tran 10n {stop} 0 20n", f"wrdata {label}.txt v(dout) i(vdd)"]
+    return [f"tran 10n {stop} 0 5n", f"wrdata {label}.txt v(dout) i(vdd)"]
 
 
 def dout_duty(folder, label, vddd, start=SETTLE, periods=2):

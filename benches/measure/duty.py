@@ -53,11 +53,14 @@ def duty(time, voltage, threshold, start=0.0, periods=None):
     if count > len(rising) - 1:
         raise MeasureError(f"{count} periods asked, only {len(rising) - 1} whole periods after {start:.3g} s")
     first, last = rising[0], rising[count]
+    lengths = np.diff(rising[:count + 1])
+    if np.max(lengths) > 1.2 * np.min(lengths):
+        raise MeasureError(f"periods from {np.min(lengths):.4g} to {np.max(lengths):.4g} s, so an edge is missing or extra")
     high = 0.0
-    for rise in rising[:count]:
-        fall = falling[falling > rise]
-        if len(fall) == 0 or fall[0] > last:
-            raise MeasureError(f"no falling edge after the rising edge at {rise:.6g} s")
+    for rise, following in zip(rising[:count], rising[1:count + 1]):
+        fall = falling[(falling > rise) & (falling < following)]
+        if len(fall) != 1:
+            raise MeasureError(f"{len(fall)} falling edges between the rising edges at {rise:.6g} and {following:.6g} s")
         high += fall[0] - rise
     return high / (last - first), (last - first) / count
 

@@ -69,3 +69,10 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         duty.load_readout(readout)
     with pytest.raises(duty.MeasureError):
         duty.trimmed_errors({-40.0: 0.3}, 700.0, -250.0)
+
+
+def test_glitch_between_edges_fails():
+    time, voltage = square(6.0e-6, 9.0e-6, 4)
+    glitch = (time > 1.3e-6 + 10e-6) & (time < 1.3e-6 + 10.05e-6)
+    with pytest.raises(duty.MeasureError):
+        duty.duty(time, np.where(glitch, 1.2, voltage), 0.6)
