@@ -49,7 +49,7 @@ BMU MU_A 0 V=(v(M15)*32768 + v(M14)*16384 + v(M13)*8192 + v(M12)*4096 + v(M11)*2
 .control
 set wr_singlescale
 save v(dout) v(mu_a) v(valid_a) v(err_a)
-tran 10n 64u 0 5n
+tran 10n 64u 0 20n
 wrdata convert.txt v(dout) v(mu_a) v(valid_a) v(err_a)
 .endc
 .end

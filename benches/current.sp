@@ -19,7 +19,7 @@ VHALF HALF 0 {vddd/2}
 
 .control
 save v(dout) v(half) i(vdd) i(vddd)
-tran 10n 50u 0 5n
+tran 10n 50u 0 20n
 let half = v(half)[0]
 meas tran t_first when v(dout)=$&half rise=2
 meas tran t_second when v(dout)=$&half rise=3

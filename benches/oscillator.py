@@ -74,7 +74,7 @@ def run(folder, text, name):
 
 def transient_lines(label, stop=STOP):
     """Control lines that run one transient and write DOUT and VDD current as label.txt"""
-    return [f"tran 10n {stop} 0 5n", f"wrdata {label}.txt v(dout) i(vdd)"]
+    return [f"tran 10n {stop} 0 20n", f"wrdata {label}.txt v(dout) i(vdd)"]
 
 
 def dout_duty(folder, label, vddd, start=SETTLE, periods=2):

@@ -20,7 +20,7 @@ CSYNC DOUT 0 10f
 .control
 set wr_singlescale
 save v(dout) v(xdut.xbias.b) v(xdut.xbias.a)
-tran 10n 120u 0 5n
+tran 10n 120u 0 20n
 wrdata startup.txt v(dout) v(xdut.xbias.b) v(xdut.xbias.a)
 .endc
 .end

@@ -9,7 +9,7 @@ XCORE VSS A B R2T T1 D1X D1Y T2 D2X D2Y wt_core
 XOP1 VDD VSS VBP T1 D1X D1Y G1O wt_opamp
 XOP2 VDD VSS VBP T2 D2X D2Y G2O wt_opamp
 XMIR VDD VSS G1 G2 VC VBN VBP A B IP IV R2T ICMP wt_mirror
-XSU VDD VSS G1 VBN READY wt_startup
+XSU VDD VSS G1 VC VBN READY wt_startup
 
 * wire estimates
 CWG1 G1 VSS 50f

@@ -1,43 +1,45 @@
 * wavetherm bipolar core
 * QA and QB are 16 unit npn13G2 each, one instance per unit so that every unit gets its own IS draw.
 * R1 is 10 and R2 is 28 equal rppd segments, so alpha = (1/2)/(1/6) * 28/10 = 8.4.
+* Self-heating is off in every unit (selft=0). The kit's thermal node returns NaN in the
+* operating point of the whole sensor, and a unit dissipates under 0.5 uW, less than 10 mK.
 .subckt wt_core VSS A B R2T T1 D1X D1Y T2 D2X D2Y
 
 * group A, 8 uA in 16 units
-XQA1 A A VSS VSS npn13G2 Nx=1
-XQA2 A A VSS VSS npn13G2 Nx=1
-XQA3 A A VSS VSS npn13G2 Nx=1
-XQA4 A A VSS VSS npn13G2 Nx=1
-XQA5 A A VSS VSS npn13G2 Nx=1
-XQA6 A A VSS VSS npn13G2 Nx=1
-XQA7 A A VSS VSS npn13G2 Nx=1
-XQA8 A A VSS VSS npn13G2 Nx=1
-XQA9 A A VSS VSS npn13G2 Nx=1
-XQA10 A A VSS VSS npn13G2 Nx=1
-XQA11 A A VSS VSS npn13G2 Nx=1
-XQA12 A A VSS VSS npn13G2 Nx=1
-XQA13 A A VSS VSS npn13G2 Nx=1
-XQA14 A A VSS VSS npn13G2 Nx=1
-XQA15 A A VSS VSS npn13G2 Nx=1
-XQA16 A A VSS VSS npn13G2 Nx=1
+XQA1 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA2 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA3 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA4 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA5 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA6 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA7 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA8 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA9 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA10 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA11 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA12 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA13 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA14 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA15 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA16 A A VSS VSS npn13G2 Nx=1 selft=0
 
 * group B, 1 uA in 16 units, so the density ratio is 8
-XQB1 BQ BQ VSS VSS npn13G2 Nx=1
-XQB2 BQ BQ VSS VSS npn13G2 Nx=1
-XQB3 BQ BQ VSS VSS npn13G2 Nx=1
-XQB4 BQ BQ VSS VSS npn13G2 Nx=1
-XQB5 BQ BQ VSS VSS npn13G2 Nx=1
-XQB6 BQ BQ VSS VSS npn13G2 Nx=1
-XQB7 BQ BQ VSS VSS npn13G2 Nx=1
-XQB8 BQ BQ VSS VSS npn13G2 Nx=1
-XQB9 BQ BQ VSS VSS npn13G2 Nx=1
-XQB10 BQ BQ VSS VSS npn13G2 Nx=1
-XQB11 BQ BQ VSS VSS npn13G2 Nx=1
-XQB12 BQ BQ VSS VSS npn13G2 Nx=1
-XQB13 BQ BQ VSS VSS npn13G2 Nx=1
-XQB14 BQ BQ VSS VSS npn13G2 Nx=1
-XQB15 BQ BQ VSS VSS npn13G2 Nx=1
-XQB16 BQ BQ VSS VSS npn13G2 Nx=1
+XQB1 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB2 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB3 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB4 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB5 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB6 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB7 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB8 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB9 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB10 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB11 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB12 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB13 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB14 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB15 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
+XQB16 BQ BQ VSS VSS npn13G2 Nx=1 selft=0
 
 * R1, 10 x 5.46 kOhm, sets 1 uA from dVBE = 55 mV
 XR1_1 B r1_1 VSS rppd w=1u l=21u b=0

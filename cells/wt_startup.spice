@@ -1,8 +1,8 @@
 * wavetherm start-up and ready
-* A weak pull-up holds node S high while the core is off, so the injector pulls G1 down and
-* current flows. Once VBN rises, the 0.5 uA sink wins, S falls, the injector turns off and
+* A weak pull-up holds node S high while the core is off, so the injectors pull G1 and the
+* cascode gate VC down and current flows. Once VBN rises, the 0.5 uA sink wins, S falls, the injector turns off and
 * READY rises. Only the pull-up's trickle remains.
-.subckt wt_startup VDD VSS G1 VBN READY
+.subckt wt_startup VDD VSS G1 VC VBN READY
 
 * sense
 XMPU1 S VSS P1 VDD sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; three in series, weak against the sink
@@ -12,7 +12,10 @@ XMSN1 S VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMSN2 S VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * injector
+* The cascode gate is pulled down too. Its bias diode carries current only once the core runs,
+* so with G1 alone the cascodes stay off and the core rests at zero current.
 XMIN G1 S VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; a few uA, pulls G1 down
+XMIC VC S VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; same, opens the cascodes
 
 * ready, three inverters so READY is high when S is low
 XMI1P S1 S VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,0 +1,83 @@
+* wt_comparator
+.subckt wt_comparator VDD VSS INP INN IBIAS OUT
+
+* Bias stack on the pin
+* The upper diode gives the gate voltage for every NMOS cascode.
+XMbias_top IBIAS IBIAS nbias VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sets the cascode gate one VGS above nbias
+XMbias_bottom nbias nbias VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8 um2 for an accurate copy
+
+* Copy into the PMOS reference
+* The cascode holds the copy at the diode's VDS, otherwise every tail runs high.
+XMbias_cascode pbias IBIAS pbias_cascode VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as XMbias_top
+XMbias_copy pbias_cascode nbias VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches XMbias_bottom
+XMbias_p pbias pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit for every tail
+
+* Stage 1, 6 uA
+XMtail1_1 tail1 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMtail1_2 tail1 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMtail1_3 tail1 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMin1_n s1p INN tail1 tail1 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8 um2 for offset, bulk on source for gm
+XMin1_p s1n INP tail1 tail1 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches XMin1_n
+XMload1_p s1p s1p VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; strong inversion, gain of about 3 with little mismatch
+XMload1_n s1n s1n VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches XMload1_p
+
+* Stage 2, 6 uA
+* The cross-coupled pair is kept at half the diode width so that mismatch does not push it into latching.
+XMtail2_1 tail2 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMtail2_2 tail2 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMtail2_3 tail2 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMin2_n s2p s1n tail2 tail2 sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small, loads stage 1 lightly
+XMin2_p s2n s1p tail2 tail2 sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMin2_n
+XMload2_p s2p s2p VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; minimum L for speed
+XMload2_n s2n s2n VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; matches XMload2_p
+XMcross2_p s2p s2n VSS VSS sg13_hv_nmos w=0.4u l=0.45u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; half the diode, gain about 2
+XMcross2_n s2n s2p VSS VSS sg13_hv_nmos w=0.4u l=0.45u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; matches XMcross2_p
+
+* Stage 3, 14 uA
+XMtail3_1 tail3 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMtail3_2 tail3 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMtail3_3 tail3 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMtail3_4 tail3 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMtail3_5 tail3 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMtail3_6 tail3 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMtail3_7 tail3 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMin3_n s3p s2n tail3 tail3 sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; wide enough to switch fully
+XMin3_p s3n s2p tail3 tail3 sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matches XMin3_n
+XMload3_p s3p s3p VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror reference, 1:3 per unit
+XMload3_n s3n s3n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches XMload3_p
+
+* Mirror s3p at 1:6
+* The mirror and drive branches carry current only while s3p conducts, so with OUT low the idle current is the tails alone.
+XMmirror_cascode1 mirror IBIAS mirror_source VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small drain, isolates s3p from the swing
+XMmirror_unit1 mirror_source s3p VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 3x the reference
+XMmirror_cascode2 mirror IBIAS mirror_source VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMmirror_cascode1
+XMmirror_unit2 mirror_source s3p VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as XMmirror_unit1
+XMmirror_p mirror mirror VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small gate on the fast nodes
+
+* Compare s3p against s3n
+* At balance every device sees the same VDS as its partner, so compare sits exactly at the mirror voltage.
+XMcompare_p compare mirror VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMmirror_p
+XMcompare_cascode1 compare IBIAS compare_source VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMmirror_cascode1
+XMcompare_unit1 compare_source s3n VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as XMmirror_unit1
+XMcompare_cascode2 compare IBIAS compare_source VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMmirror_cascode1
+XMcompare_unit2 compare_source s3n VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as XMmirror_unit1
+
+* Compare again against a replica
+* A plain inverter on compare would trip about 1 V away from its balance point and cost about 1 mV of offset.
+XMdrive_p drive compare VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; replica of XMmirror_p
+XMdrive_cascode1 drive IBIAS drive_source VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMmirror_cascode1
+XMdrive_unit1 drive_source s3p VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; replica of XMmirror_unit1
+XMdrive_cascode2 drive IBIAS drive_source VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMmirror_cascode1
+XMdrive_unit2 drive_source s3p VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; replica of XMmirror_unit2
+
+* Hold the high state
+* OUT switches a 0.3 uA sink onto s3n, which lowers the falling threshold by about 1 mV and leaves the rising one alone.
+* It keeps the kick of the output edge on the threshold node, and noise on a slow ramp, from making OUT chatter.
+XMhold_sink s3n nbias hold VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; W/L 0.15 of the bottom diode, about 0.3 uA
+XMhold_switch hold OUT VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch below the sink keeps its charge off s3n
+
+* Output driver
+XMout_n OUT drive VSS VSS sg13_hv_nmos w=0.4u l=0.45u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; weak, puts the threshold near the drive balance
+XMout_p OUT drive VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 1.5 ns 10-90 % rise into the next stage and wire
+
+.ends wt_comparator
