@@ -6,7 +6,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget test typical readout comparator crossings signoff clean
+.PHONY: all cosim rtl-test budget test typical readout comparator control crossings signoff clean
 
 all: cosim
 
@@ -35,6 +35,18 @@ readout: cosim
 
 comparator:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) comparator --corner $$corner || exit 1; done
+
+control:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) control --corner $$corner || exit 1; done
+
+# crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_res_low ff_hot_res_high
+crossings: cosim
+	for corner in $(CROSSINGS); do \
+	    for bench in trim startup loop_ptat loop_vbe comparator control; do \
+	        $(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	    done; \
+	done
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)

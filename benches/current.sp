@@ -9,9 +9,9 @@
 .include $ROOT/cells/wt_control.spice
 .include $ROOT/cells/wavetherm.spice
 
-VDD VDD 0 {vdd}
+VDD VDD 0 PWL(0 0 2u {vdd})
 VDDD VDDD 0 {vddd}
-VTHS VTHS 0 PWL(0 0 0.2u 0 1.2u 1.0)
+VTHS VTHS 0 PWL(0 0 2u 0 3u 1.0)
 RTH VTHS VTH 10k
 XDUT VDD 0 VDDD VTH DOUT wavetherm
 CSYNC DOUT 0 10f
@@ -19,10 +19,10 @@ VHALF HALF 0 {vddd/2}
 
 .control
 save v(dout) v(half) i(vdd) i(vddd)
-tran 10n 50u 0 20n
+tran 10n 100u 0 20n
 let half = v(half)[0]
-meas tran t_first when v(dout)=$&half rise=2
-meas tran t_second when v(dout)=$&half rise=3
+meas tran t_first when v(dout)=$&half rise=1 td=60u
+meas tran t_second when v(dout)=$&half rise=2 td=60u
 meas tran i_analog avg i(vdd) from=$&t_first to=$&t_second
 meas tran i_logic avg i(vddd) from=$&t_first to=$&t_second
 let period_us = (t_second - t_first)*1e6

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 from benches.measure import duty  # noqa: E402
 
 LEAVES = ("wt_core", "wt_opamp", "wt_mirror", "wt_startup", "wt_steer", "wt_ramp", "wt_comparator", "wt_control")
-SETTLE = 10e-6
-STOP = 64e-6
+SETTLE = 60e-6
+STOP = 115e-6
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix.*aborted", re.I | re.M)
 
 
@@ -38,15 +38,17 @@ def environment_files():
 def circuit(vdd="{vdd}", vth=1.0):
     """The sensor with its bench sources and load
 
-    The threshold rises from 0 V once the run has started, as an on-chip reference that
-    comes up late would. The operating point then holds the ramp in reset with the
-    comparator high, the state the level-sensitive reset must recover from.
+    The run starts from the operating point with the analog supply at 0 V and ramps it in
+    2 us. The operating point of the running sensor does not converge reliably, and this
+    one always does. The threshold follows 1 us later, as an on-chip reference that comes
+    up late would, so the ramp may already sit above it when it arrives. Readings are
+    taken from 60 us on, once the core has settled to well under 0.02 C.
     """
     return f"""
 .include {ROOT}/cells/wavetherm.spice
-VDD VDD 0 {vdd}
+VDD VDD 0 PWL(0 0 2u {vdd})
 VDDD VDDD 0 {{vddd}}
-VTHS VTHS 0 PWL(0 0 0.2u 0 1.2u {vth})
+VTHS VTHS 0 PWL(0 0 2u 0 3u {vth})
 RTH VTHS VTH 10k
 XDUT VDD 0 VDDD VTH DOUT wavetherm
 CSYNC DOUT 0 10f

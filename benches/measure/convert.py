@@ -1,11 +1,9 @@
 """Counter reading against the edge-time duty cycle
 
-Reads convert.txt (time, DOUT, mu, valid, error) that the convert deck writes, takes the
+Reads convert.txt (time, DOUT, mu, valid, error) that the convert bench writes, takes the
 counter's mu at its first valid pulse, and the duty cycle from DOUT edge times over the
 same periods, which end at the last rising edge before that pulse.
 """
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -45,31 +43,3 @@ def compare(time, dout, mu, valid, error, threshold, periods=PERIODS):
     start = rising[-periods - 1]
     edge_mu, period = duty.duty(time, dout, threshold, start=start - 1e-12, periods=periods)
     return counter, edge_mu, period, float(np.max(error[time > pulse - 1e-6]))
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--temp", type=float, default=None)
-    args = parser.parse_args(argv)
-    temperature = args.temp if args.temp is not None else float(os.environ["SIGNOFF_TEMP"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    slope, intercept = duty.load_readout(Path(__file__).resolve().parent.parent / "readout.txt")
-    counter, edge_mu, period, flag = compare(*read(Path(args.folder) / "convert.txt"), vddd / 2)
-    print(f"mu_counter = {counter:.6f}")
-    print(f"mu_edges = {edge_mu:.6f}")
-    print(f"counts = {round(period * PERIODS * 500e6)}")
-    print(f"counter_minus_edges_c = {slope * (counter - edge_mu):.4f}")
-    if flag > 0.5:
-        raise duty.MeasureError("the counter flagged an error around its first reading")
-    print(f"reading_c = {slope * counter + intercept:.3f}")
-    print(f"error_c = {abs(slope * counter + intercept - temperature):.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (duty.MeasureError, KeyError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)

@@ -1,0 +1,90 @@
+"""Whole sensor with its counter: untrimmed reading at the corner temperature
+
+The sensor runs first on its own and DOUT is recorded. The counter then runs in d_cosim
+on that record, clocked at 500 MHz with two periods per conversion. The Icarus shim of
+d_cosim cannot step back in time, and the sensor's transient rejects time steps, so the
+two cannot share one run.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import oscillator  # noqa: E402
+from benches.measure import convert, duty  # noqa: E402
+
+CLOCK_HZ = 500e6
+VVP = oscillator.ROOT / "build/cosim/wt_convert_cosim.vvp"
+
+
+def sensor_body():
+    return "\n".join([oscillator.circuit(), ".control", "set wr_singlescale",
+                      *oscillator.transient_lines("sensor"), ".endc"])
+
+
+def counter_deck(time, voltage, vddd, stop):
+    """Replay of DOUT into the counter, with the reset released at 2 us"""
+    points = " ".join(f"{t:.12e} {v:.6e}" for t, v in zip(time, voltage))
+    return f"""* counter on the recorded DOUT
+VDOUT DOUT 0 PWL({points})
+VRST RST_A 0 PWL(0 0 2u 0 2.002u {vddd})
+ABRIDGE [DOUT RST_A] [DOUT_D RST_N] logic_in
+.model logic_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p
+VCTL CTL 0 0
+ACLOCK CTL CLK clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[{CLOCK_HZ:.6g} {CLOCK_HZ:.6g}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+ACOUNTER [DOUT_D RST_N CLK] [ERR VALID MU15 MU14 MU13 MU12 MU11 MU10 MU9 MU8 MU7 MU6 MU5 MU4 MU3 MU2 MU1 MU0] counter
+.model counter d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=1p queue_size=1024
+AREAD [ERR VALID MU15 MU14 MU13 MU12 MU11 MU10 MU9 MU8 MU7 MU6 MU5 MU4 MU3 MU2 MU1 MU0]
++ [ERR_A VALID_A M15 M14 M13 M12 M11 M10 M9 M8 M7 M6 M5 M4 M3 M2 M1 M0] logic_out
+.model logic_out dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=1p t_fall=1p
+BMU MU_A 0 V=(v(M15)*32768 + v(M14)*16384 + v(M13)*8192 + v(M12)*4096 + v(M11)*2048 + v(M10)*1024
++ + v(M9)*512 + v(M8)*256 + v(M7)*128 + v(M6)*64 + v(M5)*32 + v(M4)*16 + v(M3)*8 + v(M2)*4 + v(M1)*2 + v(M0))/65536
+.control
+set wr_singlescale
+save v(dout) v(mu_a) v(valid_a) v(err_a)
+tran 10n {stop:.6e} 0 20n
+wrdata convert.txt v(dout) v(mu_a) v(valid_a) v(err_a)
+.endc
+.end
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    header, netlist = oscillator.environment_files()
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    slope, intercept = duty.load_readout(oscillator.ROOT / "benches/readout.txt")
+    if not VVP.is_file():
+        raise oscillator.BenchError(f"{VVP} is missing: run make cosim")
+    folder = Path(args.folder)
+
+    oscillator.run(folder, oscillator.deck(header, netlist, sensor_body(), "convert bench, sensor"), "sensor")
+    time, voltage = duty.read_wave(folder / "sensor.txt")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    oscillator.run(folder, counter_deck(time[keep], voltage[keep], vddd, time[-1]), "counter")
+
+    counter, edge_mu, period, flag = convert.compare(*convert.read(folder / "convert.txt"), vddd / 2)
+    print(f"mu_counter = {counter:.6f}")
+    print(f"mu_edges = {edge_mu:.6f}")
+    print(f"counts = {round(period * convert.PERIODS * CLOCK_HZ)}")
+    print(f"counter_minus_edges_c = {slope * (counter - edge_mu):.4f}")
+    if flag > 0.5:
+        raise duty.MeasureError("the counter flagged an error around its first reading")
+    print(f"reading_c = {slope * counter + intercept:.3f}")
+    print(f"error_c = {abs(slope * counter + intercept - temperature):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (oscillator.BenchError, duty.MeasureError, KeyError) as error:
+        print(f"error: {error}")
+        sys.exit(1)

@@ -25,19 +25,40 @@ temperature, NF(T). It then put the zero-curvature alpha at 9.41, where a DC swe
 transistor core gave 8.42. ngspice's VBIC scales IS with NF at TNOM and applies TNF to the
 junction alone. With that form the budget gives 8.40.
 
+## Core could rest at zero current behind its cascodes
+At 60 C the operating point of the whole sensor found a state with G1 at 0 V, READY low and
+V(A) 140 mV above V(B). The start-up injector held G1 down, but the cascode gate VC sat at
+2.81 V because its bias diode is fed from the core itself, so every cascode was off and no
+current flowed. The injector pulled only G1 and could not leave that state. A second
+injector now pulls VC down while S is high, and the state no longer exists.
+
 ## Whole-sensor operating point failed
 With the threshold present at DC, the operating point of the whole sensor failed in gmin
 and source stepping and returned NaN. A relaxation oscillator has no stable DC state, and
-the reset loop through the comparator and the hold capacitor has very high gain. The
-transient benches now bring VTH up from 0 V after the run starts, as a late on-chip
-reference would. At DC the ramp is then held in reset with the comparator output high, a
-consistent state, and the first rise of VTH checks the recovery that the level-sensitive
-reset provides.
+the reset loop through the comparator and the hold capacitor has very high gain. Bringing
+VTH up from 0 V after the start helped at 27 C but still failed at some temperatures and
+mismatch samples (for example 60 C at tt, and sample 1 at 125 C), with NaN in every node.
+The kit's npn13G2 thermal node also returned NaN there ("The temperature limiting function
+received NaN"). Three changes were made. Self-heating is off in the npn13G2 units
+(selft=0), since a unit dissipates under 0.5 uW. Every node carries 1 TOhm to ground
+(rshunt=1e12, 1 pA at 1 V, far below the smallest branch current of 62 nA). The transient
+benches start from the operating point with the analog supply at 0 V, which always
+converges, and ramp it in 2 us. Readings are taken from 60 us on, when mu has settled to
+within 2e-5 at tt and ff_hot and 1e-4 at ss_cold (0.015 and 0.07 C).
 
-## npn13G2 stalled the solver at large time steps
-With a 20 ns maximum step the whole-sensor transient stopped with 'timestep too small' in
-an npn13G2 unit of group A. With 5 ns it runs, and the duty cycle agrees with 2 ns and 1 ns
-runs within 2e-7.
+## Time steps too large near comparator decisions
+Whole-sensor transients stopped with 'timestep too small' at 5 ns and even at 2 ns maximum
+steps, each time at a comparator decision. The comparator's internal nodes carry only a few
+fF, so their charge changes stay below ngspice's default charge tolerance (1e-14 C) and the
+step control never shortens the step as they regenerate. With chgtol=1e-16 the step follows
+those nodes, and the runs pass at tt, ss_cold and ff_hot with a 20 ns maximum step. The
+period agrees with a 5 ns run within 1e-6.
+
+## Counter in d_cosim could not follow the sensor's time steps
+With the counter in the same run as the sensor, the Icarus shim of d_cosim stopped with
+'time reversal' whenever ngspice rejected a time step after a clock event. The convert bench
+now records DOUT from the sensor's run and replays it into the counter in a second run of
+the same bench, which has no rejected steps.
 
 ## Schmitt trigger in the reset hold stalled the solver
 A Schmitt trigger on the hold ramp stopped the transient at ff, -40 C and 3.0 V with
@@ -48,9 +69,9 @@ hysteresis. The hold is now read by a plain inverter, with the hold capacitor en
 ## Toggle flop flipped at large time steps
 In the control bench, maximum steps of 2 to 5 ns sometimes flipped the toggle flop within
 one step while none of its inputs moved. The control bench runs with a 1 ns maximum step. The
-whole-sensor benches run at 5 ns, and the duty-cycle measurement fails a run whose periods
-differ by more than 20 % or that has more than one falling edge in a period, which is what
-a wrong toggle would leave.
+whole-sensor benches run at 20 ns with the smaller charge tolerance, and the duty-cycle
+measurement fails a run whose periods differ by more than 20 % or that has more than one
+falling edge in a period, which is what a wrong toggle would leave.
 
 ## Counter testbench problems
 The counter passed on its first run, and every failure was in its testbench. The resets
@@ -59,3 +80,20 @@ unknown. Icarus 13's $isunknown returned 1 for a concatenation of known output n
 output is now checked on its own. 'inside' is a SystemVerilog keyword and was renamed. A
 reset released while the source was still finishing a long period left dout high, so the
 source now reports when it is idle.
+
+## Comparator offset and delay
+A plain inverter on the comparator's comparison node tripped about 1 V away from that
+node's balance point, which gave 0.65 to 1.15 mV of systematic offset and read as -13 ns of
+delay on the slow ramp. A second comparison against a replica branch balances at the same
+voltage and leaves under 35 uV. Fast output nodes also coupled back into high-impedance
+cross-coupled loads in stage 3 and held them 5 mV off, for a 17 ns rise, so the output
+mirrors are cascoded and stage 3 has plain diode loads.
+
+## Comparator mismatch and bias
+With small input devices and cross-coupled loads at 0.75 strength, the comparator's offset
+sigma was 25 to 30 mV and mismatch could push the loads toward latching. The input pair is
+now 8/1 um on long NMOS diode loads and the stage 2 cross-coupled pair is half the diode
+width, for an offset sigma of 7.7 mV in 24 samples. The uncascoded bias copy ran 19 % high
+(idle 35.5 uA instead of 30 uA), so it was cascoded. A longer hold sink kicked the bias node
+and made OUT chatter, which the bench's edge count caught, and that change was reverted.
+A wider output mirror (1:8) crushed the mirror node at ss_cold, so the 1:6 ratio stayed.

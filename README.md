@@ -1,0 +1,108 @@
+# wavetherm
+
+wavetherm is a die temperature sensor for a power-management chip on IHP SG13G2, built in
+sg13_hv devices for a 3.0 to 3.6 V supply. A relaxation oscillator charges one cap_cmim
+capacitor from reset to a threshold, with a PTAT current in one half-period and a current
+proportional to VBE in the other. DOUT is high during the VBE half, so its duty cycle is
+
+    mu = t_VBE / (t_PTAT + t_VBE) = alpha*dVBE / (VBE + alpha*dVBE)
+
+and the capacitor, the threshold and the sheet resistance of rppd cancel. alpha = 8.4 is set
+by a mirror ratio of 3 and R2/R1 = 28/10, so that d2mu/dT2 vanishes at 27 C. A
+SystemVerilog counter measures the duty cycle against the system clock and returns a 16-bit
+mu. The temperature is T = A*mu + B, with A and B taken once from typical transistor runs
+and B trimmed per part at 27 C.
+
+## Block diagram
+
+    VDD --+---------------+--------------------------+
+          |               |                          |
+     [wt_startup] --> [wt_core: 2 x 16 npn13G2, R1, R2, both input pairs]
+          | READY         |  A, B, R2T                |
+          |        [wt_opamp x 2] --> G1, G2 --> [wt_mirror: cascoded copies, bias]
+          |                                   | I_P, I_V         | ICMP
+          |                            [wt_steer: PH selects]    |
+          |                                   | RAMP             |
+          +------> [wt_control] <-- CMP -- [wt_comparator] <-- VTH
+                      | RST, PH, PHB           ^
+                      |                  [wt_ramp: 3.6 pF cap_cmim, reset switch]
+                      | DOUT (VDDD)
+               clk -> [wt_convert: synchroniser, counter, divider] -> mu[15:0], valid, error
+
+Each block is one hand-written SPICE subcircuit in cells/. cells/wavetherm.spice holds the
+top level and wt_bias, the level at which both op-amp loops are closed.
+
+## Results
+
+All figures are from the schematic with estimated wire loads, made by `signoff sim
+signoff/wavetherm.toml BENCH --corner CORNER` on this machine. No layout is drawn yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.034 / 0.027 / 0.074 C | | | convert |
+| Trimmed reading error | 3 C | 0.040 C | 1.05 C | FF_TRIM | trim |
+| Trimmed reading error, 10 mismatch samples | 3 C | MM_TT | MM_SS | MM_FF | trim |
+| Endpoint-fit nonlinearity | 1 C | 0.108 C | | | linearity |
+| Reading change, 3.0 to 3.6 V | 1 C | 0.001 C | | | supply |
+| Core settled after a 10 us ramp | 100 us | 38.0 us | 42.0 us | 35.6 us | startup |
+| First full period after a 10 us ramp | 100 us | 14.1 us | 10.0 us | 10.6 us | startup |
+| Phase margin, PTAT loop | 55 deg | 116.5 deg | 120.2 deg | 113.1 deg | loop_ptat |
+| Phase margin, VBE-to-current loop | 55 deg | 74.1 deg | 74.1 deg | 73.4 deg | loop_vbe |
+| Supply current over one period | 150 uA | 63.1 uA | | | current |
+
+At typical the period is 12.7 us, with 0.5 uA of PTAT current and 0.7 uA of VBE current
+into 3.6 pF and a 1.0 V threshold. The comparator's dead time (slowest rise plus fall) is
+9.6 ns at tt, 8.9 ns at ss_cold and 10.8 ns at ff_hot (comparator bench), and the reset
+hold is 14.3 ns at tt (control bench). The model, logic and flow rows, and the drawn core,
+are not built yet and stand in signoff/pending with their reasons.
+
+## Running it
+
+You need the tools of this machine: ngspice 45, Icarus Verilog 13, Python 3 with numpy and
+pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command.
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. A last line of SIGNOFF
+OPEN means that everything that failed is listed in signoff/pending.
+
+Run the sensor at typical and print its readings at -40, 27 and 125 C:
+
+    make typical
+
+Run the tests (error budget, measurement scripts, counter testbench and its d_cosim build):
+
+    make test
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| make budget | prints the error budget from the kit's model and mismatch parameters |
+| make readout | reruns the typical transistor runs and rewrites benches/readout.txt (A and B) |
+| make comparator | comparator delays at both ramp slopes and its current, at each corner |
+| make control | reset hold, toggles, DOUT skew and phase overlap of the control block, at each corner |
+| make crossings | trim, start-up, loop, comparator and control benches at the crossed corners, outside CI |
+| make signoff | the whole sign-off, as CI runs it |
+
+## Conversion logic
+
+rtl/wt_convert.sv counts system-clock cycles with DOUT high and low over PERIODS whole
+periods (64 by default) and divides them into mu = floor(65536*n_high/(n_high+n_low)).
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | system clock |
+| rst_n | input | 1 | asynchronous assert, synchronous release |
+| dout | input | 1 | DOUT, through a two-flop synchroniser that resets to 1 |
+| mu | output | 16 | reading of the last good conversion |
+| valid | output | 1 | one-cycle pulse when mu updates |
+| error | output | 1 | set by a time-out or a conversion outside 5 to 40 us per period |
+
+A conversion starts only at a rising edge after a synchronised low, so a reset released
+while DOUT is high never starts mid-phase. A stuck DOUT, or a DOUT that toggles far too fast
+because VTH is missing, sets error and never gives a valid reading.
+
+## Documents
+
+doc/design_review.rst holds the design review table and the test or run that covers each
+finding. doc/failures.md keeps the design failures met so far with their causes and fixes.
+The reference for the technique is the MSc thesis "Integrating a Temperature Sensor into a
+CMOS Image Sensor" (J. Markenhof, 2015), sections 5.3 to 5.5.
