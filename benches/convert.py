@@ -25,12 +25,12 @@ def sensor_body():
                       *oscillator.transient_lines("sensor"), ".endc"])
 
 
-def counter_deck(time, voltage, vddd, stop):
-    """Replay of DOUT into the counter, with the reset released at 2 us"""
+def counter_deck(time, voltage, vddd, stop, release):
+    """Replay of DOUT into the counter, with its reset released once the sensor has settled"""
     points = " ".join(f"{t:.12e} {v:.6e}" for t, v in zip(time, voltage))
     return f"""* counter on the recorded DOUT
 VDOUT DOUT 0 PWL({points})
-VRST RST_A 0 PWL(0 0 2u 0 2.002u {vddd})
+VRST RST_A 0 PWL(0 0 {release:.6e} 0 {release + 2e-9:.6e} {vddd})
 ABRIDGE [DOUT RST_A] [DOUT_D RST_N] logic_in
 .model logic_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p
 VCTL CTL 0 0
@@ -68,7 +68,8 @@ def main(argv=None):
     oscillator.run(folder, oscillator.deck(header, netlist, sensor_body(), "convert bench, sensor"), "sensor")
     time, voltage = duty.read_wave(folder / "sensor.txt")
     keep = np.concatenate(([True], np.diff(time) > 0))
-    oscillator.run(folder, counter_deck(time[keep], voltage[keep], vddd, time[-1]), "counter")
+    release = oscillator.SETTLE - 2e-6
+    oscillator.run(folder, counter_deck(time[keep], voltage[keep], vddd, time[-1], release), "counter")
 
     counter, edge_mu, period, flag = convert.compare(*convert.read(folder / "convert.txt"), vddd / 2)
     print(f"mu_counter = {counter:.6f}")

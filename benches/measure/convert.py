@@ -16,16 +16,7 @@ PERIODS = 2
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise duty.MeasureError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise duty.MeasureError(f"{path}: unreadable ({error})") from None
-    if table.shape[1] != 5 or table.shape[0] < 10:
-        raise duty.MeasureError(f"{path}: expected time, DOUT, mu, valid and error columns, got {table.shape}")
-    return table.T
+    return duty.read_table(path, "time, DOUT, mu, valid and error columns", columns=5, rows=10).T
 
 
 def compare(time, dout, mu, valid, error, threshold, periods=PERIODS):

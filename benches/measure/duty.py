@@ -14,7 +14,8 @@ class MeasureError(RuntimeError):
     pass
 
 
-def read_wave(path):
+def read_table(path, what, columns=None, rows=10):
+    """A wrdata table, failing when it is missing, unreadable or of the wrong shape"""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -22,8 +23,14 @@ def read_wave(path):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable ({error})") from None
-    if table.shape[1] < 2 or table.shape[0] < 10:
-        raise MeasureError(f"{path}: expected time and voltage columns, got {table.shape}")
+    wrong = table.shape[1] < 2 if columns is None else table.shape[1] != columns
+    if wrong or table.shape[0] < rows:
+        raise MeasureError(f"{path}: expected {what}, got a table of shape {table.shape}")
+    return table
+
+
+def read_wave(path):
+    table = read_table(path, "time and voltage columns")
     time, voltage = table[:, 0], table[:, 1]
     if np.any(np.diff(time) < 0) or not np.all(np.isfinite(voltage)):
         raise MeasureError(f"{path}: time goes backwards or a voltage is not a number")

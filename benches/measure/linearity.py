@@ -16,16 +16,7 @@ from benches.measure import duty  # noqa: E402
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise duty.MeasureError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise duty.MeasureError(f"{path}: unreadable ({error})") from None
-    if table.shape[1] != 3 or table.shape[0] < 3:
-        raise duty.MeasureError(f"{path}: expected temperature and two currents, got {table.shape}")
-    return table.T
+    return duty.read_table(path, "temperature and two currents", columns=3, rows=3).T
 
 
 def endpoint_inl(temperature, mu):

@@ -12,22 +12,15 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+from benches.measure import duty  # noqa: E402
 
-class MeasureError(RuntimeError):
-    pass
+MeasureError = duty.MeasureError
 
 
 def read_ac(path):
     """Frequency, i(probe) and v(node) as complex arrays from one wrdata file"""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-    if table.shape[0] < 3 or table.shape[1] != 6:
-        raise MeasureError(f"{path}: expected 6 columns (f, re, im of i and of v), got {table.shape}")
+    table = duty.read_table(path, "6 columns (f, re, im of i and of v)", columns=6, rows=3)
     if not np.allclose(table[:, 0], table[:, 3]):
         raise MeasureError(f"{path}: the two vectors have different frequencies")
     return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5]

@@ -18,16 +18,7 @@ TOLERANCE = 1e-3
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise duty.MeasureError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise duty.MeasureError(f"{path}: unreadable ({error})") from None
-    if table.shape[1] != 4 or table.shape[0] < 10:
-        raise duty.MeasureError(f"{path}: expected time, DOUT, V(B) and V(A) columns, got {table.shape}")
-    return table.T
+    return duty.read_table(path, "time, DOUT, V(B) and V(A) columns", columns=4, rows=10).T
 
 
 def settle_time(time, value, tolerance=TOLERANCE, final_window=5e-6):

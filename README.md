@@ -34,16 +34,17 @@ top level and wt_bias, the level at which both op-amp loops are closed.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, made by `signoff sim
-signoff/wavetherm.toml BENCH --corner CORNER` on this machine. No layout is drawn yet.
+All figures are from the schematic with estimated wire loads, made by `signoff run
+signoff/wavetherm.toml` on this machine (the convert row by `signoff sim signoff/wavetherm.toml
+convert --corner tt`, after its reset was moved past the start-up). No layout is drawn yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.034 / 0.027 / 0.074 C | | | convert |
-| Trimmed reading error | 3 C | 0.040 C | 1.05 C | FF_TRIM | trim |
-| Trimmed reading error, 10 mismatch samples | 3 C | MM_TT | MM_SS | MM_FF | trim |
+| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.080 / 0.005 / 0.071 C | | | convert |
+| Trimmed reading error | 3 C | 0.041 C | 1.06 C | 0.71 C | trim |
+| Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.93 C | 2.02 C | 1.35 C | trim |
 | Endpoint-fit nonlinearity | 1 C | 0.108 C | | | linearity |
-| Reading change, 3.0 to 3.6 V | 1 C | 0.001 C | | | supply |
+| Reading change, 3.0 to 3.6 V | 1 C | 0.0002 C | | | supply |
 | Core settled after a 10 us ramp | 100 us | 38.0 us | 42.0 us | 35.6 us | startup |
 | First full period after a 10 us ramp | 100 us | 14.1 us | 10.0 us | 10.6 us | startup |
 | Phase margin, PTAT loop | 55 deg | 116.5 deg | 120.2 deg | 113.1 deg | loop_ptat |
@@ -53,8 +54,13 @@ signoff/wavetherm.toml BENCH --corner CORNER` on this machine. No layout is draw
 At typical the period is 12.7 us, with 0.5 uA of PTAT current and 0.7 uA of VBE current
 into 3.6 pF and a 1.0 V threshold. The comparator's dead time (slowest rise plus fall) is
 9.6 ns at tt, 8.9 ns at ss_cold and 10.8 ns at ff_hot (comparator bench), and the reset
-hold is 14.3 ns at tt (control bench). The model, logic and flow rows, and the drawn core,
-are not built yet and stand in signoff/pending with their reasons.
+hold is 14.3 ns at tt (control bench). The trimmed error is largest at the slow corner,
+where the kit's IS and rppd shifts move VBE in proportion to absolute temperature, as the
+error budget predicts. doc/crossings.md gives the runs at the crossed corners. The model,
+logic and flow rows, and the drawn core, are not built yet and stand in signoff/pending with
+their reasons.
+
+A signoff run takes about 32 minutes on 8 cores, most of it in the 33 trim runs.
 
 ## Running it
 
