@@ -1,10 +1,4 @@
-"""Whole sensor with its counter: untrimmed reading at the corner temperature
-
-The sensor runs first on its own and DOUT is recorded. The counter then runs in d_cosim
-on that record, clocked at 500 MHz with two periods per conversion. The Icarus shim of
-d_cosim cannot step back in time, and the sensor's transient rejects time steps, so the
-two cannot share one run.
-"""
+"""Whole sensor with its counter: untrimmed reading at the corner temperature"""
 import argparse
 import os
 import sys
@@ -65,6 +59,8 @@ def main(argv=None):
         raise oscillator.BenchError(f"{VVP} is missing: run make cosim")
     folder = Path(args.folder)
 
+    # Record DOUT, then replay it into the counter in a second run
+    # The Icarus shim of d_cosim cannot step back in time, and the sensor's run rejects time steps.
     oscillator.run(folder, oscillator.deck(header, netlist, sensor_body(), "convert bench, sensor"), "sensor")
     time, voltage = duty.read_wave(folder / "sensor.txt")
     keep = np.concatenate(([True], np.diff(time) > 0))

@@ -1,8 +1,4 @@
-"""Whole-sensor transient runs for the command benches
-
-Writes one ngspice deck around the top level, with the corner's header and the cells that
-signoff supplies, runs it, and returns the DOUT waveform of each run.
-"""
+"""Whole-sensor transient runs for the command benches"""
 import os
 import re
 import subprocess

@@ -1,8 +1,4 @@
-"""Conversion constants A and B from typical transistor runs
-
-Runs the whole sensor at typical over six temperatures in one ngspice session, fits
-T = A*mu + B by least squares to the edge-time duty cycles, and writes benches/readout.txt.
-"""
+"""Conversion constants A and B from typical transistor runs"""
 import os
 import sys
 import tempfile

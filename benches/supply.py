@@ -1,8 +1,4 @@
-"""Reading change between 3.0 and 3.6 V supply
-
-One ngspice session runs the whole sensor at both supplies at the corner's temperature
-and reads mu from DOUT edge times at each.
-"""
+"""Reading change between 3.0 and 3.6 V supply"""
 import argparse
 import os
 import sys

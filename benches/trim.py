@@ -1,8 +1,4 @@
-"""Trimmed reading error at -40 and 125 C
-
-One ngspice session runs the whole sensor at -40, 27 and 125 C, so a mismatch sample keeps
-its draw at all three. The reading is trimmed at 27 C by its intercept alone.
-"""
+"""Trimmed reading error at -40 and 125 C"""
 import argparse
 import math
 import os
@@ -39,6 +35,7 @@ def main(argv=None):
     header, netlist = oscillator.environment_files()
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     slope, intercept = duty.load_readout(READOUT)
+    # Run all three temperatures in one session so that a mismatch sample keeps its draw
     log = oscillator.run(args.folder, oscillator.deck(header, netlist, body(TEMPERATURES), "trim bench"), "trim")
 
     found = draws(log)

@@ -1,8 +1,4 @@
-"""Kit parameters for the error budget
-
-Every figure used by the budget is read here from the SG13G2 ngspice model files, so a
-change of kit shows up in the budget. A missing or unreadable parameter raises KitError.
-"""
+"""Kit parameters for the error budget"""
 import os
 import re
 from dataclasses import dataclass

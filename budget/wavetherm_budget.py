@@ -1,8 +1,4 @@
-"""wavetherm error budget
-
-Works out each error source of the duty-cycle reading from the kit's model and mismatch
-parameters, after a plain offset trim at 27 C, and prints the table with its totals.
-"""
+"""wavetherm error budget"""
 import math
 import sys
 from dataclasses import dataclass, replace

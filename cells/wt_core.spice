@@ -1,9 +1,9 @@
 * wavetherm bipolar core
+.subckt wt_core VSS A B R2T T1 D1X D1Y T2 D2X D2Y
 * QA and QB are 16 unit npn13G2 each, one instance per unit so that every unit gets its own IS draw.
 * R1 is 10 and R2 is 28 equal rppd segments, so alpha = (1/2)/(1/6) * 28/10 = 8.4.
 * Self-heating is off in every unit (selft=0). The kit's thermal node returns NaN in the
 * operating point of the whole sensor, and a unit dissipates under 0.5 uW, less than 10 mK.
-.subckt wt_core VSS A B R2T T1 D1X D1Y T2 D2X D2Y
 
 * group A, 8 uA in 16 units
 XQA1 A A VSS VSS npn13G2 Nx=1 selft=0

@@ -1,6 +1,6 @@
 * wavetherm cascoded current mirror bank
-* G1 is op-amp 1's output, G2 op-amp 2's. Every matched unit is its own instance.
 .subckt wt_mirror VDD VSS G1 G2 VC VBN VBP A B IP IV R2T ICMP
+* G1 is op-amp 1's output, G2 op-amp 2's. Every matched unit is its own instance.
 
 * core branch A, 16 units of 0.5 uA
 XMA1 NA G1 VDD VDD sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,7 +1,7 @@
 * wavetherm two-stage Miller op-amp, less its input pair
+.subckt wt_opamp VDD VSS VBP T DX DY OUT
 * The PMOS input pair sits in wt_core. DX is the drain of the pair device whose gate is the
 * inverting input, DY the other one, so OUT rises when the DY-side gate rises.
-.subckt wt_opamp VDD VSS VBP T DX DY OUT
 
 * tail, 2 uA from two 1 uA VBP units
 XMT1 T VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; bias unit

@@ -1,8 +1,8 @@
 * wavetherm start-up and ready
+.subckt wt_startup VDD VSS G1 VC VBN READY
 * A weak pull-up holds node S high while the core is off, so the injectors pull G1 and the
 * cascode gate VC down and current flows. Once VBN rises, the 0.5 uA sink wins, S falls, the injector turns off and
 * READY rises. Only the pull-up's trickle remains.
-.subckt wt_startup VDD VSS G1 VC VBN READY
 
 * sense
 XMPU1 S VSS P1 VDD sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; three in series, weak against the sink

@@ -1,7 +1,7 @@
 * wavetherm current steering
+.subckt wt_steer VDD VSS IP IV PH PHB RAMP DUMP
 * PH is high in the VBE half. Both currents flow at all times, one into RAMP and the other
 * into DUMP, which a diode holds near the middle of the ramp.
-.subckt wt_steer VDD VSS IP IV PH PHB RAMP DUMP
 
 * PTAT current, to the ramp while PH is low
 XSP1 RAMP PH IP VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; small, for little charge injection

@@ -1,9 +1,4 @@
-"""Counter reading against the edge-time duty cycle
-
-Reads convert.txt (time, DOUT, mu, valid, error) that the convert bench writes, takes the
-counter's mu at its first valid pulse, and the duty cycle from DOUT edge times over the
-same periods, which end at the last rising edge before that pulse.
-"""
+"""Counter reading against the edge-time duty cycle"""
 import sys
 from pathlib import Path
 
@@ -20,7 +15,10 @@ def read(path):
 
 
 def compare(time, dout, mu, valid, error, threshold, periods=PERIODS):
-    """Counter mu, edge-time mu over the counted periods, and the error flag"""
+    """Counter mu at its first valid pulse, edge-time mu over the periods it counted, error flag
+
+    The counted periods end at the last rising edge of DOUT before the valid pulse.
+    """
     pulses = np.nonzero((valid[1:] > 0.5) & (valid[:-1] <= 0.5))[0]
     if len(pulses) == 0:
         raise duty.MeasureError("the counter never gave a valid reading")

@@ -1,9 +1,4 @@
-"""Duty cycle of DOUT from its edge times
-
-DOUT is high during the VBE half, so mu is the high time over whole periods, counted from
-one rising edge to a later one. Edge times come from linear interpolation of a wrdata file
-(time, voltage) at half the logic supply.
-"""
+"""Duty cycle of DOUT from its edge times"""
 import math
 from pathlib import Path
 

@@ -1,9 +1,4 @@
-"""Endpoint-fit nonlinearity of mu from the steered currents
-
-Reads linearity.txt (temperature, I(VP), I(VV)) that the linearity deck writes. mu is the
-PTAT current over the sum of both, and the line through the two end points turns it into a
-temperature. Prints the largest departure from that line in C.
-"""
+"""Endpoint-fit nonlinearity of mu from the steered currents"""
 import argparse
 import os
 import sys

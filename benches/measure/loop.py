@@ -1,9 +1,4 @@
-"""Loop gain and phase margin from a Tian probe
-
-The deck runs two AC analyses with the probe's voltage source and then its current source
-switched on, and writes i(probe) and v(node) of each with wrdata into voltage.txt and
-current.txt. Prints the phase margin, the crossover frequency and the DC loop gain.
-"""
+"""Loop gain and phase margin from a Tian probe"""
 import argparse
 import math
 import os

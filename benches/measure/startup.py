@@ -1,9 +1,4 @@
-"""Start-up times from the 10 us supply ramp
-
-Reads startup.txt (time, DOUT, V(B), V(A)) that the startup deck writes. The core has
-settled once V(B) stays within TOLERANCE of its value at the end of the run and the op-amp
-holds A and B together. The first full oscillator period ends at DOUT's second rising edge.
-"""
+"""Start-up times from the 10 us supply ramp"""
 import argparse
 import os
 import sys
