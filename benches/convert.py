@@ -1,5 +1,4 @@
 """Whole sensor with its counter: untrimmed reading at the corner temperature"""
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -48,9 +47,7 @@ wrdata convert.txt v(dout) v(mu_a) v(valid_a) v(err_a)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
+    args = duty.arguments(__doc__, argv)
     header, netlist = oscillator.environment_files()
     temperature = float(os.environ["SIGNOFF_TEMP"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
@@ -80,8 +77,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (oscillator.BenchError, duty.MeasureError, KeyError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    duty.command(main, (oscillator.BenchError, KeyError,))

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import oscillator  # noqa: E402
+from benches.measure import duty  # noqa: E402
 
 TEMPERATURES = (-40.0, -10.0, 27.0, 60.0, 90.0, 125.0)
 
@@ -38,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except oscillator.BenchError as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    duty.command(main, (oscillator.BenchError,))

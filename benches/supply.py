@@ -1,5 +1,4 @@
 """Reading change between 3.0 and 3.6 V supply"""
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -19,9 +18,7 @@ def body():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
+    args = duty.arguments(__doc__, argv)
     header, netlist = oscillator.environment_files()
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     slope, intercept = duty.load_readout(oscillator.ROOT / "benches/readout.txt")
@@ -37,8 +34,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (oscillator.BenchError, duty.MeasureError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    duty.command(main, (oscillator.BenchError,))

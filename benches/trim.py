@@ -1,5 +1,4 @@
 """Trimmed reading error at -40 and 125 C"""
-import argparse
 import math
 import os
 import re
@@ -29,9 +28,7 @@ def draws(log):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
+    args = duty.arguments(__doc__, argv)
     header, netlist = oscillator.environment_files()
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     slope, intercept = duty.load_readout(READOUT)
@@ -62,8 +59,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (oscillator.BenchError, duty.MeasureError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    duty.command(main, (oscillator.BenchError,))

@@ -1,7 +1,7 @@
 """wavetherm error budget"""
 import math
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -185,7 +185,6 @@ def budget(npn=None, passives=None, mos=None, design=Design()):
     sigma = sigmas(npn, passives, mos, design)
     baseline = trimmed_error(sensor, Shift(), slope, intercept)
     error = lambda shift: [value - base for value, base in zip(trimmed_error(sensor, shift, slope, intercept), baseline)]
-    rows = []
 
     # random terms, 3 sigma, worse sign of each end
     random = {

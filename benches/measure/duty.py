@@ -1,5 +1,8 @@
 """Duty cycle of DOUT from its edge times"""
+import argparse
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -107,3 +110,21 @@ def load_readout(path):
     if {"slope", "intercept"} - values.keys():
         raise MeasureError(f"{path}: needs slope and intercept")
     return values["slope"], values["intercept"]
+
+
+def arguments(description, argv=None, **extra):
+    """Command line of a measurement: the run folder, signoff's by default"""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    for name, settings in extra.items():
+        parser.add_argument(f"--{name}", **settings)
+    return parser.parse_args(argv)
+
+
+def command(main, errors=()):
+    """Run main, and on a failure print it and exit 1 so that the run counts as failed"""
+    try:
+        sys.exit(main())
+    except (MeasureError, *errors) as error:
+        print(f"error: {error}")
+        sys.exit(1)

@@ -1,6 +1,4 @@
 """Endpoint-fit nonlinearity of mu from the steered currents"""
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -26,9 +24,7 @@ def endpoint_inl(temperature, mu):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
+    args = duty.arguments(__doc__, argv)
     temperature, ptat, vbe = read(Path(args.folder) / "linearity.txt")
     ptat, vbe = np.abs(ptat), np.abs(vbe)
     mu = ptat / (ptat + vbe)
@@ -40,8 +36,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except duty.MeasureError as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    duty.command(main)

@@ -1,7 +1,5 @@
 """Loop gain and phase margin from a Tian probe"""
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -55,10 +53,7 @@ def margin(frequency, gain):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--prefix", default="")
-    args = parser.parse_args(argv)
+    args = duty.arguments(__doc__, argv, prefix={"default": ""})
     folder = Path(args.folder)
     print(f"reading Tian probe runs in {folder}")
     frequency, gain = tian_gain(read_ac(folder / f"{args.prefix}voltage.txt"), read_ac(folder / f"{args.prefix}current.txt"))
@@ -70,8 +65,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    duty.command(main)

@@ -1,5 +1,4 @@
 """Start-up times from the 10 us supply ramp"""
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -34,9 +33,7 @@ def first_period_end(time, dout, threshold):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
+    args = duty.arguments(__doc__, argv)
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     time, dout, node_b, node_a = read(Path(args.folder) / "startup.txt")
     core = max(settle_time(time, node_b), settle_time(time, node_b - node_a))
@@ -46,8 +43,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except duty.MeasureError as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    duty.command(main)
