@@ -8,8 +8,8 @@ XMT1 T VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMT2 T VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; bias unit
 
 * mirror load, 600 um2 each so its offset stays below the pair's
-XMLX DX DX VSS VSS sg13_hv_nmos w=12u l=50u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMLY DY DX VSS VSS sg13_hv_nmos w=12u l=50u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMLX DX DX VSS VSS sg13_hv_nmos w=12u l=50u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 12x50 um, long L keeps its gm and offset low
+XMLY DY DX VSS VSS sg13_hv_nmos w=12u l=50u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; matches XMLX
 
 * second stage, 4 uA
 XMS OUT DY VSS VSS sg13_hv_nmos w=9.6u l=10u ng=1 as=3.264p ad=3.264p ps=19.88u pd=19.88u ; 4x the load W/L at 4x its current, short L keeps DY light

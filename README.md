@@ -60,7 +60,7 @@ error budget predicts. doc/crossings.md gives the runs at the crossed corners. T
 logic and flow rows, and the drawn core, are not built yet and stand in signoff/pending with
 their reasons.
 
-A signoff run takes about 32 minutes on 8 cores, most of it in the 33 trim runs.
+A signoff run takes 22 to 32 minutes on 8 cores, most of it in the 33 trim runs.
 
 ## Running it
 
