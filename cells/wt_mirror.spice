@@ -55,9 +55,14 @@ XMN1 NN G1 VDD VDD sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMCN VBN VC NN VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode, 1 unit wide
 XMNB VBN VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long L for a quiet VBN
 
-* cascode bias, a quarter-size diode sets VC one overdrive below the units' gates
-XMNC VC VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; 0.5 uA
-XMPC VC VC VDD VDD sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; W/L a quarter of a unit
+* cascode bias, VC one NMOS VGS above ground
+* VC is taken from ground, not from VDD. The degenerated VBE units need about 0.3 V more drain
+* room than the G1 units, and a VDD-referred diode long enough for them moved VC by 0.7 V over
+* temperature.
+XMNC NT VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; VBN unit, 0.5 uA
+XMPT NT NT VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; turn-around diode, not matched to the units
+XMPC VC NT VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; copy of XMPT
+XMND VC VC VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; same W/L as XMNB, so VC sits near VBN
 
 * PMOS bias VBP, 1 uA for the op-amp and comparator units
 XMNP1 VBP VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.5 uA

@@ -12,8 +12,8 @@ XMSN1 S VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMSN2 S VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMSN1
 
 * injector
-* The cascode gate is pulled down too. Its bias diode carries current only once the core runs,
-* so with G1 alone the cascodes stay off and the core rests at zero current.
+* The cascode gate is pulled down too, so the cascodes conduct before their bias diode
+* carries current.
 XMIN G1 S VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; a few uA, pulls G1 down
 XMIC VC S VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; same, opens the cascodes
 
