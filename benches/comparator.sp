@@ -1,10 +1,23 @@
 wt_comparator delay and supply current
+.include $ROOT/cells/wt_core.spice
+.include $ROOT/cells/wt_opamp.spice
+.include $ROOT/cells/wt_mirror.spice
+.include $ROOT/cells/wt_startup.spice
 .include $ROOT/cells/wt_comparator.spice
+.include $ROOT/cells/wavetherm.spice
 
-* Supplies and bias
+* Supplies
+* The comparator has its own supply branch so that its current is measured apart from the bias.
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 2u
+Vcomparator vdd_comparator vdd 0
 Vmid mid 0 {vdd/2}
+
+* Bias from the sensor's own bias block
+* Both loops are closed and the steered copies sit at mid-ramp, so ICMP is what the comparator gets in the sensor.
+Xbias vdd 0 g1 g1 g2 g2 ip iv icmp ready wt_bias
+Vicmp ibias icmp 0
+Vptat ip 0 0.55
+Vvbe iv 0 0.55
 
 * Threshold from a high-impedance reference
 Vth threshold 0 1.0
@@ -15,7 +28,7 @@ Rth threshold inn 10k
 Vramp ramp 0 pwl(0 0 1u 0 23u 1.1 23.005u 0 24u 0 27.666667u 1.1 27.671667u 0 28.5u 0)
 Rreset ramp inp 100
 
-Xcomparator vdd 0 inp inn ibias out wt_comparator
+Xcomparator vdd_comparator 0 inp inn ibias out wt_comparator
 
 * Load with the next stage input and its wire
 XMnext_n next out 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -23,7 +36,7 @@ XMnext_p next out vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.6
 Cwire out 0 20f
 
 .control
-save v(inp) v(inn) v(out) v(mid) vdd#branch
+save v(inp) v(inn) v(out) v(mid) vcomparator#branch vicmp#branch
 echo "comparator: transient over both ramps"
 tran 1n 28.5u 0 1n
 
@@ -38,6 +51,7 @@ let t_in_fall_fast = -1
 let t_out_fall_fast = -1
 let i_idle = 1
 let v_out_idle = -10
+let i_bias = 1
 
 * Find the crossings of each ramp and its reset
 * Every delay runs from INP crossing INN to OUT crossing half the supply.
@@ -51,8 +65,9 @@ meas tran t_in_fall_fast when v(inp)=v(inn) fall=1 td=27.6u > /dev/null
 meas tran t_out_fall_fast when v(out)=v(mid) fall=1 td=27.6u > /dev/null
 
 * Average the supply current while the slow ramp is low
-meas tran i_idle avg i(vdd) from=5u to=15u > /dev/null
+meas tran i_idle avg i(vcomparator) from=5u to=15u > /dev/null
 meas tran v_out_idle max v(out) from=5u to=15u > /dev/null
+meas tran i_bias avg i(vicmp) from=5u to=15u > /dev/null
 
 * Report every measure that did not run
 let failures = 0
@@ -65,6 +80,13 @@ end
 if i_idle gt 0
   echo "failed: i_idle"
   let failures = failures + 1
+end
+if i_bias gt 0
+  echo "failed: i_bias"
+  let failures = failures + 1
+else
+  let icmp_ua = -i_bias * 1e6
+  print icmp_ua
 end
 if v_out_idle lt -5
   echo "failed: v_out_idle"

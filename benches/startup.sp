@@ -19,8 +19,8 @@ CSYNC DOUT 0 10f
 
 .control
 set wr_singlescale
-save v(dout) v(xdut.xbias.b) v(xdut.xbias.a)
-tran 10n 120u 0 20n
-wrdata startup.txt v(dout) v(xdut.xbias.b) v(xdut.xbias.a)
+save v(dout)
+tran 10n 200u 0 20n
+wrdata startup.txt v(dout)
 .endc
 .end

@@ -11,14 +11,33 @@ from benches.measure import duty  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 READOUT = oscillator.ROOT / "benches/readout.txt"
-DRAW = "@q.xdut.xbias.xcore.xqa1.qnpn13g2[area]"
+CORE_PATH = "xdut.xbias.xcore"
 
 
-def body(temperatures):
-    lines = [oscillator.circuit(), ".control", "set wr_singlescale"]
+def probe_unit(netlist):
+    """Area-factor probe of the first npn13G2 unit of wt_core in the netlist given
+
+    An extracted core names its units in its own way, so the name is read from the netlist.
+    """
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "wt_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1].lower() == "x" and any(word.lower() == "npn13g2" for word in words[1:]):
+            return f"@q.{CORE_PATH}.{words[0].lower()}.qnpn13g2[area]"
+    raise oscillator.BenchError(f"{netlist} holds no npn13G2 unit in a wt_core subcircuit")
+
+
+def body(temperatures, draw, vth=1.0):
+    lines = [oscillator.circuit(vth=vth), ".control", "set wr_singlescale"]
     for temperature in temperatures:
         label = f"t{temperature:+.0f}".replace("+", "p").replace("-", "m")
-        lines += [f"set temp = {temperature}", *oscillator.transient_lines(label), f"print {DRAW}", "reset"]
+        lines += [f"set temp = {temperature}", *oscillator.transient_lines(label), f"print {draw}", "reset"]
     return "\n".join(lines + [".endc"])
 
 
@@ -31,9 +50,12 @@ def main(argv=None):
     args = duty.arguments(__doc__, argv)
     header, netlist = oscillator.environment_files()
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    vth = float(os.environ.get("SIGNOFF_VTH", "1.0"))
     slope, intercept = duty.load_readout(READOUT)
     # Run all three temperatures in one session so that a mismatch sample keeps its draw
-    log = oscillator.run(args.folder, oscillator.deck(header, netlist, body(TEMPERATURES), "trim bench"), "trim")
+    draw = probe_unit(netlist)
+    print(f"mismatch probe {draw}")
+    log = oscillator.run(args.folder, oscillator.deck(header, netlist, body(TEMPERATURES, draw, vth), "trim bench"), "trim")
 
     found = draws(log)
     if len(found) != len(TEMPERATURES):

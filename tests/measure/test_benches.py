@@ -5,26 +5,56 @@ import pytest
 from benches.measure import convert, duty, linearity, startup
 
 
-def test_settle_time_of_known_exponential():
-    time = np.linspace(0, 100e-6, 20001)
-    value = 0.7 * (1 - np.exp(-time / 5e-6))
-    # within 1 mV of 0.7 V after 5 us * ln(700)
-    assert startup.settle_time(time, value) == pytest.approx(5e-6 * np.log(700), rel=0.01)
-    assert startup.settle_time(time, 2 * value) == pytest.approx(5e-6 * np.log(1400), rel=0.01)
+def settling_wave(count=40, length=13e-6, mu_final=0.4, mu_step=0.05, length_step=0.2, start=12e-6):
+    """DOUT whose mu and period settle exponentially, and each period's start"""
+    starts, points = [], [(0.0, 0.0)]
+    now = start
+    for k in range(count):
+        period = length * (1 + length_step * np.exp(-k / 3))
+        mu = mu_final + mu_step * np.exp(-k / 4)
+        starts.append(now)
+        fall = now + mu * period
+        points += [(now, 0.0), (now + 1e-9, 1.2), (fall, 1.2), (fall + 1e-9, 0.0)]
+        now += period
+    points += [(now, 0.0), (now + 1e-9, 1.2), (now + 2e-6, 1.2)]
+    time, dout = np.array(points).T
+    return time, dout, np.array(starts)
 
 
-def test_settle_fails_when_still_moving():
-    time = np.linspace(0, 100e-6, 2001)
+def first_within(values, tolerance):
+    """Index from which every value lies within tolerance of the last one"""
+    inside = np.abs(values - values[-1]) <= tolerance
+    return next(k for k in range(len(values)) if inside[k:].all())
+
+
+def test_startup_of_known_settling():
+    time, dout, starts = settling_wave()
+    core, oscillator = startup.startup_times(time, dout, 0.6, 730.0)
+    mu = 0.4 + 0.05 * np.exp(-np.arange(40) / 4)
+    assert core == pytest.approx(starts[first_within(mu, 0.1 / 730.0)], abs=1e-9)
+    # a slope twice as large halves the tolerance in mu and settles later
+    core_steep, _ = startup.startup_times(time, dout, 0.6, 1460.0)
+    assert core_steep == pytest.approx(starts[first_within(mu, 0.05 / 730.0)], abs=1e-9)
+    assert core_steep > core
+
+
+def test_oscillator_waits_for_the_period():
+    time, dout, starts = settling_wave(mu_step=0.0, length_step=0.5)
+    core, oscillator = startup.startup_times(time, dout, 0.6, 730.0)
+    lengths = 13e-6 * (1 + 0.5 * np.exp(-np.arange(40) / 3))
+    assert core == pytest.approx(starts[0], abs=1e-9)
+    assert oscillator == pytest.approx(starts[first_within(lengths, 0.02 * 13e-6)], abs=1e-9)
+
+
+def test_startup_fails_when_still_moving_or_stalled():
+    time, dout, _ = settling_wave(count=12)
     with pytest.raises(duty.MeasureError):
-        startup.settle_time(time, time * 1e3)
-
-
-def test_first_period_ends_at_second_rise():
-    time = np.linspace(0, 60e-6, 60001)
-    dout = np.where((time > 20e-6) & (((time - 20e-6) % 13e-6) < 5e-6), 1.2, 0.0)
-    assert startup.first_period_end(time, dout, 0.6) == pytest.approx(33e-6, abs=2e-9)
+        startup.startup_times(time, dout, 0.6, 730.0)
+    time, dout, _ = settling_wave(count=2)
     with pytest.raises(duty.MeasureError):
-        startup.first_period_end(time, np.zeros_like(time), 0.6)
+        startup.startup_times(time, dout, 0.6, 730.0)
+    with pytest.raises(duty.MeasureError):
+        startup.startup_times(time, np.zeros_like(time), 0.6, 730.0)
 
 
 def test_inl_of_known_bow():
