@@ -6,7 +6,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget test typical readout comparator control crossings signoff clean
+.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control crossings signoff clean
 
 all: cosim
 
@@ -22,6 +22,10 @@ rtl-test:
 
 budget:
 	$(PYTHON) budget/wavetherm_budget.py
+
+# operating-point ratios and delays of every corner, written to budget/measured.toml
+budget-inputs:
+	$(PYTHON) budget/collect.py
 
 test: cosim
 	$(PYTHON) -m pytest -v

@@ -1,13 +1,13 @@
 """wavetherm error budget"""
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent))
-from budget import kit
+from budget import inputs, kit
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
@@ -28,15 +28,19 @@ class Design:
     k_vbe: float = 1 / 6             # steered VBE copy over I_V
     pair1_area: float = 36 * 36      # um2, op-amp 1 input devices
     load1_area: float = 12 * 50      # um2, op-amp 1 loads
-    load_gm_ratio: float = 0.5       # gm of a load over gm of a pair device, long-L loads
+    load_gm_ratio: float = 0.9       # gm of a load over gm of a pair device, operating point at typical
     pair2_area: float = 8 * 10       # um2, op-amp 2 input devices
     mirror_unit_area: float = 4 * 20 # um2, PMOS mirror unit
-    mirror_gm_over_id: float = 12.0  # 1/V, unit in moderate inversion
-    vbe_degeneration: float = 3.6    # gm*Ru of a degenerated VBE unit
-    dead_fraction: float = 0.002     # dead time per half over the period
+    mirror_gm_over_id: float = 5.0   # 1/V, mirror unit, operating point at typical
+    vbe_gm_over_id: float = 1.2      # 1/V, degenerated VBE unit, operating point at typical
+    dead_s: float = 20e-9            # dead time per half, comparator, reset and hold
+    skew_s: float = 1e-9             # DOUT rise delay less fall delay
+    ramp_farad: float = 3.6e-12      # cap_cmim w=49u l=49u (wt_ramp)
+    vth: float = 1.0                 # V, ramp threshold of the benches
+    vth_low: float = 0.8             # V, lowest threshold of the port range
+    clock_hz: float = 200e6          # default counter clock
     opamp_gain_db: float = 80.0      # DC gain of op-amp 1
     g1_swing: float = 0.6            # V, op-amp 1 output movement over -40 to 125 C
-    counts: int = 10000              # counter counts per conversion (convert bench)
 
     @property
     def alpha(self):
@@ -52,7 +56,8 @@ class Shift:
     offset1: float = 0.0        # V, op-amp 1 input offset (adds to dVBE)
     offset2: float = 0.0        # V, op-amp 2 input offset (adds to VBE)
     gain: float = 0.0           # relative error of the steered current ratio
-    dead: float = 0.0           # dead time per half over the period
+    dead: float = 0.0           # s, dead time added to each half
+    skew: float = 0.0           # s, added to the high half alone
     series: bool = False        # emitter and base resistance
     beta: bool = False          # finite current gain of the diode-connected units
     leakage: bool = False       # collector-substrate leakage at temperature
@@ -104,8 +109,8 @@ class Sensor:
             voltage += current * (self.npn.emitter_ohm + self.npn.base_ohm * (current - collector) / current)
         return voltage
 
-    def point(self, celsius, shift=Shift()):
-        """Core currents and the duty cycle at one temperature"""
+    def currents(self, celsius, shift=Shift()):
+        """Steered PTAT and VBE currents at one temperature"""
         d = self.design
         r1 = self.r1 * (1 + shift.sheet)
         r2 = r1 * d.r2_segments / d.r1_segments
@@ -120,8 +125,21 @@ class Sensor:
         i_ptat = d.k_ptat * current_b * (1 + shift.gain)
         i_vbe = d.k_vbe * (vbe_a + shift.offset2) / r2 * d.k_ptat / d.k_ptat
         i_vbe *= self.alpha / d.alpha
-        mu = i_ptat / (i_ptat + i_vbe)
-        return mu + shift.dead * (1 - 2 * mu) / (1 + 2 * shift.dead)
+        return i_ptat, i_vbe
+
+    def period(self, celsius, vth=None, shift=Shift()):
+        i_ptat, i_vbe = self.currents(celsius, shift)
+        charge = self.design.ramp_farad * (self.design.vth if vth is None else vth)
+        return charge / i_ptat + charge / i_vbe
+
+    def point(self, celsius, shift=Shift()):
+        """Duty cycle at one temperature, DOUT high in the VBE half"""
+        i_ptat, i_vbe = self.currents(celsius, shift)
+        if not (shift.dead or shift.skew):
+            return i_ptat / (i_ptat + i_vbe)
+        charge = self.design.ramp_farad * self.design.vth
+        ptat_half, vbe_half = charge / i_ptat + shift.dead, charge / i_vbe + shift.dead + shift.skew
+        return vbe_half / (ptat_half + vbe_half)
 
 
 def readout(sensor, temperatures):
@@ -156,6 +174,15 @@ def curvature_alpha(npn, passives, design=Design()):
     return (low + high) / 2
 
 
+CORNERS = {
+    "tt": ("typ", "typ"),
+    "ss_cold": ("wcs", "wcs"),
+    "ff_hot": ("bcs", "bcs"),
+    "ss_cold_res_low": ("wcs", "bcs"),
+    "ff_hot_res_high": ("bcs", "wcs"),
+}
+
+
 def sigmas(npn, passives, mos, design=Design()):
     """One-sigma random perturbations from the kit's mismatch parameters"""
     group = npn.area_sigma / math.sqrt(design.units)
@@ -164,9 +191,9 @@ def sigmas(npn, passives, mos, design=Design()):
     offset1 = math.hypot(pair1, load1)
     offset2 = math.hypot(mos.pmos_avt / math.sqrt(design.pair2_area) * math.sqrt(2),
                          mos.nmos_avt / math.sqrt(design.load1_area) * math.sqrt(2) * design.load_gm_ratio)
-    unit = mos.pmos_avt / math.sqrt(design.mirror_unit_area) * design.mirror_gm_over_id
-    ptat_copy = unit * math.sqrt(1 + 1 / 2)
-    vbe_copy = unit / (1 + design.vbe_degeneration) * math.sqrt(1 + 1 / 6)
+    unit = mos.pmos_avt / math.sqrt(design.mirror_unit_area)
+    ptat_copy = unit * design.mirror_gm_over_id * math.sqrt(1 + 1 / 2)
+    vbe_copy = unit * design.vbe_gm_over_id * math.sqrt(1 + 1 / 6)
     resistors = passives.rppd_sigma * math.sqrt(1 / design.r1_segments + 1 / design.r2_segments)
     return {"group": group, "offset1": offset1, "offset2": offset2,
             "ratio": math.sqrt(ptat_copy ** 2 + vbe_copy ** 2 + resistors ** 2)}
@@ -177,16 +204,22 @@ def worst(errors):
     return max(errors, key=abs)
 
 
-def budget(npn=None, passives=None, mos=None, design=Design()):
-    npn, passives, mos = npn or kit.npn(), passives or kit.passives(), mos or kit.mos()
-    sensor = Sensor(npn, passives, design)
-    temperatures = np.arange(ENDS[0], ENDS[1] + 0.1, 5.0)
-    slope, intercept = readout(sensor, temperatures)
-    sigma = sigmas(npn, passives, mos, design)
-    baseline = trimmed_error(sensor, Shift(), slope, intercept)
-    error = lambda shift: [value - base for value, base in zip(trimmed_error(sensor, shift, slope, intercept), baseline)]
+def corner_design(design, measured, corner):
+    """The design with the operating-point ratios and delays measured at one corner"""
+    if measured is None:
+        return design
+    values = measured.corner(corner)
+    return replace(design, load_gm_ratio=values["load_gm_ratio"], mirror_gm_over_id=values["unit_gm_over_id"],
+                   vbe_gm_over_id=values["vbe_unit_gm_over_id"], dead_s=values["dead_ns"] * 1e-9,
+                   skew_s=abs(values["skew_ns"]) * 1e-9)
 
-    # random terms, 3 sigma, worse sign of each end
+
+def corner_budget(npn, passives, mos, design, corner, slope, intercept, baseline):
+    """Every term of the budget at one corner, in K after trim"""
+    hbt, res = CORNERS[corner]
+    sensor = Sensor(npn, passives, design)
+    sigma = sigmas(npn, passives, mos, design)
+    error = lambda shift: [value - base for value, base in zip(trimmed_error(sensor, shift, slope, intercept), baseline)]
     random = {
         "npn13G2 IS mismatch, 2 x 16 units": worst(error(Shift(is_a=-3 * sigma["group"] / math.sqrt(2),
                                                                 is_b=3 * sigma["group"] / math.sqrt(2)))),
@@ -194,48 +227,76 @@ def budget(npn=None, passives=None, mos=None, design=Design()):
         "op-amp 2 offset": worst(error(Shift(offset2=3 * sigma["offset2"]))),
         "mirror, steering and R2/R1 ratios": worst(error(Shift(gain=3 * sigma["ratio"]))),
     }
-
-    # process corners, the kit's pairs and both crossings
-    process = {}
-    for hbt in ("wcs", "bcs"):
-        for res in ("wcs", "bcs"):
-            shift = Shift(is_a=npn.is_corner[hbt] - 1, is_b=npn.is_corner[hbt] - 1,
-                          sheet=passives.rppd_sheet[res] / passives.rppd_sheet["typ"] - 1)
-            process[f"hbt {hbt}, res {res}"] = worst(error(shift))
-
-    # systematic terms
+    corner_shift = Shift(is_a=npn.is_corner[hbt] - 1, is_b=npn.is_corner[hbt] - 1,
+                         sheet=passives.rppd_sheet[res] / passives.rppd_sheet["typ"] - 1)
+    process = worst(error(corner_shift))
+    shortest = min(sensor.period(t, design.vth_low, corner_shift) for t in np.arange(ENDS[0], ENDS[1] + 0.1, 5.0))
     systematic = {
-        f"dead time at {design.dead_fraction:.1%} of the period": worst(error(Shift(dead=design.dead_fraction))),
+        "dead time per half": worst(error(Shift(dead=design.dead_s))),
+        "DOUT skew": max(worst(error(Shift(skew=design.skew_s))), worst(error(Shift(skew=-design.skew_s))), key=abs),
         "curvature left after alpha": worst(baseline),
         "finite beta": worst(error(Shift(beta=True))),
         "series resistance": worst(error(Shift(series=True))),
         "hot collector leakage": worst(error(Shift(leakage=True))),
         f"finite op-amp gain, {design.opamp_gain_db:.0f} dB": worst(error(Shift(opamp_gain=design.opamp_gain_db))),
-        f"counter quantization, {design.counts} counts": slope / design.counts,
+        f"counter, period locked to {design.clock_hz / 1e6:.0f} MHz": abs(slope) / (design.clock_hz * shortest),
     }
     random_total = math.sqrt(sum(value ** 2 for value in random.values()))
-    systematic_rest = sum(abs(value) for value in systematic.values())
+    total = abs(process) + sum(abs(value) for value in systematic.values()) + random_total
+    return {"random": random, "random_total": random_total, "process": process, "systematic": systematic,
+            "total": total, "shortest_period": shortest, "design": design}
+
+
+def budget(npn=None, passives=None, mos=None, design=Design(), measured=None):
+    npn, passives, mos = npn or kit.npn(), passives or kit.passives(), mos or kit.mos()
+    sensor = Sensor(npn, passives, design)
+    slope, intercept = readout(sensor, np.arange(ENDS[0], ENDS[1] + 0.1, 5.0))
+    baseline = trimmed_error(sensor, Shift(), slope, intercept)
+    corners = {corner: corner_budget(npn, passives, mos, corner_design(design, measured, corner), corner, slope,
+                                     intercept, baseline) for corner in CORNERS}
     return {"alpha_design": design.alpha, "alpha_zero_curvature": curvature_alpha(npn, passives, design),
-            "slope": slope, "intercept": intercept, "sigma": sigma, "random": random, "process": process,
-            "systematic": systematic, "random_total": random_total,
-            "totals": {name: abs(value) + systematic_rest + random_total for name, value in process.items()}}
+            "slope": slope, "intercept": intercept, "corners": corners}
 
 
-def main():
-    result = budget()
+def row(name, values, width=9):
+    return f"{name:44s}" + "".join(f"{value:>{width}}" for value in values)
+
+
+def number(value, digits=2):
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def main(argv=None):
+    measured = inputs.load(inputs.DEFAULT) if not argv or "--kit-only" not in argv else None
+    result = budget(measured=measured)
+    corners = result["corners"]
+    names = list(corners)
+    transistor = (lambda corner, name: measured.figure(corner, name)) if measured else (lambda corner, name: None)
     print(f"alpha as built {result['alpha_design']:.3f}, zero curvature at 27 C {result['alpha_zero_curvature']:.3f}")
     print(f"reading T = {result['slope']:.1f} * mu {result['intercept']:+.1f} C (model, nominal)")
-    print(f"{'source':52s} {'error after trim, K':>20s}")
-    for group in ("random", "process", "systematic"):
-        print(f"-- {group}" + (" (3 sigma)" if group == "random" else ""))
-        for name, value in result[group].items():
-            print(f"{name:52s} {value:20.3f}")
-    print(f"{'random total, root sum of squares':52s} {result['random_total']:20.3f}")
-    for name, total in result["totals"].items():
-        verdict = "within" if total <= LIMIT else "OVER"
-        print(f"{'total at ' + name:52s} {total:20.3f}  {verdict} {LIMIT} C")
+    if measured:
+        print(f"operating-point ratios and delays from {measured.source}")
+    print("error after the 27 C trim, worse of -40 and 125 C, in K; 'run' lines are transistor figures")
+    print(row("", ["tt", "ss_cold", "ff_hot", "ss x-res", "ff x-res"]))
+    print("random, 3 sigma")
+    for name in corners["tt"]["random"]:
+        print(row("  " + name, [number(corners[c]["random"][name]) for c in names]))
+    print(row("  random total, root sum of squares", [number(corners[c]["random_total"]) for c in names]))
+    print(row("  run: 3 sigma of the mismatch samples", [number(transistor(c, "mismatch_3sigma_c")) for c in names]))
+    print("process")
+    print(row("  hbt and res corner", [number(corners[c]["process"]) for c in names]))
+    print(row("  run: trim bench, no mismatch", [number(transistor(c, "trim_error_c")) for c in names]))
+    print("systematic")
+    for name in corners["tt"]["systematic"]:
+        print(row("  " + name, [number(abs(corners[c]["systematic"][name])) for c in names]))
+    print(row("  run: dead time per half, ns", [number(corners[c]["design"].dead_s * 1e9, 1) for c in names]))
+    print(row("  shortest period at 0.8 V, us (model)", [number(corners[c]["shortest_period"] * 1e6, 1) for c in names]))
+    print("total")
+    print(row("  budget", [number(corners[c]["total"]) for c in names]))
+    print(row("  run: worst mismatch sample", [number(transistor(c, "mismatch_worst_c")) for c in names]))
+    print(row("  verdict against 3 C", ["within" if corners[c]["total"] <= LIMIT else "OVER" for c in names]))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -2,10 +2,13 @@
 import math
 import shutil
 from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
 
 import pytest
 
-from budget import kit
+from budget import collect, inputs, kit
 from budget import wavetherm_budget as wb
 
 
@@ -65,10 +68,9 @@ def test_worst_keeps_sign_in_both_orders():
 
 
 def test_crossed_process_corner_is_worse_than_paired(parts):
-    result = wb.budget(*parts)
-    process = result["process"]
-    assert abs(process["hbt wcs, res bcs"]) > abs(process["hbt wcs, res wcs"])
-    assert process["hbt wcs, res wcs"] == pytest.approx(-1.1, abs=0.15)
+    corners = wb.budget(*parts)["corners"]
+    assert abs(corners["ss_cold_res_low"]["process"]) > abs(corners["ss_cold"]["process"])
+    assert corners["ss_cold"]["process"] == pytest.approx(-1.1, abs=0.15)
 
 
 def copy_models(tmp_path):
@@ -100,3 +102,45 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(kit.KitError):
         kit.model_folder()
+
+
+CASES = Path(__file__).resolve().parent.parent / "cases"
+
+
+def test_trim_figures_of_known_samples():
+    found = collect.trim_figures("ss_cold", [CASES / "trim_runs"])
+    assert found["trim_error_c"] == pytest.approx(1.2)
+    # worst of each sample keeps its sign: -1.0, +2.0 and -0.6
+    assert found["mismatch_samples"] == 3
+    assert found["mismatch_mean_c"] == pytest.approx(0.4 / 3)
+    assert found["mismatch_sigma_c"] == pytest.approx(float(np.std([-1.0, 2.0, -0.6], ddof=1)))
+    assert found["mismatch_worst_c"] == pytest.approx(2.0)
+    assert collect.trim_figures("ff_hot", [CASES / "trim_runs"]) == {}
+
+
+def test_measured_inputs_fail_when_missing_or_garbled(tmp_path):
+    with pytest.raises(inputs.InputError):
+        inputs.load(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[tt\nload_gm_ratio = 1\n")
+    with pytest.raises(inputs.InputError):
+        inputs.load(garbled)
+    partial = tmp_path / "partial.toml"
+    partial.write_text("[tt]\nload_gm_ratio = 0.5\nunit_gm_over_id = 5\n")
+    with pytest.raises(inputs.InputError, match="dead_ns"):
+        inputs.load(partial).corner("tt")
+    with pytest.raises(inputs.InputError):
+        inputs.load(partial).corner("ss_cold")
+
+
+def test_dead_time_and_skew_move_the_reading(parts):
+    npn, passives, mos = parts
+    sensor = wb.Sensor(npn, passives)
+    mu = sensor.point(27.0)
+    period = sensor.period(27.0)
+    # equal dead time t in both halves gives mu + t*(1 - 2*mu)/T, skew s on the high half s*(1 - mu)/T
+    dead = sensor.point(27.0, wb.Shift(dead=20e-9))
+    assert dead - mu == pytest.approx(20e-9 * (1 - 2 * mu) / period, rel=0.02)
+    skew = sensor.point(27.0, wb.Shift(skew=10e-9))
+    assert skew - mu == pytest.approx(10e-9 * (1 - mu) / period, rel=0.02)
+    assert sensor.point(27.0, wb.Shift(skew=-10e-9)) - mu == pytest.approx(-(skew - mu), rel=0.02)
