@@ -45,11 +45,17 @@ control:
 
 # crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_res_low ff_hot_res_high
+THRESHOLDS := ss_cold_vth_high ff_hot_vth_low
+CROSSING_SAMPLES ?= 10
 crossings: cosim
 	for corner in $(CROSSINGS); do \
-	    for bench in trim startup loop_ptat loop_vbe comparator control; do \
+	    $(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml trim --corner $$corner --samples $(CROSSING_SAMPLES) || exit 1; \
+	    for bench in startup loop_ptat loop_vbe comparator control headroom; do \
 	        $(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	    done; \
+	done
+	for corner in $(THRESHOLDS); do \
+	    $(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml trim --corner $$corner --samples 0 || exit 1; \
 	done
 
 signoff: cosim

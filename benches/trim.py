@@ -70,6 +70,7 @@ def main(argv=None):
         mu[temperature], period = oscillator.dout_duty(args.folder, label, vddd)
         print(f"mu_{label} = {mu[temperature]:.6f}")
         print(f"period_{label}_us = {period * 1e6:.4f}")
+        print(f"untrimmed_{label}_c = {duty.reading(mu[temperature], slope, intercept) - temperature:.4f}")
     errors = duty.trimmed_errors(mu, slope, intercept)
     for temperature in (-40.0, 125.0):
         print(f"error_{'m40' if temperature < 0 else '125'}_c = {errors[temperature]:.4f}")

@@ -8,6 +8,7 @@ import numpy as np
 
 import pytest
 
+from benches import spread
 from budget import collect, inputs, kit
 from budget import wavetherm_budget as wb
 
@@ -144,3 +145,20 @@ def test_dead_time_and_skew_move_the_reading(parts):
     skew = sensor.point(27.0, wb.Shift(skew=10e-9))
     assert skew - mu == pytest.approx(10e-9 * (1 - mu) / period, rel=0.02)
     assert sensor.point(27.0, wb.Shift(skew=-10e-9)) - mu == pytest.approx(-(skew - mu), rel=0.02)
+
+
+def test_spread_of_known_runs(capsys):
+    spread.main([str(CASES / "trim_runs")])
+    text = capsys.readouterr().out
+    # trimmed worst per sample -1.0, +2.0, -0.6; untrimmed at 27 C 1, 1, 3, 1 over four runs
+    assert f"| ss_cold | 3 | {0.4 / 3:+.2f} C | {np.std([-1.0, 2.0, -0.6], ddof=1):.2f} C | +2.00 C | 1.20 C |" in text
+    assert f"| 27 C | +1.50 C | {np.std([1, 1, 3, 1], ddof=1):.2f} C | +3.00 C | 4 |" in text
+
+
+def test_spread_fails_on_a_failed_run(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt/command.log").write_text("error: ngspice failed\n")
+    with pytest.raises(SystemExit):
+        spread.main([str(tmp_path)])
+    with pytest.raises(SystemExit):
+        spread.main([str(tmp_path / "none")])
