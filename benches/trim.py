@@ -18,6 +18,7 @@ def probe_unit(netlist):
     """Area-factor probe of the first npn13G2 unit of wt_core in the netlist given
 
     An extracted core names its units in its own way, so the name is read from the netlist.
+    Dummy units, with every terminal on one net, are passed over.
     """
     inside = False
     for line in Path(netlist).read_text().splitlines():
@@ -28,7 +29,8 @@ def probe_unit(netlist):
             inside = len(words) > 1 and words[1].lower() == "wt_core"
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][:1].lower() == "x" and any(word.lower() == "npn13g2" for word in words[1:]):
+        elif inside and words[0][:1].lower() == "x" and "npn13g2" in (word.lower() for word in words[5:6]) \
+                and len(set(word.lower() for word in words[1:5])) > 1:
             return f"@q.{CORE_PATH}.{words[0].lower()}.qnpn13g2[area]"
     raise oscillator.BenchError(f"{netlist} holds no npn13G2 unit in a wt_core subcircuit")
 
