@@ -4,9 +4,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/wavetherm.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget test typical readout comparator control crossings signoff clean
+.PHONY: all cosim rtl-test budget test typical readout comparator control crossings layout layout-png signoff clean
 
 all: cosim
 
@@ -47,6 +48,14 @@ crossings: cosim
 	        $(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	    done; \
 	done
+
+# drawn core from the kit's KLayout PCells
+layout:
+	$(LAYOUT_PYTHON) layout/wt_core.py build/gds/wt_core.gds
+
+# doc/wt_core.png is generated: KLayout draws it from the built core
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/wt_core_png.py build/gds/wt_core.gds doc/wt_core.png
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)

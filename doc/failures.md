@@ -97,3 +97,23 @@ width, for an offset sigma of 7.7 mV in 24 samples. The uncascoded bias copy ran
 (idle 35.5 uA instead of 30 uA), so it was cascoded. A longer hold sink kicked the bias node
 and made OUT chatter, which the bench's edge count caught, and that change was reverted.
 A wider output mirror (1:8) crushed the mirror node at ss_cold, so the 1:6 ratio stayed.
+
+## pSD gaps in the drawn core
+The first layout of wt_core failed 198 pSD.b checks (pSD space 0.31 um). The npn13G2 units at
+a 6.8 um pitch left 0.1 um between their pSD rings, and the ptap1 strips of the substrate ring
+left 0.24 um of pSD gap at the corners, where the strips are kept 0.3 um apart so that their
+contacts do not crowd. pSD now fills the array between the units' own openings, and each
+corner gap of a ptap1 ring is covered in pSD.
+
+## PTAT loop operating point on the extracted core
+On the extracted core, the operating point of the loop_ptat bench failed at tt and ff_hot
+('timestep too small' in the transient operating point, with NaN in every node). At ss_cold
+it gave 120.5 deg, but only through ngspice's transient fallback. The schematic converges at
+all three corners without that fallback. Hand runs of the generated decks found two causes.
+The extracted npn13G2 lines carry no selft, so self-heating is back on, and at ff_hot the
+kit's thermal node returns NaN even from a good starting point. With selft=0 added by hand,
+ff_hot runs (113.3 deg). At tt the plain operating point fails with selft=0 too. It needs a
+starting point, and a .nodeset taken from the schematic's operating point gives 116.7 deg.
+The halved input devices and the dummies change the Newton path enough for that, since a
+schematic core with only the input pairs halved and one dummy rppd added also fails. Neither
+the layout nor the bench is changed for this yet.
