@@ -1,5 +1,6 @@
 """Whole sensor with its counter: untrimmed reading at the corner temperature"""
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -30,7 +31,7 @@ VCTL CTL 0 0
 ACLOCK CTL CLK clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[{CLOCK_HZ:.6g} {CLOCK_HZ:.6g}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
 ACOUNTER [DOUT_D RST_N CLK] [ERR VALID MU15 MU14 MU13 MU12 MU11 MU10 MU9 MU8 MU7 MU6 MU5 MU4 MU3 MU2 MU1 MU0] counter
-.model counter d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=1p queue_size=1024
+.model counter d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay=1p queue_size=1024
 AREAD [ERR VALID MU15 MU14 MU13 MU12 MU11 MU10 MU9 MU8 MU7 MU6 MU5 MU4 MU3 MU2 MU1 MU0]
 + [ERR_A VALID_A M15 M14 M13 M12 M11 M10 M9 M8 M7 M6 M5 M4 M3 M2 M1 M0] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=1p t_fall=1p
@@ -44,6 +45,16 @@ wrdata convert.txt v(dout) v(mu_a) v(valid_a) v(err_a)
 .endc
 .end
 """
+
+
+def run_counter(folder, time, voltage, vddd, stop, release):
+    """Replay DOUT into the counter in folder and return its table"""
+    # Copy the counter beside the deck, because ngspice lowercases the path in
+    # sim_args and a project below a folder with a capital letter is not found.
+    folder = Path(folder)
+    shutil.copyfile(VVP, folder / VVP.name)
+    oscillator.run(folder, counter_deck(time, voltage, vddd, stop, release), "counter")
+    return convert.read(folder / "convert.txt")
 
 
 def main(argv=None):
@@ -62,9 +73,9 @@ def main(argv=None):
     time, voltage = duty.read_wave(folder / "sensor.txt")
     keep = np.concatenate(([True], np.diff(time) > 0))
     release = oscillator.SETTLE - 2e-6
-    oscillator.run(folder, counter_deck(time[keep], voltage[keep], vddd, time[-1], release), "counter")
+    table = run_counter(folder, time[keep], voltage[keep], vddd, time[-1], release)
 
-    counter, edge_mu, period, flag = convert.compare(*convert.read(folder / "convert.txt"), vddd / 2)
+    counter, edge_mu, period, flag = convert.compare(*table, vddd / 2)
     print(f"mu_counter = {counter:.6f}")
     print(f"mu_edges = {edge_mu:.6f}")
     print(f"counts = {round(period * convert.PERIODS * CLOCK_HZ)}")

@@ -1,10 +1,8 @@
 // Duty-cycle conversion counter
 
 module wt_convert #(
-    parameter int PERIODS           = 64,
-    parameter int MIN_PERIOD_CYCLES = 250,
-    parameter int MAX_PERIOD_CYCLES = 2000,
-    parameter int TIMEOUT_CYCLES    = 2000
+    parameter int PERIODS   = 64,
+    parameter int CLOCK_MHZ = 200
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -14,6 +12,14 @@ module wt_convert #(
     output logic        error
 );
 
+    // Window and time-out in clock cycles
+    localparam int MIN_PERIOD_NS     = 5000;
+    localparam int MAX_PERIOD_NS     = 40000;
+    localparam int TIMEOUT_NS        = 40000;
+    localparam int MIN_PERIOD_CYCLES = CLOCK_MHZ * MIN_PERIOD_NS / 1000;
+    localparam int MAX_PERIOD_CYCLES = CLOCK_MHZ * MAX_PERIOD_NS / 1000;
+    localparam int TIMEOUT_CYCLES    = CLOCK_MHZ * TIMEOUT_NS / 1000;
+
     localparam int MIN_TOTAL     = PERIODS * MIN_PERIOD_CYCLES;
     localparam int MAX_TOTAL     = PERIODS * MAX_PERIOD_CYCLES;
     localparam int COUNT_WIDTH   = $clog2(MAX_TOTAL + 1);
@@ -21,13 +27,29 @@ module wt_convert #(
     localparam int QUIET_WIDTH   = $clog2(TIMEOUT_CYCLES + 1);
     localparam int QUOTIENT_BITS = 17;
 
+    // Synchronise the reset release
+    // rst_n still clears every flop at once, but the rest of the counter
+    // leaves reset on the second clock edge after rst_n rises, so a release
+    // close to a clock edge can upset only the first of these flops.
+    logic reset_meta, reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
     // Synchronise dout and find its edges
     // The flops reset to 1 so that only a sampled low can arm a start. A reset
     // to 0 released in the high phase would look like a rising edge.
     logic sync_meta, sync_level, sync_last;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             sync_meta  <= 1'b1;
             sync_level <= 1'b1;
             sync_last  <= 1'b1;
@@ -46,8 +68,8 @@ module wt_convert #(
 
     wire timeout = !toggle && quiet_cycles == QUIET_WIDTH'(TIMEOUT_CYCLES - 1);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
             quiet_cycles <= '0;
         else if (toggle)
             quiet_cycles <= '0;
@@ -69,8 +91,8 @@ module wt_convert #(
     wire fault     = timeout || too_long || too_short;
     wire good_end  = last_rise && !too_short;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state        <= WAIT_LOW;
             n_high       <= '0;
             n_total      <= '0;
@@ -121,8 +143,8 @@ module wt_convert #(
 
     wire divider_start = pending && !divider_busy;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             pending    <= 1'b0;
             held_high  <= '0;
             held_total <= '0;
@@ -148,8 +170,8 @@ module wt_convert #(
     wire [QUOTIENT_BITS-1:0]   quotient_next = {quotient[QUOTIENT_BITS-2:0], fits};
     wire                       divider_done  = divider_busy && divider_step == 5'(QUOTIENT_BITS - 1);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             divider_busy <= 1'b0;
             divider_step <= '0;
             remainder    <= '0;
@@ -175,8 +197,8 @@ module wt_convert #(
     // conversion that is being published.
     logic fault_last;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             mu         <= '0;
             valid      <= 1'b0;
             error      <= 1'b0;

@@ -7,23 +7,19 @@
 // One input and one output vector, because d_cosim connects ports by
 // position. d_cosim maps the first node of a vector to its most significant
 // bit, so the instance lists [dout rst_n clk] and [error valid mu15 .. mu0].
-// The defaults suit the transistor bench at 500 MHz: two periods, a window
-// of 4 us to 40 us per period and a 40 us time-out.
+// The convert bench clocks the counter at 500 MHz and reads two periods, to
+// keep its transistor run short, and these defaults differ from the counter's.
 module wt_convert_cosim #(
-    parameter int PERIODS           = 2,
-    parameter int MIN_PERIOD_CYCLES = 2000,
-    parameter int MAX_PERIOD_CYCLES = 20000,
-    parameter int TIMEOUT_CYCLES    = 20000
+    parameter int PERIODS   = 2,
+    parameter int CLOCK_MHZ = 500
 ) (
     input  wire [2:0]  in,
     output wire [17:0] out
 );
 
     wt_convert #(
-        .PERIODS          (PERIODS),
-        .MIN_PERIOD_CYCLES(MIN_PERIOD_CYCLES),
-        .MAX_PERIOD_CYCLES(MAX_PERIOD_CYCLES),
-        .TIMEOUT_CYCLES   (TIMEOUT_CYCLES)
+        .PERIODS  (PERIODS),
+        .CLOCK_MHZ(CLOCK_MHZ)
     ) core (
         .clk  (in[0]),
         .rst_n(in[1]),

@@ -126,14 +126,20 @@ endmodule
 
 module wt_convert_tb;
 
-    localparam realtime CLOCK_PERIOD = 20.0;
+    localparam realtime CLOCK_PERIOD = 5.0;
 
-    localparam int SMALL_PERIODS = 4;
-    localparam int SMALL_MIN     = 25;
-    localparam int SMALL_MAX     = 100;
-    localparam int SMALL_TIMEOUT = 100;
+    // Parameter sets in clock cycles
+    // The small and fast sets declare slow clocks to shrink their windows,
+    // which the counter sets at 5 to 40 us per period and a 40 us time-out.
+    localparam int SMALL_PERIODS   = 4;
+    localparam int SMALL_CLOCK_MHZ = 5;
+    localparam int SMALL_MIN       = SMALL_CLOCK_MHZ * 5;
+    localparam int SMALL_MAX       = SMALL_CLOCK_MHZ * 40;
+    localparam int SMALL_TIMEOUT   = SMALL_CLOCK_MHZ * 40;
 
-    localparam int FULL_PERIODS  = 64;
+    localparam int FAST_CLOCK_MHZ  = 1;
+
+    localparam int FULL_PERIODS    = 64;
 
     logic clk = 1'b0;
     logic dout = 1'b0;
@@ -156,10 +162,8 @@ module wt_convert_tb;
     end
 
     wt_convert #(
-        .PERIODS          (SMALL_PERIODS),
-        .MIN_PERIOD_CYCLES(SMALL_MIN),
-        .MAX_PERIOD_CYCLES(SMALL_MAX),
-        .TIMEOUT_CYCLES   (SMALL_TIMEOUT)
+        .PERIODS  (SMALL_PERIODS),
+        .CLOCK_MHZ(SMALL_CLOCK_MHZ)
     ) dut (
         .clk  (clk),
         .rst_n(rst_small),
@@ -198,10 +202,8 @@ module wt_convert_tb;
 
     // Conversions shorter than the divider
     wt_convert #(
-        .PERIODS          (2),
-        .MIN_PERIOD_CYCLES(1),
-        .MAX_PERIOD_CYCLES(SMALL_MAX),
-        .TIMEOUT_CYCLES   (SMALL_TIMEOUT)
+        .PERIODS  (2),
+        .CLOCK_MHZ(FAST_CLOCK_MHZ)
     ) dut_fast (
         .clk  (clk),
         .rst_n(rst_fast),
@@ -220,8 +222,77 @@ module wt_convert_tb;
         .error(error_fast)
     );
 
+    // Bank of default counters at several phases
+    // Every counter sees the same wave, each started at its own delay after a
+    // clock edge, so one pass covers every phase. The delays are 3 ps off a
+    // grid of tenths of a cycle and the wave's times are whole multiples of
+    // 50 ps, so no edge of a locked or drifting wave meets a clock edge.
+    localparam int LOCK_PHASES = 10;
+
+    logic [LOCK_PHASES-1:0] lock_dout = '0;
+    logic                   rst_lock = 1'b1;
+    realtime                lock_high = 100.0;
+    realtime                lock_low  = 100.0;
+    bit                     lock_run  = 1'b0;
+    event                   lock_start;
+
+    int          lock_valids     [LOCK_PHASES];
+    logic [15:0] lock_mu         [LOCK_PHASES];
+    int          lock_unknowns   [LOCK_PHASES];
+
+    function automatic realtime lock_delay(input int phase);
+        return CLOCK_PERIOD * (phase + 0.5) / LOCK_PHASES + 0.003;
+    endfunction
+
+    initial #1.0 rst_lock = 1'b0;
+
+    for (genvar phase = 0; phase < LOCK_PHASES; phase++) begin : lock
+        logic [15:0] mu;
+        logic        valid;
+        logic        error;
+
+        wt_convert counter (
+            .clk  (clk),
+            .rst_n(rst_lock),
+            .dout (lock_dout[phase]),
+            .mu   (mu),
+            .valid(valid),
+            .error(error)
+        );
+
+        bit reset_seen = 1'b0;
+
+        initial begin
+            lock_valids[phase]   = 0;
+            lock_unknowns[phase] = 0;
+        end
+
+        // Keep the latest mu and count unknown outputs
+        always @(posedge clk) begin
+            if (rst_lock === 1'b0)
+                reset_seen = 1'b1;
+            if (reset_seen && ($isunknown(mu) || $isunknown(valid) || $isunknown(error)))
+                lock_unknowns[phase] = lock_unknowns[phase] + 1;
+            if (valid === 1'b1) begin
+                lock_valids[phase] = lock_valids[phase] + 1;
+                lock_mu[phase]     = mu;
+            end
+        end
+
+        always begin
+            @(lock_start);
+            #(lock_delay(phase));
+            while (lock_run) begin
+                lock_dout[phase] = 1'b1;
+                #(lock_high);
+                lock_dout[phase] = 1'b0;
+                #(lock_low);
+            end
+        end
+    end
+
     // Square wave source for dout
-    // Clock edges fall on whole 10 ns steps and every dout edge falls on an
+    // Clock edges fall on whole 2.5 ns steps and every dout edge falls on an
     // odd picosecond, so no dout edge meets a clock edge. A change of wave
     // takes effect at the end of the current period.
     realtime wave_high = 100.0;
@@ -291,11 +362,23 @@ module wt_convert_tb;
     int     unknown_start;
     string  case_name;
 
+    function automatic int all_mismatches;
+        return check_small.mismatches + check_full.mismatches + check_fast.mismatches;
+    endfunction
+
+    function automatic int all_unknowns;
+        int total;
+        total = check_small.unknowns + check_full.unknowns + check_fast.unknowns;
+        for (int phase = 0; phase < LOCK_PHASES; phase++)
+            total = total + lock_unknowns[phase];
+        return total;
+    endfunction
+
     task automatic begin_case(input string name);
         case_name      = name;
         case_failures  = 0;
-        mismatch_start = check_small.mismatches + check_full.mismatches + check_fast.mismatches;
-        unknown_start  = check_small.unknowns + check_full.unknowns + check_fast.unknowns;
+        mismatch_start = all_mismatches();
+        unknown_start  = all_unknowns();
         $display("case: %s", name);
     endtask
 
@@ -311,10 +394,8 @@ module wt_convert_tb;
     task automatic end_case;
         int mismatches;
         int unknowns;
-        mismatches = check_small.mismatches + check_full.mismatches + check_fast.mismatches
-                     - mismatch_start;
-        unknowns   = check_small.unknowns + check_full.unknowns + check_fast.unknowns
-                     - unknown_start;
+        mismatches = all_mismatches() - mismatch_start;
+        unknowns   = all_unknowns() - unknown_start;
         expect_true(mismatches == 0, $sformatf("every valid mu matches the reference (%0d wrong)", mismatches));
         expect_true(unknowns == 0, $sformatf("outputs never unknown (%0d cycles)", unknowns));
         if (case_failures == 0) begin
@@ -327,12 +408,41 @@ module wt_convert_tb;
     endtask
 
     // Reset helpers
-    // Release follows a clock edge, as the system synchroniser would give it.
     task automatic reset_small;
         rst_small = 1'b0;
         cycles(4);
         #1.0;
         rst_small = 1'b1;
+    endtask
+
+    // Run the bank once and keep the first mu of each counter
+    task automatic run_lock_bank(input realtime high, input realtime low, input int limit,
+                                 output bit seen);
+        int valids_before [LOCK_PHASES];
+        rst_lock = 1'b0;
+        cycles(4);
+        #1.0;
+        rst_lock = 1'b1;
+        cycles(5);
+        for (int phase = 0; phase < LOCK_PHASES; phase++)
+            valids_before[phase] = lock_valids[phase];
+        lock_high = high;
+        lock_low  = low;
+        lock_run  = 1'b1;
+        @(posedge clk);
+        -> lock_start;
+        seen = 1'b0;
+        for (int i = 0; i < limit && !seen; i++) begin
+            @(posedge clk);
+            seen = 1'b1;
+            for (int phase = 0; phase < LOCK_PHASES; phase++)
+                if (lock_valids[phase] == valids_before[phase])
+                    seen = 1'b0;
+        end
+
+        // Stop the wave, then let every source finish its period
+        lock_run = 1'b0;
+        #(high + low + 2 * CLOCK_PERIOD);
     endtask
 
     task automatic wait_valid_small(input int limit, output bit seen);
@@ -370,6 +480,12 @@ module wt_convert_tb;
                     $sformatf("%s: mu %0d within %0.0f LSB of ideal %0.1f", what, mu, limit, ideal));
     endtask
 
+    // Readout slope for errors in C
+    real readout_slope;
+    bit  slope_given;
+
+    initial slope_given = $value$plusargs("readout_slope=%f", readout_slope);
+
     // Cases
     localparam int SMALL_LIMIT = (SMALL_PERIODS + 3) * SMALL_MAX + 100;
 
@@ -384,6 +500,9 @@ module wt_convert_tb;
         realtime offsets [4];
         string   points [4];
         real     trial_periods [4];
+        realtime release_offsets [7];
+        int      lock_sizes [2];
+        real     lock_fractions [2];
 
         $display("wt_convert testbench, small set PERIODS=%0d window %0d to %0d cycles, time-out %0d",
                  SMALL_PERIODS, SMALL_MIN, SMALL_MAX, SMALL_TIMEOUT);
@@ -515,7 +634,7 @@ module wt_convert_tb;
 
         // Case 5
         begin_case("period at the edges of the window");
-        trial_periods = '{100.6, 24.6, 99.4, 25.6};
+        trial_periods = '{200.6, 24.6, 199.4, 25.6};
         for (int trial = 0; trial < 4; trial++) begin
             real trial_period;
             bit  in_window;
@@ -565,9 +684,9 @@ module wt_convert_tb;
         end_case();
 
         // Case 7
-        begin_case("default parameters at 50 MHz, reset in the high phase");
+        begin_case("default parameters at 200 MHz, reset in the high phase");
         rst_small = 1'b0;
-        period = 750.55;
+        period = 2540.55;
         duty   = 0.4;
         start_wave(period, duty);
         @(posedge dout);
@@ -575,13 +694,13 @@ module wt_convert_tb;
         @(posedge clk);
         #1.0;
         rst_full = 1'b1;
-        wait_valid_full((FULL_PERIODS + 2) * 800, seen);
+        wait_valid_full((FULL_PERIODS + 2) * 2600, seen);
         expect_true(seen, "first valid");
         expect_true(check_full.last_total > 0,
                     $sformatf("reference n_high %0d, n_total %0d, mu %0d", check_full.last_high,
                               check_full.last_total, check_full.last_expected));
         expect_duty(mu_full, FULL_PERIODS, period, duty, "first valid");
-        wait_valid_full((FULL_PERIODS + 2) * 800, seen);
+        wait_valid_full((FULL_PERIODS + 2) * 2600, seen);
         expect_true(seen, "second valid");
         expect_duty(mu_full, FULL_PERIODS, period, duty, "second valid");
         expect_true(error_full === 1'b0, "error low");
@@ -594,12 +713,147 @@ module wt_convert_tb;
         rst_fast = 1'b1;
         cycles(5);
         valid_before = check_fast.valid_count;
-        start_wave(5.3, 0.45);
+        start_wave(6.3, 0.45);
         rises(200);
         expect_true(check_fast.valid_count - valid_before >= 40,
-                    $sformatf("%0d valid readings in 200 periods of 5.3 cycles",
+                    $sformatf("%0d valid readings in 200 periods of 6.3 cycles",
                               check_fast.valid_count - valid_before));
         expect_true(error_fast === 1'b0, "error low");
+        end_case();
+
+        // Case 9
+        begin_case("reset released near a clock edge");
+        rst_fast = 1'b0;
+        period = 61.73;
+        duty   = 0.4;
+        start_wave(period, duty);
+        release_offsets = '{-2.0, -0.003, -0.001, 0.0, 0.001, 0.003, 1.0};
+        for (int point = 0; point < 7; point++) begin
+            realtime offset;
+            int      edges;
+            string   label;
+            offset = release_offsets[point];
+            label  = $sformatf("release %0.3f ns from the edge", offset);
+
+            // Assert between clock edges
+            @(posedge clk);
+            #1.3;
+            rst_small = 1'b0;
+            #0.01;
+            expect_true(dut.reset_n === 1'b0 && mu_small === 16'd0 && valid_small === 1'b0
+                        && error_small === 1'b0,
+                        $sformatf("%s: outputs cleared before the next clock edge", label));
+
+            // Release, then count edges until the counter leaves reset
+            // A release in the same time step as the edge is a race in this
+            // model, as it is a recovery violation in silicon, so either of
+            // the two outcomes is accepted there.
+            cycles(3);
+            if (offset < 0.0)
+                #(CLOCK_PERIOD + offset);
+            else if (offset > 0.0)
+                #(offset);
+            rst_small = 1'b1;
+            edges = 0;
+            while (dut.reset_n !== 1'b1 && edges < 5) begin
+                @(posedge clk);
+                edges = edges + 1;
+                #0.001;
+            end
+            if (offset == 0.0)
+                expect_true(edges == 1 || edges == 2,
+                            $sformatf("%s: counter leaves reset on clock edge %0d", label, edges));
+            else
+                expect_true(edges == 2,
+                            $sformatf("%s: counter leaves reset on clock edge %0d", label, edges));
+
+            wait_valid_small(SMALL_LIMIT, seen);
+            expect_true(seen, $sformatf("%s: first valid", label));
+            expect_duty(mu_small, SMALL_PERIODS, period, duty, label);
+            expect_true(error_small === 1'b0, $sformatf("%s: error low", label));
+        end
+        end_case();
+
+        // Case 10
+        begin_case("period locked to the clock, default parameters");
+        rst_small = 1'b0;
+        settle_low();
+        expect_true(slope_given, "readout slope given (+readout_slope)");
+        lock_sizes = '{1600, 2540};
+
+        // End the high times 0.15 cycle from a whole number of cycles
+        // The phases in a band of 0.15 cycle are then 0.85 count off in every
+        // period, near the bound.
+        lock_fractions = '{0.15, 0.85};
+        for (int size = 0; size < 2; size++) begin
+            int  cycles_per_period;
+            real locked_limit;
+            real averaged_limit;
+            cycles_per_period = lock_sizes[size];
+
+            // Bound the error in LSB
+            // A locked period keeps one phase, so every period can carry one
+            // count of n_high. Off lock, the phase steps 0.37 cycle a period,
+            // which keeps 64 high counts within 2.6 counts of their mean at
+            // any phase and duty, and n_total is within one count, so the
+            // averaged bound allows 4 counts in N*PERIODS.
+            locked_limit   = 65536.0 / cycles_per_period + 1.0;
+            averaged_limit = 4.0 * 65536.0 / (cycles_per_period * FULL_PERIODS) + 1.0;
+            $display("  N = %0d: locked bound %0.2f LSB (%0.3f C), averaged bound %0.2f LSB (%0.3f C)",
+                     cycles_per_period, locked_limit, locked_limit * readout_slope / 65536.0,
+                     averaged_limit, averaged_limit * readout_slope / 65536.0);
+
+            // Run the unlocked period at the shorter period only, to keep the
+            // testbench short
+            for (int spread = 0; spread < (size == 0 ? 2 : 1); spread++) begin
+                realtime wave_period;
+                real     limit;
+                string   kind;
+                if (spread == 0) begin
+                    wave_period = cycles_per_period * CLOCK_PERIOD;
+                    limit       = locked_limit;
+                    kind        = $sformatf("period %0d cycles, locked", cycles_per_period);
+                end else begin
+                    wave_period = (cycles_per_period + 0.37) * CLOCK_PERIOD;
+                    limit       = averaged_limit;
+                    kind        = $sformatf("period %0d.37 cycles", cycles_per_period);
+                end
+
+                for (int fraction = 0; fraction < 2; fraction++) begin
+                    realtime high;
+                    real     worst;
+                    int      whole;
+                    whole = fraction == 0 ? cycles_per_period * 2 / 5 : cycles_per_period * 3 / 10;
+                    high  = (whole + lock_fractions[fraction]) * CLOCK_PERIOD;
+                    worst = 0.0;
+                    $display("  %s, high %0.2f cycles", kind, high / CLOCK_PERIOD);
+                    run_lock_bank(high, wave_period - high, (FULL_PERIODS + 3) * (cycles_per_period + 1), seen);
+                    expect_true(seen, "every phase gave a valid");
+
+                    for (int phase = 0; phase < LOCK_PHASES; phase++) begin
+                        real mu_true;
+                        real difference;
+                        mu_true    = 65536.0 * high / wave_period;
+                        difference = lock_mu[phase] - mu_true;
+                        expect_true(difference <= limit && difference >= -limit,
+                                    $sformatf("rise %0.3f ns after the clock: mu %0d, true %0.2f, error %0.2f LSB within %0.2f",
+                                              lock_delay(phase), lock_mu[phase], mu_true, difference, limit));
+                        if (difference > worst || -difference > worst)
+                            worst = difference > 0.0 ? difference : -difference;
+                    end
+                    $display("  worst error %0.2f LSB (%0.3f C) over %0d phases",
+                             worst, worst * readout_slope / 65536.0, LOCK_PHASES);
+
+                    // Show that the locked bound is reached
+                    // Three quarters of the bound fails a bound twice too
+                    // loose, and a counter one count off each period breaks
+                    // the bound itself.
+                    if (spread == 0)
+                        expect_true(worst >= 0.75 * locked_limit,
+                                    $sformatf("worst %0.2f LSB reaches 3/4 of the locked bound", worst));
+                end
+            end
+        end
         end_case();
 
         // Stop silently on a failure

@@ -90,8 +90,13 @@ Other targets:
 
 ## Conversion logic
 
-rtl/wt_convert.sv counts system-clock cycles with DOUT high and low over PERIODS whole
-periods (64 by default) and divides them into mu = floor(65536*n_high/(n_high+n_low)).
+rtl/wt_convert.sv counts system-clock cycles with DOUT high and in total over PERIODS whole
+periods and divides them into mu = floor(65536*n_high/n_total).
+
+| Parameter | Default | Function |
+|---|---|---|
+| PERIODS | 64 | whole DOUT periods in one conversion |
+| CLOCK_MHZ | 200 | system clock in MHz, from which the window and time-out are set in cycles |
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -100,11 +105,30 @@ periods (64 by default) and divides them into mu = floor(65536*n_high/(n_high+n_
 | dout | input | 1 | DOUT, through a two-flop synchroniser that resets to 1 |
 | mu | output | 16 | reading of the last good conversion |
 | valid | output | 1 | one-cycle pulse when mu updates |
-| error | output | 1 | set by a time-out or a conversion outside 5 to 40 us per period |
+| error | output | 1 | set by a time-out or a conversion outside its window |
+
+The release of rst_n is synchronised inside the counter by two flops, so the logic leaves
+reset on the second clock edge after rst_n rises and you can release rst_n at any time.
 
 A conversion starts only at a rising edge after a synchronised low, so a reset released
-while DOUT is high never starts mid-phase. A stuck DOUT, or a DOUT that toggles far too fast
-because VTH is missing, sets error and never gives a valid reading.
+while DOUT is high never starts mid-phase. The conversion must average 5 to 40 us per
+period, and 40 us without an edge of DOUT is a time-out. Both limits are set in cycles from
+CLOCK_MHZ, so they hold at whatever clock you give. A stuck DOUT, or a DOUT that toggles far
+too fast because VTH is missing, sets error and never gives a valid reading. Counts saturate
+instead of wrapping.
+
+Each high phase can gain or lose one count of n_high at its edges. With N clock cycles per
+period, a period that is not a whole number of cycles moves its edges against the clock from
+one period to the next, and the error in mu averages to about 1/(N*PERIODS). A period locked
+to a whole number of cycles keeps its phase, so every period can carry the same count of
+error and mu can be off by up to 1/N however many periods are counted. With the 200 MHz
+default this is 730.91/1600 = 0.46 K for the shortest period of 8 us (VTH at 0.8 V, fast
+corner, 125 C) and 0.29 K at the typical 12.7 us. The bound grows in inverse proportion to
+the clock, so at 50 MHz it is 1.15 K at 12.7 us.
+
+The convert bench runs the counter through rtl/wt_convert_cosim.sv at 500 MHz over two
+periods, to keep its transistor run short. These are bench settings and differ from the
+defaults above.
 
 ## Documents
 

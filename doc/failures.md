@@ -97,3 +97,19 @@ width, for an offset sigma of 7.7 mV in 24 samples. The uncascoded bias copy ran
 (idle 35.5 uA instead of 30 uA), so it was cascoded. A longer hold sink kicked the bias node
 and made OUT chatter, which the bench's edge count caught, and that change was reverted.
 A wider output mirror (1:8) crushed the mirror node at ss_cold, so the 1:6 ratio stayed.
+
+## Counter error with a period locked to the clock
+At 50 MHz a 12.7 us period is 635 clock cycles. A period of a whole number of cycles keeps
+DOUT's edges at one phase of the clock, so every period carries the same count of error in
+n_high and 64 periods do not average it, which gives up to 1/635 of full scale (1.15 K).
+The counter testbench, with periods locked at 1600 and 2540 cycles, finds errors of up to
+0.88/N of full scale for N cycles per period, and about 1 LSB with 0.37 cycle more. The
+counter now takes its clock as CLOCK_MHZ and defaults to 200 MHz, where the bound is 0.46 K
+at the shortest period of 8 us and 0.29 K at 12.7 us.
+
+## Convert bench below a folder with a capital letter
+ngspice lowercases the path in the d_cosim sim_args, so the convert bench could not open
+the compiled counter ("Unable to open input file") whenever the project sat below a folder
+whose name has a capital letter, and it failed with "the counter never gave a valid
+reading". The bench now copies the counter into its run folder and names it there without
+a path.
