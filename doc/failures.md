@@ -117,3 +117,19 @@ starting point, and a .nodeset taken from the schematic's operating point gives 
 The halved input devices and the dummies change the Newton path enough for that, since a
 schematic core with only the input pairs halved and one dummy rppd added also fails. Neither
 the layout nor the bench is changed for this yet.
+
+## Counter error with a period locked to the clock
+At 50 MHz a 12.7 us period is 635 clock cycles. A period of a whole number of cycles keeps
+DOUT's edges at one phase of the clock, so every period carries the same count of error in
+n_high and 64 periods do not average it, which gives up to 1/635 of full scale (1.15 K).
+The counter testbench, with periods locked at 1600 and 2540 cycles, finds errors of up to
+0.88/N of full scale for N cycles per period, and about 1 LSB with 0.37 cycle more. The
+counter now takes its clock as CLOCK_MHZ and defaults to 200 MHz, where the bound is 0.46 K
+at the shortest period of 8 us and 0.29 K at 12.7 us.
+
+## Convert bench below a folder with a capital letter
+ngspice lowercases the path in the d_cosim sim_args, so the convert bench could not open
+the compiled counter ("Unable to open input file") whenever the project sat below a folder
+whose name has a capital letter, and it failed with "the counter never gave a valid
+reading". The bench now copies the counter into its run folder and names it there without
+a path.
