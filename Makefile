@@ -4,9 +4,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/wavetherm.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget test typical readout comparator control crossings signoff clean
+.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control crossings layout layout-png extracted signoff clean
 
 all: cosim
 
@@ -22,6 +23,10 @@ rtl-test:
 
 budget:
 	$(PYTHON) budget/wavetherm_budget.py
+
+# operating-point ratios and delays of every corner, written to budget/measured.toml
+budget-inputs:
+	$(PYTHON) budget/collect.py
 
 test: cosim
 	$(PYTHON) -m pytest -v
@@ -41,12 +46,31 @@ control:
 
 # crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_res_low ff_hot_res_high
+THRESHOLDS := ss_cold_vth_high ff_hot_vth_low
+CROSSING_SAMPLES ?= 10
 crossings: cosim
 	for corner in $(CROSSINGS); do \
-	    for bench in trim startup loop_ptat loop_vbe comparator control; do \
+	    $(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml trim --corner $$corner --samples $(CROSSING_SAMPLES) || exit 1; \
+	    for bench in startup loop_ptat loop_vbe comparator control headroom; do \
 	        $(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	    done; \
 	done
+	for corner in $(THRESHOLDS); do \
+	    $(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml trim --corner $$corner --samples 0 || exit 1; \
+	done
+
+# drawn core from the kit's KLayout PCells
+layout:
+	$(LAYOUT_PYTHON) layout/wt_core.py build/gds/wt_core.gds
+
+# extracted core for every simulation, self-heating off in its units
+extracted: layout
+	$(SIGNOFF) extract layout/extraction.toml wt_core
+	$(PYTHON) layout/extracted.py build/extracted/wt_core.spice build/own/wt_core.spice
+
+# doc/wt_core.png is generated: KLayout draws it from the built core
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/wt_core_png.py build/gds/wt_core.gds doc/wt_core.png
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
