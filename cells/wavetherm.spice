@@ -6,8 +6,8 @@
 * ports the same net (G1O with G1, G2O with G2), so a loop bench can open it with a probe.
 .subckt wt_bias VDD VSS G1O G1 G2O G2 IP IV ICMP READY
 XCORE VSS A B R2T T1 D1X D1Y T2 D2X D2Y wt_core
-XOP1 VDD VSS VBP T1 D1X D1Y G1O wt_opamp miller_side=52u zero_length=900u ; 4 pF and 234 kOhm for the PTAT loop
-XOP2 VDD VSS VBP T2 D2X D2Y G2O wt_opamp miller_side=52u zero_length=460u ; 4 pF and 120 kOhm for the VBE loop
+XOP1 VDD VSS VBP T1 D1X D1Y G1O wt_opamp miller_side=52u zero_length=900u ; 4 pF and 234 kOhm cross near 50 kHz with 70 deg or more
+XOP2 VDD VSS VBP T2 D2X D2Y G2O wt_opamp miller_side=52u zero_length=460u ; 4 pF and 120 kOhm cross near 240 kHz with 70 deg or more
 XMIR VDD VSS G1 G2 VC VBN VBP A B IP IV R2T ICMP wt_mirror
 XSU VDD VSS G1 VC VBN READY wt_startup
 
