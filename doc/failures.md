@@ -133,3 +133,35 @@ the compiled counter ("Unable to open input file") whenever the project sat belo
 whose name has a capital letter, and it failed with "the counter never gave a valid
 reading". The bench now copies the counter into its run folder and names it there without
 a path.
+
+## VBE units in triode behind a shared cascode gate
+The degenerated VBE units shared the cascode gate VC with the G1 units but need about 0.3 V
+more drain room. Their sources sit 0.14 to 0.18 V below VDD on the 200 kOhm degeneration,
+and at twice the G1 units' current their saturation voltage is 0.36 V against 0.23 V. At
+-40 C they lacked 145 to 165 mV of saturation at every corner (headroom bench), so the VBE
+copy followed its own cascode's threshold. A VDD-referred VC diode lengthened from 20 to
+50 um gave them 144 mV, but it ran in deep strong inversion at a PTAT current and moved VC
+by 0.7 V between -40 and 125 C, which left the IP cascode 175 mV at 125 C. VC is now the
+VGS of an NMOS diode (about 0.8 V) fed from VBN through a PMOS turn-around, and the smallest
+margin is 335 mV over the three corners and both crossings at -40 C, 125 C and the corner's
+own temperature. The typical nonlinearity rose from 0.108 to 0.158 C with this fix, because
+the old VBE copy ran 0.12 % high at -40 C while in triode.
+
+## Cascode gate fed straight from G1
+The first ground-referenced VC came from a PMOS copy on G1 into the NMOS diode. The
+operating point of the bias circuit then failed at tt below 27 C with NaN in every node,
+and the transient fallback failed too, although a transient from a supply ramp settled
+normally. With the diode fed through a turn-around mirror from VBN, VC hangs on the same
+bias chain as before, and the operating point converges at every corner from -40 to 125 C.
+
+## Op-amp loads limited by the mirror pole
+Loads of 2400 um2 at the old W/L of 0.24 left the PTAT loop 59 deg at tt and 50 deg at
+ff_hot with the 8 pF Miller capacitor, and 5400 um2 made it unstable. The tail current
+follows G1 through VBN and VBP and pushes about three times more current into both pair
+drains than the pair's differential signal does. The mirror cancels it below its pole at
+DX, and above that pole the loop gain falls into a notch where its phase wraps. With op-amp
+1's tail on a fixed copy of VBP, the same loads gave 64 deg. A lower W/L, which would cut
+the loads' gm, raised DX until the pair left saturation at ff_hot. The loads are now
+1176 um2 at the old W/L, so the offset sigma of op-amp 1 falls from about 0.41 to 0.32 mV,
+and each op-amp has its own zero resistor (234 kOhm for the PTAT loop, 120 kOhm for the VBE
+loop) with a 4 pF Miller capacitor.
