@@ -35,6 +35,9 @@ XMnext_n next out 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMnext_p next out vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Cwire out 0 20f
 
+* Solve with KLU, because SPARSE loses the operating point of the bias loops on the extracted core
+.option klu
+
 .control
 save v(inp) v(inn) v(out) v(mid) vcomparator#branch vicmp#branch
 echo "comparator: transient over both ramps"

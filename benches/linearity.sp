@@ -20,6 +20,9 @@ XCMP VDD 0 RAMP VTH ICMP CMP wt_comparator
 VRAMP RAMP 0 0
 CCMP CMP 0 20f
 
+* Solve with KLU, because SPARSE loses the operating point of the bias loops on the extracted core
+.option klu
+
 .control
 set wr_singlescale
 dc temp -40 125 5

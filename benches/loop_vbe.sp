@@ -27,6 +27,9 @@ XRAMP 0 RAMP RST wt_ramp
 XCMP VDD 0 RAMP VTH ICMP CMP wt_comparator
 CCMP CMP 0 20f
 
+* Solve with KLU, because SPARSE loses the operating point of the bias loops on the extracted core
+.option klu
+
 .control
 op
 print v(xbias.a) v(xbias.b) v(G2) v(ready)

@@ -9,9 +9,17 @@ CASE = "tests/cases/extracted_core.spice"
 
 def test_selft_goes_on_every_npn_alone():
     text, count = extracted.selft_off(open(CASE).read())
-    assert count == 3
+    assert count == 2
     for line in text.splitlines():
         assert line.endswith("selft=0") == ("npn13g2" in line)
+
+
+def test_shorted_dummies_are_left_out():
+    text, _ = extracted.selft_off(open(CASE).read())
+    names = [line.split()[0] for line in text.splitlines() if line.strip()]
+    # X4 (pMOS) and X58 (npn) have every terminal on one net, X0 and Cw0 do not
+    assert "X4" not in names and "X58" not in names
+    assert "X0" in names and "X59" in names and "Cw0" in names
 
 
 def test_selft_fails_without_npn_or_when_set():

@@ -109,14 +109,16 @@ corner gap of a ptap1 ring is covered in pSD.
 On the extracted core, the operating point of the loop_ptat bench failed at tt and ff_hot
 ('timestep too small' in the transient operating point, with NaN in every node). At ss_cold
 it gave 120.5 deg, but only through ngspice's transient fallback. The schematic converges at
-all three corners without that fallback. Hand runs of the generated decks found two causes.
-The extracted npn13G2 lines carry no selft, so self-heating is back on, and at ff_hot the
-kit's thermal node returns NaN even from a good starting point. With selft=0 added by hand,
-ff_hot runs (113.3 deg). At tt the plain operating point fails with selft=0 too. It needs a
-starting point, and a .nodeset taken from the schematic's operating point gives 116.7 deg.
-The halved input devices and the dummies change the Newton path enough for that, since a
-schematic core with only the input pairs halved and one dummy rppd added also fails. Neither
-the layout nor the bench is changed for this yet.
+all three corners, though only after gmin stepping. There were three causes. The extracted
+npn13G2 lines carry no selft, so self-heating was back on, and at ff_hot the kit's thermal
+node returned NaN even from a good starting point. The dummy pMOS of the input quads, with
+gate, drain, source and well on one net, stalled the operating point at tt, and so did the
+schematic with its pair devices merely split in halves, under ngspice's default SPARSE
+solver. A full .nodeset from the schematic's operating point did not help. The netlist that
+is simulated now gets selft=0 on every unit and leaves out the devices whose terminals all
+sit on one net, which carry no current or charge (make extracted). The decks that need an
+operating point of the bias loops solve with KLU (.option klu). loop_ptat then gives 116.7,
+120.3 and 113.3 deg at tt, ss_cold and ff_hot on the extracted core.
 
 ## Counter error with a period locked to the clock
 At 50 MHz a 12.7 us period is 635 clock cycles. A period of a whole number of cycles keeps
