@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control crossings layout layout-png extracted signoff clean
+.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control crossings missing-threshold layout layout-png extracted signoff clean
 
 all: cosim
 
@@ -25,30 +25,30 @@ budget:
 	$(PYTHON) budget/wavetherm_budget.py
 
 # operating-point ratios and delays of every corner, written to budget/measured.toml
-budget-inputs:
+budget-inputs: extracted
 	$(PYTHON) budget/collect.py
 
 test: cosim
 	$(PYTHON) -m pytest -v
 	tests/rtl/run_tb.sh build/rtl
 
-typical: cosim
+typical: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
-readout: cosim
+readout: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) readout --corner tt
 
-comparator:
+comparator: extracted
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) comparator --corner $$corner || exit 1; done
 
-control:
+control: extracted
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) control --corner $$corner || exit 1; done
 
 # crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_res_low ff_hot_res_high
 THRESHOLDS := ss_cold_vth_high ff_hot_vth_low
 CROSSING_SAMPLES ?= 10
-crossings: cosim
+crossings: cosim extracted
 	for corner in $(CROSSINGS); do \
 	    $(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml trim --corner $$corner --samples $(CROSSING_SAMPLES) || exit 1; \
 	    for bench in startup loop_ptat loop_vbe comparator control headroom; do \
@@ -72,7 +72,11 @@ extracted: layout
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/wt_core_png.py build/gds/wt_core.gds doc/wt_core.png
 
-signoff: cosim
+# whole sensor with VTH at 0 V and its counter, outside CI
+missing-threshold: cosim extracted
+	$(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml missing_threshold --corner tt --samples 0
+
+signoff: cosim extracted
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

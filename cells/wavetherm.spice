@@ -1,6 +1,7 @@
 * wavetherm top level
 * Benches include the eight leaf blocks before this file. The C entries are estimated wire
-* loads of the nets that run between blocks, not devices.
+* loads of the nets that run between blocks, not devices. The core's nets A, B and R2T have
+* none, because the drawn core's extraction carries their wiring.
 
 * Bias core with both op-amp loops. Each loop is closed one level up by giving its two
 * ports the same net (G1O with G1, G2O with G2), so a loop bench can open it with a probe.
@@ -16,9 +17,6 @@ CWG1 G1 VSS 50f
 CWG2 G2 VSS 30f
 CWVC VC VSS 50f
 CWVBP VBP VSS 40f
-CWA A VSS 30f
-CWB B VSS 30f
-CWR2T R2T VSS 20f
 .ends wt_bias
 
 .subckt wavetherm VDD VSS VDDD VTH DOUT
