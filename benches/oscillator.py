@@ -10,8 +10,11 @@ sys.path.insert(0, str(ROOT))
 from benches.measure import duty  # noqa: E402
 
 LEAVES = ("wt_core", "wt_opamp", "wt_mirror", "wt_startup", "wt_steer", "wt_ramp", "wt_comparator", "wt_control")
-SETTLE = 60e-6
-STOP = 115e-6
+# Settled reading from 45 us on: the startup bench settles within 0.1 C by 12.4, 25.2 and
+# 31.3 us at tt, ss_cold and ff_hot after a slower, 10 us ramp. The stop leaves room for the
+# wait for a rising edge and two periods of up to 20 us (VTH at 1.1 V, slow and cold).
+SETTLE = 45e-6
+STOP = 105e-6
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix.*aborted", re.I | re.M)
 
 
@@ -38,7 +41,7 @@ def circuit(vdd="{vdd}", vth=1.0):
     2 us. The operating point of the running sensor does not converge reliably, and this
     one always does. The threshold follows 1 us later, as an on-chip reference that comes
     up late would, so the ramp may already sit above it when it arrives. Readings are
-    taken from 60 us on, once the core has settled to well under 0.02 C.
+    taken from SETTLE on.
     """
     return f"""
 .include {ROOT}/cells/wavetherm.spice
