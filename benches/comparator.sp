@@ -39,6 +39,9 @@ Cwire out 0 20f
 .option klu
 
 .control
+* Run the operating point's transient fallback for 200 us, because its default 10 us leaves
+* the bias loops unsettled.
+optran 1 1 1 100n 200u 0
 save v(inp) v(inn) v(out) v(mid) vcomparator#branch vicmp#branch
 echo "comparator: transient over both ramps"
 tran 1n 28.5u 0 1n

@@ -28,6 +28,9 @@ XCMP VDD 0 RAMP VTH ICMP CMP wt_comparator
 CCMP CMP 0 20f
 
 .control
+* Run the operating point's transient fallback for 200 us, because its default 10 us leaves
+* the bias loops unsettled.
+optran 1 1 1 100n 200u 0
 * preset every result, so that one never computed is never printed
 let units = 1e3
 let vbe_units = 1e3

@@ -24,6 +24,9 @@ CCMP CMP 0 20f
 .option klu
 
 .control
+* Run the operating point's transient fallback for 200 us, because its default 10 us leaves
+* the bias loops unsettled.
+optran 1 1 1 100n 200u 0
 set wr_singlescale
 dc temp -40 125 5
 wrdata linearity.txt i(vp) i(vv)

@@ -31,6 +31,9 @@ CCMP CMP 0 20f
 .option klu
 
 .control
+* Run the operating point's transient fallback for 200 us, because its default 10 us leaves
+* the bias loops unsettled.
+optran 1 1 1 100n 200u 0
 op
 print v(xbias.a) v(xbias.b) v(G2) v(ready)
 ac dec 20 10 1e9

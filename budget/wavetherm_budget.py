@@ -27,7 +27,7 @@ class Design:
     k_ptat: float = 1 / 2            # steered PTAT copy over I_B
     k_vbe: float = 1 / 6             # steered VBE copy over I_V
     pair1_area: float = 36 * 36      # um2, op-amp 1 input devices
-    load1_area: float = 12 * 50      # um2, op-amp 1 loads
+    load1_area: float = 16.8 * 70    # um2, op-amp loads (wt_opamp)
     load_gm_ratio: float = 0.9       # gm of a load over gm of a pair device, operating point at typical
     pair2_area: float = 8 * 10       # um2, op-amp 2 input devices
     mirror_unit_area: float = 4 * 20 # um2, PMOS mirror unit

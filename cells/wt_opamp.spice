@@ -23,5 +23,8 @@ XMP4 OUT VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 
 * Miller compensation, sized per loop in wt_bias
 XCC DY CZ cap_cmim w={miller_side} l={miller_side}              ; square, 1.5 fF/um2
-XRZ CZ OUT VSS rppd w=1u l={zero_length} b=0                     ; 260 Ohm per um, zero ahead of the output pole
+* The zero resistor is two halves in series, because one rppd of 900 um left the operating point
+* singular at the resistor model's internal node.
+XRZ1 CZ CM VSS rppd w=1u l={zero_length/2} b=0                  ; half the zero resistor, 260 Ohm per um
+XRZ2 CM OUT VSS rppd w=1u l={zero_length/2} b=0                 ; other half
 .ends wt_opamp

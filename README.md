@@ -64,29 +64,60 @@ A signoff run takes 22 to 32 minutes on 8 cores, most of it in the 33 trim runs.
 
 ## Running it
 
-You need the tools of this machine: ngspice 45, Icarus Verilog 13, Python 3 with numpy and
-pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command.
-Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. A last line of SIGNOFF
-OPEN means that everything that failed is listed in signoff/pending.
+You need the tools of this machine: ngspice 45, Icarus Verilog 13, KLayout 0.30 with its
+Python module ($PYTHON_EXE), Magic, Python 3 with numpy and pytest, the IHP SG13G2 kit under
+$PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
+from `signoff run` is a sign-off. A last line of SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending.
 
-Run the sensor at typical and print its readings at -40, 27 and 125 C:
-
-    make typical
-
-Run the tests (error budget, measurement scripts, counter testbench and its d_cosim build):
+Run the tests (error budget, measurement scripts, netlist edits, counter testbench and its
+d_cosim build):
 
     make test
+
+Draw the core and make the netlist that every simulation uses, then run the sensor at
+typical and print its readings at -40, 27 and 125 C:
+
+    make extracted
+    make typical
+
+CI runs `.ci/run`, which installs what the checks use, runs `make test`, draws and extracts
+the core, and runs `signoff run` whole on signoff/wt_core.toml and then signoff/wavetherm.toml.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| make budget | prints the error budget from the kit's model and mismatch parameters |
+| make layout | draws the core with KLayout into build/gds/wt_core.gds |
+| make extracted | signoff's extraction of the core, with selft=0 and without shorted dummies, in build/own/wt_core.spice |
+| make layout-png | draws doc/wt_core.png from the built core |
+| make budget | prints the error budget with the measured inputs in budget/measured.toml |
+| make budget-inputs | reruns the block benches at every corner and rewrites budget/measured.toml |
 | make readout | reruns the typical transistor runs and rewrites benches/readout.txt (A and B) |
-| make comparator | comparator delays at both ramp slopes and its current, at each corner |
+| make comparator | comparator delays at both ramp slopes, its bias and its current, at each corner |
 | make control | reset hold, toggles, DOUT skew and phase overlap of the control block, at each corner |
-| make crossings | trim, start-up, loop, comparator and control benches at the crossed corners, outside CI |
-| make signoff | the whole sign-off, as CI runs it |
+| make crossings | trim with 10 mismatch samples, start-up, loop, comparator, control and headroom benches at the crossed corners, and trim at both ends of the threshold range, outside CI |
+| make missing-threshold | the whole sensor with VTH at 0 V, its DOUT replayed into the counter, outside CI |
+| make signoff | the sign-off of the whole sensor, as CI runs it |
+
+## Drawn core
+
+layout/wt_core.py places the kit's PCells and draws its own straight wires, net by net. The
+32 npn13G2 units sit in an 8 by 4 checkerboard of A and B units, ringed by 28 dummy units.
+The 38 rppd segments of R1 and R2 are mirrored about one centre, with two dummy segments at
+each end. Each op-amp input pair is a cross-coupled quad in its own n-well, with dummies at
+both ends and an ntap ring on its tail net, and the whole core sits in a ptap ring on VSS.
+The core measures 163.6 by 130.6 um.
+
+![wt_core](doc/wt_core.png)
+
+signoff/wt_core.toml checks the drawn core alone: DRC, LVS and the phase margin of the PTAT
+loop through the extracted core. In signoff/wavetherm.toml the core has its layout key, so
+every transistor figure of the whole sensor comes from the extracted core, with the other
+blocks as schematic with estimated wire loads. The netlist that is simulated is signoff's
+extraction with two edits, made by `make extracted`. Every npn13G2 gets selft=0, as in the
+schematic, and the dummies whose terminals all sit on one net are left out, because they
+carry no current or charge and they stall ngspice's operating point.
 
 ## Conversion logic
 

@@ -167,3 +167,17 @@ the loads' gm, raised DX until the pair left saturation at ff_hot. The loads are
 1176 um2 at the old W/L, so the offset sigma of op-amp 1 falls from about 0.41 to 0.32 mV,
 and each op-amp has its own zero resistor (234 kOhm for the PTAT loop, 120 kOhm for the VBE
 loop) with a 4 pF Miller capacitor.
+
+## Long zero resistor left the operating point singular
+With op-amp 1's zero resistor as one rppd of 900 um (234 kOhm), the operating point of the
+loop_vbe and linearity benches failed at tt on the extracted core, with 'singular matrix' at
+the internal node of that resistor's model. The same benches converged with 460 um. Each
+op-amp's zero resistor is now two rppd halves in series, which keeps the same value.
+
+## Operating point from an unsettled transient
+The linearity bench gave 4.1 C of nonlinearity at tt, where 0.11 C was expected, because its
+-40 C point read 3 % low. Its operating point had failed in Newton, gmin and source stepping
+and came from ngspice's transient fallback, which runs 10 us by default. The bias loops take
+tens of microseconds to settle, so that point had V(A) 1.9 mV away from V(B). The same sweep
+run from 125 C down gave the right value at -40 C. Every deck that needs an operating point of
+the bias loops now sets the fallback to 200 us (optran 1 1 1 100n 200u 0).
