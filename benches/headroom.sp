@@ -60,14 +60,34 @@ foreach temperature 999 -40 125
       alterparam phase = $half
       alterparam ramp = $level
       reset
+      * Reach -40 and 125 C by a temperature sweep from 27 C, because on the extracted core
+      * a fresh operating point at -40 C fails at tt.
       if $temperature < 900
-        option temp = $temperature
+        if $temperature < 27
+          dc temp 27 $temperature -5
+        else
+          dc temp 27 $temperature 5
+        end
+        let last = length(v(xbias.a)) - 1
+        let node_a = v(xbias.a)[last]
+        let node_b = v(xbias.b)[last]
+        let node_r2t = v(xbias.r2t)[last]
+        let node_ready = v(ready)[last]
+        let node_vdd = v(vdd)[last]
+        let ramp_current = abs(i(vramp)[last])
+      else
+        op
+        let node_a = v(xbias.a)
+        let node_b = v(xbias.b)
+        let node_r2t = v(xbias.r2t)
+        let node_ready = v(ready)
+        let node_vdd = v(vdd)
+        let ramp_current = abs(i(vramp))
       end
-      op
       let points = points + 1
 
       * count a point whose loops are not regulated or whose start-up has not finished
-      if abs(v(xbias.a) - v(xbias.b)) > 1e-3 | abs(v(xbias.r2t) - v(xbias.a)) > 1e-3 | v(ready) < 0.5 * v(vdd)
+      if abs(node_a - node_b) > 1e-3 | abs(node_r2t - node_a) > 1e-3 | node_ready < 0.5 * node_vdd
         let unregulated = unregulated + 1
       end
 
@@ -99,9 +119,9 @@ foreach temperature 999 -40 125
 
       * steered current change between the ramp ends, IP in the PTAT half and IV in the other
       if $level < 0.5
-        let low_current = abs(i(vramp))
+        let low_current = ramp_current
       else
-        let change = 100 * abs(abs(i(vramp)) - low_current) / low_current
+        let change = 100 * abs(ramp_current - low_current) / low_current
         if $half < 0.5
           if change > ip_change_pct
             let ip_change_pct = change

@@ -37,16 +37,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     found = runs(args.folder)
 
-    print("| Corner | Samples | Trimmed error, mean | sigma | worst sample | No mismatch |")
+    print("| Corner | Samples | Trimmed error at -40 C, mean / sigma | at 125 C, mean / sigma | Worst sample | No mismatch |")
     print("|---|---|---|---|---|---|")
     for corner, samples in found.items():
-        drawn = [max((run["error_m40_c"], run["error_125_c"]), key=abs) for key, run in samples.items() if key != "nominal"]
+        drawn = [run for key, run in samples.items() if key != "nominal"]
         nominal = samples.get("nominal", {}).get("error_c")
+        cells = ["", "", ""]
         if drawn:
-            mean, sigma, worst = statistics(drawn)
-            cells = [f"{mean:+.2f} C", f"{sigma:.2f} C", f"{worst:+.2f} C"]
-        else:
-            cells = ["", "", ""]
+            cold = statistics([run["error_m40_c"] for run in drawn])
+            hot = statistics([run["error_125_c"] for run in drawn])
+            worst = max((run["error_m40_c"] for run in drawn), key=abs), max((run["error_125_c"] for run in drawn), key=abs)
+            cells = [f"{cold[0]:+.2f} / {cold[1]:.2f} C", f"{hot[0]:+.2f} / {hot[1]:.2f} C", f"{max(worst, key=abs):+.2f} C"]
         print(f"| {corner} | {len(drawn)} | " + " | ".join(cells) + f" | {'' if nominal is None else f'{nominal:.2f} C'} |")
 
     print()

@@ -2,6 +2,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,30 +35,31 @@ def run_folder(config, bench):
     return ROOT / f"build/signoff/{name}.sim.{bench}/spec/{bench}"
 
 
+def block_folder(corner, bench):
+    return ROOT / f"build/signoff/budget_{corner}_{bench}"
+
+
 def block_figures(corner):
-    """Run the block benches at one corner and read their figures"""
+    """Run the block benches at one corner and read their figures, with the reason for any that failed"""
     config = CONFIGS[corner]
-    found = {}
+    found, failures = {}, []
     for bench in BENCHES:
         print(f"running {bench} at {corner}", flush=True)
-        done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"], cwd=ROOT,
-                              capture_output=True, text=True)
-        if done.returncode != 0:
-            raise CollectError(f"{bench} at {corner} failed:\n{done.stdout[-1500:]}{done.stderr[-500:]}")
-        found[bench] = figures(run_folder(config, bench) / corner / "run.log")
-    need = {"comparator": ("dead_ns",), "control": ("hold_ns", "rst_delay_ns", "dout_skew_ns"),
-            "headroom": ("load_gm_ratio", "unit_gm_over_id", "vbe_unit_gm_over_id")}
-    for bench, names in need.items():
-        missing = [name for name in names if name not in found[bench]]
-        if missing:
-            raise CollectError(f"{bench} at {corner} printed no {', '.join(missing)}")
-    return {
-        "load_gm_ratio": found["headroom"]["load_gm_ratio"],
-        "unit_gm_over_id": found["headroom"]["unit_gm_over_id"],
-        "vbe_unit_gm_over_id": found["headroom"]["vbe_unit_gm_over_id"],
-        "dead_ns": found["comparator"]["dead_ns"] + found["control"]["hold_ns"] + found["control"]["rst_delay_ns"],
-        "skew_ns": found["control"]["dout_skew_ns"],
-    }
+        done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out",
+                               str(block_folder(corner, bench))], cwd=ROOT, capture_output=True, text=True)
+        log = block_folder(corner, bench) / f"spec/{bench}/{corner}/run.log"
+        if done.returncode != 0 or "gave no value" in done.stdout:
+            failures.append(f"{bench} failed ({done.stdout.strip().splitlines()[0][:160] if done.stdout.strip() else 'no output'})")
+            continue
+        found[bench] = figures(log)
+    values = {}
+    if "headroom" in found:
+        values.update({name: found["headroom"][name] for name in ("load_gm_ratio", "unit_gm_over_id", "vbe_unit_gm_over_id")})
+    if "comparator" in found and "control" in found:
+        values["dead_ns"] = found["comparator"]["dead_ns"] + found["control"]["hold_ns"] + found["control"]["rst_delay_ns"]
+    if "control" in found:
+        values["skew_ns"] = found["control"]["dout_skew_ns"]
+    return values, failures
 
 
 def trim_figures(corner, folders):
@@ -72,19 +74,19 @@ def trim_figures(corner, folders):
         if "trim_error_c" not in result and plain.is_file() and "error_c" in figures(plain):
             result["trim_error_c"] = figures(plain)["error_c"]
         samples = sorted(folder.glob(f"{corner}_sample_*/command.log"))
-        errors = []
+        ends = {"error_m40_c": [], "error_125_c": []}
         for log in samples:
             values = figures(log)
-            worst = max((values.get("error_m40_c"), values.get("error_125_c")), key=lambda v: -1 if v is None else abs(v))
-            if worst is None:
+            if any(name not in values for name in ends):
                 raise CollectError(f"{log} has no trimmed error")
-            errors.append(worst)
-        if errors and "mismatch_samples" not in result:
-            errors = np.array(errors)
-            result.update(mismatch_samples=len(errors), mismatch_mean_c=float(np.mean(errors)),
-                          mismatch_sigma_c=float(np.std(errors, ddof=1)) if len(errors) > 1 else 0.0,
-                          mismatch_worst_c=float(np.max(np.abs(errors))))
-            result["mismatch_3sigma_c"] = abs(result["mismatch_mean_c"]) + 3 * result["mismatch_sigma_c"]
+            for name in ends:
+                ends[name].append(values[name])
+        if samples and "mismatch_samples" not in result:
+            sigma = {name: float(np.std(found, ddof=1)) if len(found) > 1 else 0.0 for name, found in ends.items()}
+            wider = max(sigma, key=sigma.get)
+            result.update(mismatch_samples=len(samples), mismatch_mean_c=float(np.mean(ends[wider])),
+                          mismatch_sigma_c=sigma[wider], mismatch_3sigma_c=3 * sigma[wider],
+                          mismatch_worst_c=float(max((abs(v) for found in ends.values() for v in found))))
     return result
 
 
@@ -95,14 +97,21 @@ def main():
              "# dead_ns is the comparator's slowest rise plus slowest fall, the reset hold and the reset delay.",
              "# Trim figures come from the trim runs found in build/signoff when this was made.",
              'source = "budget/measured.toml, made by make budget-inputs"', ""]
-    for corner in CONFIGS:
-        values = {**block_figures(corner), **trim_figures(corner, folders)}
+    with ThreadPoolExecutor(max_workers=len(CONFIGS)) as pool:
+        results = dict(zip(CONFIGS, pool.map(block_figures, CONFIGS)))
+    failed = False
+    for corner, (values, failures) in results.items():
+        for why in failures:
+            print(f"error: {corner}: {why}")
+            lines.insert(4, f"# {corner}: {why}")
+            failed = True
+        values = {**values, **trim_figures(corner, folders)}
         lines.append(f"[{corner}]")
         lines += [f"{name} = {value:.6g}" for name, value in values.items()]
         lines.append("")
     (ROOT / "budget/measured.toml").write_text("\n".join(lines))
     print("\n".join(lines))
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

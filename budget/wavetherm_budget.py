@@ -142,9 +142,9 @@ class Sensor:
         return vbe_half / (ptat_half + vbe_half)
 
 
-def readout(sensor, temperatures):
+def readout(sensor, temperatures, shift=Shift()):
     """A and B of T = A*mu + B, a least-squares line through the nominal sensor"""
-    mu = np.array([sensor.point(t) for t in temperatures])
+    mu = np.array([sensor.point(t, shift) for t in temperatures])
     slope, intercept = np.polyfit(mu, temperatures, 1)
     return slope, intercept
 
@@ -206,20 +206,29 @@ def worst(errors):
 
 def corner_design(design, measured, corner):
     """The design with the operating-point ratios and delays measured at one corner"""
-    if measured is None:
+    if measured is None or not measured.has(corner):
         return design
-    values = measured.corner(corner)
-    return replace(design, load_gm_ratio=values["load_gm_ratio"], mirror_gm_over_id=values["unit_gm_over_id"],
-                   vbe_gm_over_id=values["vbe_unit_gm_over_id"], dead_s=values["dead_ns"] * 1e-9,
-                   skew_s=abs(values["skew_ns"]) * 1e-9)
+    values, _ = measured.corner(corner)
+    fields = {"load_gm_ratio": ("load_gm_ratio", 1.0), "unit_gm_over_id": ("mirror_gm_over_id", 1.0),
+              "vbe_unit_gm_over_id": ("vbe_gm_over_id", 1.0), "dead_ns": ("dead_s", 1e-9), "skew_ns": ("skew_s", 1e-9)}
+    return replace(design, **{field: abs(values[key]) * scale for key, (field, scale) in fields.items() if key in values})
 
 
-def corner_budget(npn, passives, mos, design, corner, slope, intercept, baseline):
-    """Every term of the budget at one corner, in K after trim"""
+def corner_budget(npn, passives, mos, design, corner, slope, intercept, reference):
+    """Every term of the budget at one corner, in K after trim
+
+    A and B come from typical runs, which hold the typical dead time, so every term is taken
+    against a sensor with that dead time, and the dead-time term is the change from it.
+    """
     hbt, res = CORNERS[corner]
     sensor = Sensor(npn, passives, design)
     sigma = sigmas(npn, passives, mos, design)
-    error = lambda shift: [value - base for value, base in zip(trimmed_error(sensor, shift, slope, intercept), baseline)]
+    baseline = trimmed_error(sensor, reference, slope, intercept)
+
+    def error(shift):
+        shift = replace(shift, dead=shift.dead or reference.dead, skew=shift.skew or reference.skew)
+        return [value - base for value, base in zip(trimmed_error(sensor, shift, slope, intercept), baseline)]
+
     random = {
         "npn13G2 IS mismatch, 2 x 16 units": worst(error(Shift(is_a=-3 * sigma["group"] / math.sqrt(2),
                                                                 is_b=3 * sigma["group"] / math.sqrt(2)))),
@@ -232,7 +241,7 @@ def corner_budget(npn, passives, mos, design, corner, slope, intercept, baseline
     process = worst(error(corner_shift))
     shortest = min(sensor.period(t, design.vth_low, corner_shift) for t in np.arange(ENDS[0], ENDS[1] + 0.1, 5.0))
     systematic = {
-        "dead time per half": worst(error(Shift(dead=design.dead_s))),
+        "dead time per half, change from typical": worst(error(Shift(dead=design.dead_s))),
         "DOUT skew": max(worst(error(Shift(skew=design.skew_s))), worst(error(Shift(skew=-design.skew_s))), key=abs),
         "curvature left after alpha": worst(baseline),
         "finite beta": worst(error(Shift(beta=True))),
@@ -250,10 +259,11 @@ def corner_budget(npn, passives, mos, design, corner, slope, intercept, baseline
 def budget(npn=None, passives=None, mos=None, design=Design(), measured=None):
     npn, passives, mos = npn or kit.npn(), passives or kit.passives(), mos or kit.mos()
     sensor = Sensor(npn, passives, design)
-    slope, intercept = readout(sensor, np.arange(ENDS[0], ENDS[1] + 0.1, 5.0))
-    baseline = trimmed_error(sensor, Shift(), slope, intercept)
+    typical = corner_design(design, measured, "tt")
+    reference = Shift(dead=typical.dead_s, skew=typical.skew_s)
+    slope, intercept = readout(sensor, np.arange(ENDS[0], ENDS[1] + 0.1, 5.0), reference)
     corners = {corner: corner_budget(npn, passives, mos, corner_design(design, measured, corner), corner, slope,
-                                     intercept, baseline) for corner in CORNERS}
+                                     intercept, reference) for corner in CORNERS}
     return {"alpha_design": design.alpha, "alpha_zero_curvature": curvature_alpha(npn, passives, design),
             "slope": slope, "intercept": intercept, "corners": corners}
 
@@ -276,6 +286,10 @@ def main(argv=None):
     print(f"reading T = {result['slope']:.1f} * mu {result['intercept']:+.1f} C (model, nominal)")
     if measured:
         print(f"operating-point ratios and delays from {measured.source}")
+        for corner in names:
+            missing = measured.corner(corner)[1] if measured.has(corner) else list(inputs.REQUIRED)
+            if missing:
+                print(f"{corner}: design defaults stand in for {', '.join(missing)} ({measured.why(corner)})")
     print("error after the 27 C trim, worse of -40 and 125 C, in K; 'run' lines are transistor figures")
     print(row("", ["tt", "ss_cold", "ff_hot", "ss x-res", "ff x-res"]))
     print("random, 3 sigma")

@@ -111,10 +111,11 @@ CASES = Path(__file__).resolve().parent.parent / "cases"
 def test_trim_figures_of_known_samples():
     found = collect.trim_figures("ss_cold", [CASES / "trim_runs"])
     assert found["trim_error_c"] == pytest.approx(1.2)
-    # worst of each sample keeps its sign: -1.0, +2.0 and -0.6
+    # samples at -40 C 0.5, 2.0, 0.1 and at 125 C -1.0, -1.5, -0.6: the cold end spreads more
     assert found["mismatch_samples"] == 3
-    assert found["mismatch_mean_c"] == pytest.approx(0.4 / 3)
-    assert found["mismatch_sigma_c"] == pytest.approx(float(np.std([-1.0, 2.0, -0.6], ddof=1)))
+    assert found["mismatch_mean_c"] == pytest.approx(2.6 / 3)
+    assert found["mismatch_sigma_c"] == pytest.approx(float(np.std([0.5, 2.0, 0.1], ddof=1)))
+    assert found["mismatch_3sigma_c"] == pytest.approx(3 * float(np.std([0.5, 2.0, 0.1], ddof=1)))
     assert found["mismatch_worst_c"] == pytest.approx(2.0)
     assert collect.trim_figures("ff_hot", [CASES / "trim_runs"]) == {}
 
@@ -128,8 +129,9 @@ def test_measured_inputs_fail_when_missing_or_garbled(tmp_path):
         inputs.load(garbled)
     partial = tmp_path / "partial.toml"
     partial.write_text("[tt]\nload_gm_ratio = 0.5\nunit_gm_over_id = 5\n")
-    with pytest.raises(inputs.InputError, match="dead_ns"):
-        inputs.load(partial).corner("tt")
+    values, missing = inputs.load(partial).corner("tt")
+    assert values == {"load_gm_ratio": 0.5, "unit_gm_over_id": 5}
+    assert missing == ["vbe_unit_gm_over_id", "dead_ns", "skew_ns"]
     with pytest.raises(inputs.InputError):
         inputs.load(partial).corner("ss_cold")
 
@@ -150,8 +152,10 @@ def test_dead_time_and_skew_move_the_reading(parts):
 def test_spread_of_known_runs(capsys):
     spread.main([str(CASES / "trim_runs")])
     text = capsys.readouterr().out
-    # trimmed worst per sample -1.0, +2.0, -0.6; untrimmed at 27 C 1, 1, 3, 1 over four runs
-    assert f"| ss_cold | 3 | {0.4 / 3:+.2f} C | {np.std([-1.0, 2.0, -0.6], ddof=1):.2f} C | +2.00 C | 1.20 C |" in text
+    # samples at -40 C 0.5, 2.0, 0.1 and at 125 C -1.0, -1.5, -0.6; untrimmed at 27 C 1, 1, 3, 1 over four runs
+    cold = f"{np.mean([0.5, 2.0, 0.1]):+.2f} / {np.std([0.5, 2.0, 0.1], ddof=1):.2f} C"
+    hot = f"{np.mean([-1.0, -1.5, -0.6]):+.2f} / {np.std([-1.0, -1.5, -0.6], ddof=1):.2f} C"
+    assert f"| ss_cold | 3 | {cold} | {hot} | +2.00 C | 1.20 C |" in text
     assert f"| 27 C | +1.50 C | {np.std([1, 1, 3, 1], ddof=1):.2f} C | +3.00 C | 4 |" in text
 
 

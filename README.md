@@ -34,33 +34,61 @@ top level and wt_bias, the level at which both op-amp loops are closed.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, made by `signoff run
-signoff/wavetherm.toml` on this machine (the convert row by `signoff sim signoff/wavetherm.toml
-convert --corner tt`, after its reset was moved past the start-up). No layout is drawn yet.
+Every figure below is from the whole sensor with the drawn core simulated from its
+extraction and the other blocks as schematic with estimated wire loads. They were made by
+`.ci/run` in a clean clone of this commit with an empty HOME, which ran `signoff run` on
+signoff/wt_core.toml (SIGNOFF PASS) and on signoff/wavetherm.toml (SIGNOFF OPEN, with what
+is open listed in signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.080 / 0.005 / 0.071 C | | | convert |
-| Trimmed reading error | 3 C | 0.041 C | 1.06 C | 0.71 C | trim |
-| Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.93 C | 2.02 C | 1.35 C | trim |
-| Endpoint-fit nonlinearity | 1 C | 0.108 C | | | linearity |
-| Reading change, 3.0 to 3.6 V | 1 C | 0.0002 C | | | supply |
-| Core settled after a 10 us ramp | 100 us | 38.0 us | 42.0 us | 35.6 us | startup |
-| First full period after a 10 us ramp | 100 us | 14.1 us | 10.0 us | 10.6 us | startup |
-| Phase margin, PTAT loop | 55 deg | 116.5 deg | 120.2 deg | 113.1 deg | loop_ptat |
-| Phase margin, VBE-to-current loop | 55 deg | 74.1 deg | 74.1 deg | 73.4 deg | loop_vbe |
-| Supply current over one period | 150 uA | 63.1 uA | | | current |
+| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.012 / 0.034 / 0.071 C | | | convert |
+| Trimmed reading error, no mismatch | 3 C | 0.10 C | 0.99 C | 0.78 C | trim |
+| Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.76 C | 1.36 C | 1.44 C | trim |
+| Endpoint-fit nonlinearity | 1 C | 0.49 C | | | linearity |
+| Reading change, 3.0 to 3.6 V | 1 C | 0.0007 C | | | supply |
+| Core settled, mu within 0.1 C, after a 10 us ramp | 100 us | 25.3 us | 25.4 us | 31.3 us | startup |
+| Oscillator settled, period within 2 %, after a 10 us ramp | 100 us | 25.3 us | 25.4 us | 31.3 us | startup |
+| Phase margin, PTAT loop | 55 deg | 79.6 deg | 84.7 deg | 71.5 deg | loop_ptat |
+| Phase margin, PTAT loop, wt_core configuration | 55 deg | 79.6 deg | 84.7 deg | 71.5 deg | loop_ptat |
+| Phase margin, VBE-to-current loop | 55 deg | 75.8 deg | 78.9 deg | 70.7 deg | loop_vbe |
+| Supply current over one period | 150 uA | 63.6 uA | | | current |
+| Smallest saturation margin (the project's own row) | 150 mV | 517 mV | 395 mV | 509 mV | headroom |
+
+The mismatch rows in detail, from the same run (benches/spread.py on its trim runs):
+
+| Corner | Trimmed error at -40 C, mean / sigma | at 125 C, mean / sigma | Worst sample |
+|---|---|---|---|
+| tt | -0.10 / 0.33 C | +0.24 / 0.34 C | +0.76 C |
+| ss_cold | +0.47 / 0.33 C | -0.85 / 0.33 C | -1.36 C |
+| ff_hot | -0.44 / 0.33 C | +0.91 / 0.35 C | +1.44 C |
+
+Before trim, the reading spreads as follows over all 33 runs of the three corners and their
+samples (same run). The spread is mostly the kit's 10 % IS draw of each npn13G2 instance and
+the process corners, which the 27 C offset trim removes.
+
+| Temperature | Untrimmed error, mean | sigma | worst |
+|---|---|---|---|
+| -40 C | +0.11 C | 3.03 C | -6.10 C |
+| 27 C | +0.12 C | 3.32 C | -7.15 C |
+| 125 C | +0.21 C | 3.46 C | -7.84 C |
 
 At typical the period is 12.7 us, with 0.5 uA of PTAT current and 0.7 uA of VBE current
-into 3.6 pF and a 1.0 V threshold. The comparator's dead time (slowest rise plus fall) is
-9.6 ns at tt, 8.9 ns at ss_cold and 10.8 ns at ff_hot (comparator bench), and the reset
-hold is 14.3 ns at tt (control bench). The trimmed error is largest at the slow corner,
+into 3.6 pF and a 1.0 V threshold. The trimmed error is largest at the slow and fast corners,
 where the kit's IS and rppd shifts move VBE in proportion to absolute temperature, as the
-error budget predicts. doc/crossings.md gives the runs at the crossed corners. The model,
-logic and flow rows, and the drawn core, are not built yet and stand in signoff/pending with
-their reasons.
+error budget predicts. doc/crossings.md gives the runs at the
+crossed corners and the ends of the threshold range, where every mismatch sample also holds
+3 C. The stretch goal of 1.5 C holds at the three corners without mismatch (worst 0.99 C)
+and is missed at the crossings. The model, the logic bench and the flow are not built yet and
+stand in signoff/pending with their reasons.
 
-A signoff run takes 22 to 32 minutes on 8 cores, most of it in the 33 trim runs.
+The CI run took 2037 s on 8 cores while another simulation job shared the machine, over the
+30 minutes aimed at. Nearly all of it is the spec check of signoff/wavetherm.toml (1858 s),
+which is dominated by the 33 trim runs of about 3.5 to 4 minutes each, then the convert and
+startup runs. The trim transients read from 45 us and stop at 105 us. The startup bench
+shows every corner settled by 31.3 us, and a readout made from 45 us gave the same A and B
+as one made from 60 us. A maximum step of 40 or 60 ns instead of 20 ns gave the same mu to
+six digits and no shorter run, so the step limit was left at 20 ns.
 
 ## Running it
 
@@ -112,7 +140,10 @@ The core measures 163.6 by 130.6 um.
 ![wt_core](doc/wt_core.png)
 
 signoff/wt_core.toml checks the drawn core alone: DRC, LVS and the phase margin of the PTAT
-loop through the extracted core. In signoff/wavetherm.toml the core has its layout key, so
+loop through the extracted core. In the CI run named under Results it passed whole, with no
+DRC marker, an LVS match after the shorted dummies were dropped, 21,354 um2 of area, and a
+planted layout fault (one npn column left unjoined, tests/faults/unjoined_npn_column.patch)
+caught by LVS. In signoff/wavetherm.toml the core has its layout key, so
 every transistor figure of the whole sensor comes from the extracted core, with the other
 blocks as schematic with estimated wire loads. The netlist that is simulated is signoff's
 extraction with two edits, made by `make extracted`. Every npn13G2 gets selft=0, as in the

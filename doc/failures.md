@@ -181,3 +181,13 @@ and came from ngspice's transient fallback, which runs 10 us by default. The bia
 tens of microseconds to settle, so that point had V(A) 1.9 mV away from V(B). The same sweep
 run from 125 C down gave the right value at -40 C. Every deck that needs an operating point of
 the bias loops now sets the fallback to 200 us (optran 1 1 1 100n 200u 0).
+
+## Headroom bench loses its operating point at tt and -40 C
+The headroom bench takes twelve operating points (three temperatures, both phases, both ends
+of the ramp). On the extracted core its four points at -40 C fail at tt, in Newton, gmin and
+source stepping and then in the transient fallback ('timestep too small' at a node of the
+resistor chain), and ngspice's error voids the run. With KLU instead of SPARSE the tt points
+converge but those at ss_cold fail. A supply ramp in the fallback did not help either. The
+bench now reaches -40 and 125 C by a DC sweep of temperature from 27 C in 5 C steps, each
+step starting from the one before, and takes an operating point afresh only at the corner's
+own temperature. It then gives 517, 395 and 509 mV at tt, ss_cold and ff_hot.
