@@ -71,7 +71,11 @@ alone is 2.17 K at hbt wcs with res bcs.
 | Attempt | Change | Budget at the crossings | Transistors at the crossings |
 |---|---|---|---|
 | 1 | first circuit: 2 x 16 units, 1296 um2 pair, 600 um2 loads, 0.2 % dead-time allowance | 3.77 K and 3.40 K | 2.14 C and 1.85 C, no mismatch |
-| 2 | 1176 um2 loads at W/L 0.24, cascodes biased from ground, own compensation per loop, ratios and dead time from block runs, counter bound at 200 MHz | see make budget | worst sample 2.31 C and 2.70 C |
+| 2 | 1176 um2 loads at W/L 0.24, cascodes biased from ground, own compensation per loop, ratios and dead time from block runs, counter bound at 200 MHz | 3.89 K and 3.38 K | worst sample 2.31 C and 2.70 C |
 
-A third attempt has not been made. Shrinking the random terms further costs area in the
+In the second attempt the budget's random total agrees with the samples (1.00 K and 1.03 K
+against 3 sigma of 1.18 C and 1.19 C at the crossings, and within 0.02 K at the three locked
+corners), and its process term with the trim bench without mismatch (2.22 K against 2.07 C,
+1.84 K against 1.92 C). The excess comes from adding the locked-phase counter bound (0.44 K
+and 0.35 K) and the other systematic terms linearly on top. A third attempt has not been made. Shrinking the random terms further costs area in the
 bipolar array and the op-amp 1 pair, which are drawn now.
