@@ -82,6 +82,13 @@ crossed corners and the ends of the threshold range, where every mismatch sample
 and is missed at the crossings. The model, the logic bench and the flow are not built yet and
 stand in signoff/pending with their reasons.
 
+`make budget` prints the error budget after trim at each corner and crossing, with the
+operating-point ratios and dead times that budget/measured.toml holds from the block benches,
+and the transistor figures beside it. Its totals are 1.57, 2.65 and 2.31 K at tt, ss_cold and
+ff_hot, and 3.89 and 3.38 K at the crossings, where the transistors' worst samples are 2.31
+and 2.70 C. Its random total agrees with 3 sigma of the mismatch samples within 0.2 K at every
+corner. The counter's locked-phase bound at 200 MHz (0.35 to 0.44 K) is one of its lines.
+
 The CI run took 2037 s on 8 cores while another simulation job shared the machine, over the
 30 minutes aimed at. Nearly all of it is the spec check of signoff/wavetherm.toml (1858 s),
 which is dominated by the 33 trim runs of about 3.5 to 4 minutes each, then the convert and
