@@ -36,9 +36,10 @@ top level and wt_bias, the level at which both op-amp loops are closed.
 
 Every figure below is from the whole sensor with the drawn core simulated from its
 extraction and the other blocks as schematic with estimated wire loads. They were made by
-`.ci/run` in a clean clone of this commit with an empty HOME, which ran `signoff run` on
+`.ci/run` in a clean clone of commit 3a4a3a7 with an empty HOME, which ran `signoff run` on
 signoff/wt_core.toml (SIGNOFF PASS) and on signoff/wavetherm.toml (SIGNOFF OPEN, with what
-is open listed in signoff/pending).
+is open listed in signoff/pending). The commits after it change only documents and the
+budget's measured inputs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -89,13 +90,13 @@ ff_hot, and 3.89 and 3.38 K at the crossings, where the transistors' worst sampl
 and 2.70 C. Its random total agrees with 3 sigma of the mismatch samples within 0.2 K at every
 corner. The counter's locked-phase bound at 200 MHz (0.35 to 0.44 K) is one of its lines.
 
-The CI run took 2037 s on 8 cores while another simulation job shared the machine, over the
-30 minutes aimed at. Nearly all of it is the spec check of signoff/wavetherm.toml (1858 s),
-which is dominated by the 33 trim runs of about 3.5 to 4 minutes each, then the convert and
-startup runs. The trim transients read from 45 us and stop at 105 us. The startup bench
-shows every corner settled by 31.3 us, and a readout made from 45 us gave the same A and B
-as one made from 60 us. A maximum step of 40 or 60 ns instead of 20 ns gave the same mu to
-six digits and no shorter run, so the step limit was left at 20 ns.
+That CI run took 1757 s on 8 cores, within the 30 minutes aimed at. Nearly all of it is the
+spec check of signoff/wavetherm.toml (1571 s), and the slowest benches in it are the 33 trim
+runs of about 3.5 to 4 minutes each, then the three startup runs of 200 us and the three
+convert runs. The trim transients read from 45 us and stop at 105 us. The startup bench
+shows every corner settled by 31.3 us, and a readout made from 45 us gave the same A and B as
+one made from 60 us. A maximum step of 40 or 60 ns instead of 20 ns gave the same mu to six
+digits and no shorter run, so the step limit was left at 20 ns.
 
 ## Running it
 
