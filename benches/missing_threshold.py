@@ -1,7 +1,7 @@
 """Whole sensor with VTH at 0 V, its DOUT replayed into the counter"""
+import os
 import sys
 from pathlib import Path
-import os
 
 import numpy as np
 

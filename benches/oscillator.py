@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 from benches.measure import duty  # noqa: E402
 
 LEAVES = ("wt_core", "wt_opamp", "wt_mirror", "wt_startup", "wt_steer", "wt_ramp", "wt_comparator", "wt_control")
-# Settled reading from 45 us on: the startup bench settles within 0.1 C by 12.4, 25.2 and
-# 31.3 us at tt, ss_cold and ff_hot after a slower, 10 us ramp. The stop leaves room for the
+# Settled reading from 45 us on: on the extracted core the startup bench settles within 0.1 C
+# by 25.3, 25.4 and 31.3 us at tt, ss_cold and ff_hot after a slower, 10 us ramp. The stop leaves room for the
 # wait for a rising edge and two periods of up to 20 us (VTH at 1.1 V, slow and cold).
 SETTLE = 45e-6
 STOP = 105e-6
