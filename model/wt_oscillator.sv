@@ -1,0 +1,187 @@
+// wavetherm oscillator, real-number model
+
+`timescale 1ns/1fs
+
+module wt_oscillator (
+    input  logic enable,
+    output logic dout
+);
+
+    localparam int ROWS = 64;
+
+    // Operating temperature and threshold, which a testbench may change
+    real temperature_c = 27.0;
+    real threshold_v;
+
+    // Latest period, for testbenches
+    real ptat_half_s, vbe_half_s, period_s, duty;
+
+    // Steered currents against temperature
+    int  current_rows;
+    real current_temperature[ROWS];
+    real ptat_current[ROWS];
+    real vbe_current[ROWS];
+
+    // Ramp and timing against temperature
+    int  timing_rows;
+    real timing_temperature[ROWS];
+    real ramp_capacitance[ROWS];
+    real ptat_slope[ROWS];
+    real ptat_comparator_delay[ROWS];
+    real vbe_slope[ROWS];
+    real vbe_comparator_delay[ROWS];
+    real ptat_reset[ROWS];
+    real vbe_reset[ROWS];
+    real dout_rise_delay[ROWS];
+    real dout_fall_delay[ROWS];
+
+    // Read the parameter file named by +wt_parameters=FILE
+    initial begin : load
+        string path, key, rest;
+        int    file, code;
+        real   t, a, b, c, d, e, f, g, h, i, j;
+
+        current_rows = 0;
+        timing_rows  = 0;
+        threshold_v  = -1.0;
+        if (!$value$plusargs("wt_parameters=%s", path))
+            $fatal(1, "wt_oscillator: no +wt_parameters=FILE given");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "wt_oscillator: cannot open %s", path);
+
+        while (!$feof(file)) begin
+            code = $fscanf(file, " %s", key);
+            if (code != 1)
+                break;
+            if (key == "threshold_v") begin
+                code = $fscanf(file, " %f", threshold_v);
+                if (code != 1)
+                    $fatal(1, "wt_oscillator: unreadable threshold_v in %s", path);
+            end else if (key == "current") begin
+                code = $fscanf(file, " %f %f %f", t, a, b);
+                if (code != 3 || current_rows == ROWS)
+                    $fatal(1, "wt_oscillator: bad current row %0d in %s", current_rows, path);
+                current_temperature[current_rows] = t;
+                ptat_current[current_rows]        = a;
+                vbe_current[current_rows]         = b;
+                current_rows++;
+            end else if (key == "timing") begin
+                code = $fscanf(file, " %f %f %f %f %f %f %f %f %f %f", t, a, b, c, d, e, f, g, h, i);
+                if (code != 10 || timing_rows == ROWS)
+                    $fatal(1, "wt_oscillator: bad timing row %0d in %s", timing_rows, path);
+                timing_temperature[timing_rows]    = t;
+                ramp_capacitance[timing_rows]      = a;
+                ptat_slope[timing_rows]            = b;
+                ptat_comparator_delay[timing_rows] = c;
+                vbe_slope[timing_rows]             = d;
+                vbe_comparator_delay[timing_rows]  = e;
+                ptat_reset[timing_rows]            = f;
+                vbe_reset[timing_rows]             = g;
+                dout_rise_delay[timing_rows]       = h;
+                dout_fall_delay[timing_rows]       = i;
+                timing_rows++;
+            end else begin
+                // skip comments and named lines the model does not use
+                code = $fgets(rest, file);
+            end
+        end
+        $fclose(file);
+
+        if (threshold_v <= 0.0 || current_rows < 2 || timing_rows < 2)
+            $fatal(1, "wt_oscillator: %s lacks threshold_v, two current rows or two timing rows", path);
+    end
+
+    // Interpolate a table linearly, extending its end segments
+    function automatic real between(input real x, input real x0, input real x1, input real y0, input real y1);
+        return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+    endfunction
+
+    function automatic int current_segment(input real t);
+        int k;
+        for (k = 0; k < current_rows - 2 && current_temperature[k + 1] < t; k++) ;
+        return k;
+    endfunction
+
+    function automatic int timing_segment(input real t);
+        int k;
+        for (k = 0; k < timing_rows - 2 && timing_temperature[k + 1] < t; k++) ;
+        return k;
+    endfunction
+
+    // Comparator delay at a ramp slope
+    // The delay is taken as linear in the logarithm of the slope, through the two slopes
+    // that the timing run measured at this temperature.
+    function automatic real comparator_delay(input real slope, input real slope_a, input real delay_a,
+                                             input real slope_b, input real delay_b);
+        if (slope_a == slope_b)
+            return (delay_a + delay_b) / 2.0;
+        return between($ln(slope), $ln(slope_a), $ln(slope_b), delay_a, delay_b);
+    endfunction
+
+    // Half-period: charge time to the threshold, comparator delay, reset
+    task automatic half_period(input bit vbe_half, output real half_s, output real dout_delay_s);
+        int  k, n;
+        real t, current, capacitance, slope, delay, reset;
+        real ta, tb, sa, sb, da, db;
+
+        t = temperature_c;
+        k = current_segment(t);
+        current = vbe_half
+            ? between(t, current_temperature[k], current_temperature[k + 1], vbe_current[k], vbe_current[k + 1])
+            : between(t, current_temperature[k], current_temperature[k + 1], ptat_current[k], ptat_current[k + 1]);
+
+        n  = timing_segment(t);
+        ta = timing_temperature[n];
+        tb = timing_temperature[n + 1];
+        capacitance = between(t, ta, tb, ramp_capacitance[n], ramp_capacitance[n + 1]);
+        sa = between(t, ta, tb, ptat_slope[n], ptat_slope[n + 1]);
+        da = between(t, ta, tb, ptat_comparator_delay[n], ptat_comparator_delay[n + 1]);
+        sb = between(t, ta, tb, vbe_slope[n], vbe_slope[n + 1]);
+        db = between(t, ta, tb, vbe_comparator_delay[n], vbe_comparator_delay[n + 1]);
+        reset = vbe_half
+            ? between(t, ta, tb, vbe_reset[n], vbe_reset[n + 1])
+            : between(t, ta, tb, ptat_reset[n], ptat_reset[n + 1]);
+        dout_delay_s = vbe_half
+            ? between(t, ta, tb, dout_fall_delay[n], dout_fall_delay[n + 1])
+            : between(t, ta, tb, dout_rise_delay[n], dout_rise_delay[n + 1]);
+
+        slope  = current / capacitance;
+        delay  = comparator_delay(slope, sa, da, sb, db);
+        half_s = capacitance * threshold_v / current + delay + reset;
+    endtask
+
+    // Run the two halves while enabled
+    // DOUT follows the control flop, which toggles as the comparator fires at the end of each
+    // half, so each DOUT edge trails the end of its half by the control block's delay.
+    initial dout = 1'b0;
+
+    always @(posedge enable) begin : oscillate
+        real half_s, dout_delay_s;
+
+        dout = 1'b0;
+        while (enable) begin
+            half_period(1'b0, half_s, dout_delay_s);
+            ptat_half_s = half_s;
+            #(half_s * 1e9);
+            if (!enable)
+                break;
+            dout <= #(dout_delay_s * 1e9) 1'b1;
+
+            half_period(1'b1, half_s, dout_delay_s);
+            vbe_half_s = half_s;
+            period_s   = ptat_half_s + vbe_half_s;
+            duty       = vbe_half_s / period_s;
+            #(half_s * 1e9);
+            if (!enable)
+                break;
+            dout <= #(dout_delay_s * 1e9) 1'b0;
+        end
+    end
+
+    always @(negedge enable) begin
+        disable oscillate;
+        dout = 1'b0;
+    end
+
+endmodule
