@@ -30,8 +30,8 @@ module wt_oscillator (
     real ptat_comparator_delay[ROWS];
     real vbe_slope[ROWS];
     real vbe_comparator_delay[ROWS];
-    real ptat_reset[ROWS];
-    real vbe_reset[ROWS];
+    real ptat_reset[ROWS];  // opens the PTAT phase
+    real vbe_reset[ROWS];   // opens the VBE phase
     real dout_rise_delay[ROWS];
     real dout_fall_delay[ROWS];
 
@@ -119,15 +119,17 @@ module wt_oscillator (
         return between($ln(slope), $ln(slope_a), $ln(slope_b), delay_a, delay_b);
     endfunction
 
-    // Half-period: charge time to the threshold, comparator delay, reset
-    task automatic half_period(input bit vbe_half, output real half_s, output real dout_delay_s);
+    // Phase time: reset, charge time to the threshold, comparator delay
+    // The reset that empties the ramp at the start of a phase already runs on that phase's
+    // current, and DOUT changes as the comparator ends the phase.
+    task automatic phase_time(input bit vbe_phase, output real phase_s, output real dout_delay_s);
         int  k, n;
         real t, current, capacitance, slope, delay, reset;
         real ta, tb, sa, sb, da, db;
 
         t = temperature_c;
         k = current_segment(t);
-        current = vbe_half
+        current = vbe_phase
             ? between(t, current_temperature[k], current_temperature[k + 1], vbe_current[k], vbe_current[k + 1])
             : between(t, current_temperature[k], current_temperature[k + 1], ptat_current[k], ptat_current[k + 1]);
 
@@ -139,40 +141,40 @@ module wt_oscillator (
         da = between(t, ta, tb, ptat_comparator_delay[n], ptat_comparator_delay[n + 1]);
         sb = between(t, ta, tb, vbe_slope[n], vbe_slope[n + 1]);
         db = between(t, ta, tb, vbe_comparator_delay[n], vbe_comparator_delay[n + 1]);
-        reset = vbe_half
+        reset = vbe_phase
             ? between(t, ta, tb, vbe_reset[n], vbe_reset[n + 1])
             : between(t, ta, tb, ptat_reset[n], ptat_reset[n + 1]);
-        dout_delay_s = vbe_half
+        dout_delay_s = vbe_phase
             ? between(t, ta, tb, dout_fall_delay[n], dout_fall_delay[n + 1])
             : between(t, ta, tb, dout_rise_delay[n], dout_rise_delay[n + 1]);
 
-        slope  = current / capacitance;
-        delay  = comparator_delay(slope, sa, da, sb, db);
-        half_s = capacitance * threshold_v / current + delay + reset;
+        slope   = current / capacitance;
+        delay   = comparator_delay(slope, sa, da, sb, db);
+        phase_s = reset + capacitance * threshold_v / current + delay;
     endtask
 
-    // Run the two halves while enabled
+    // Run both phases while enabled
     // DOUT follows the control flop, which toggles as the comparator fires at the end of each
-    // half, so each DOUT edge trails the end of its half by the control block's delay.
+    // phase, so each DOUT edge trails the end of its phase by the control block's delay.
     initial dout = 1'b0;
 
     always @(posedge enable) begin : oscillate
-        real half_s, dout_delay_s;
+        real phase_s, dout_delay_s;
 
         dout = 1'b0;
         while (enable) begin
-            half_period(1'b0, half_s, dout_delay_s);
-            ptat_half_s = half_s;
-            #(half_s * 1e9);
+            phase_time(1'b0, phase_s, dout_delay_s);
+            ptat_half_s = phase_s;
+            #(phase_s * 1e9);
             if (!enable)
                 break;
             dout <= #(dout_delay_s * 1e9) 1'b1;
 
-            half_period(1'b1, half_s, dout_delay_s);
-            vbe_half_s = half_s;
+            phase_time(1'b1, phase_s, dout_delay_s);
+            vbe_half_s = phase_s;
             period_s   = ptat_half_s + vbe_half_s;
             duty       = vbe_half_s / period_s;
-            #(half_s * 1e9);
+            #(phase_s * 1e9);
             if (!enable)
                 break;
             dout <= #(dout_delay_s * 1e9) 1'b0;
