@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control crossings missing-threshold layout layout-png extracted signoff clean
+.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control crossings missing-threshold layout layout-png extracted flow signoff clean
 
 all: cosim
 
@@ -75,6 +75,10 @@ layout-png: layout
 # whole sensor with VTH at 0 V and its counter, outside CI
 missing-threshold: cosim extracted
 	$(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml missing_threshold --corner tt --samples 0
+
+# counter through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 signoff: cosim extracted
 	$(SIGNOFF) run $(CONFIG)

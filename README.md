@@ -134,6 +134,7 @@ Other targets:
 | make control | reset hold, toggles, DOUT skew and phase overlap of the control block, at each corner |
 | make crossings | trim with 10 mismatch samples, start-up, loop, comparator, control and headroom benches at the crossed corners, and trim at both ends of the threshold range, outside CI |
 | make missing-threshold | the whole sensor with VTH at 0 V, its DOUT replayed into the counter, outside CI |
+| make flow | the counter through the stock OpenROAD flow into build/flow, with its routing violations and its slacks at the slow and fast corners |
 | make signoff | the sign-off of the whole sensor, as CI runs it |
 
 ## Drawn core
@@ -199,6 +200,27 @@ the clock, so at 50 MHz it is 1.15 K at 12.7 us.
 The convert bench runs the counter through rtl/wt_convert_cosim.sv at 500 MHz over two
 periods, to keep its transistor run short. These are bench settings and differ from the
 defaults above.
+
+### Implementation
+
+flow/run.py takes the counter through the stock OpenROAD-flow-scripts for ihp-sg13g2
+(flow/config.mk and flow/wt_convert.sdc) on 2 cores with a fixed seed, into build/flow or
+signoff's run folder. It then times the routed netlist with its extracted SPEF in OpenSTA,
+once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each
+with 5 % derates on cell and net delays. The flow bench of signoff/wavetherm.toml runs it.
+
+The SDC clocks clk at 5 ns, the CLOCK_MHZ default, with 1 ns of input and output delay, a
+sg13g2_buf_4 driver and a 10 fF load. dout and rst_n are false paths, because dout feeds
+only the first synchroniser flop and rst_n only the clears of the reset synchroniser.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | 1.084 ns | 3.252 ns |
+| Worst hold slack | 0.367 ns | 0.121 ns |
+
+The router ended with no violation. These figures come from `signoff sim
+signoff/wavetherm.toml flow --corner tt`, in which the flow placed 1,128 standard cells
+(185 of them flops) and took 2.4 minutes.
 
 ## Documents
 
