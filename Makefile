@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control crossings missing-threshold layout layout-png extracted signoff clean
+.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control logic crossings missing-threshold layout layout-png extracted signoff clean
 
 all: cosim
 
@@ -43,6 +43,10 @@ comparator: extracted
 
 control: extracted
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) control --corner $$corner || exit 1; done
+
+# counter on the oscillator model at typical, with the reset test
+logic:
+	$(PYTHON) benches/logic.py --folder build/logic
 
 # crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_res_low ff_hot_res_high

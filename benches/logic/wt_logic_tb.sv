@@ -1,0 +1,462 @@
+// Conversion logic on the oscillator model
+
+`timescale 1ns/1fs
+
+module wt_logic_tb;
+
+    localparam int  PERIODS          = 64;
+    localparam int  CLOCK_MHZ        = 200;
+    localparam real CYCLE_NS         = 1000.0 / CLOCK_MHZ;
+    localparam real TIMEOUT_NS       = 40000.0;
+    localparam real SHORTEST_NS      = PERIODS * 5000.0;
+    localparam real LONGEST_NS       = PERIODS * 40000.0;
+    localparam real LSB              = 1.0 / 65536.0;
+    localparam real CONVERSION_NS    = 2.0 * LONGEST_NS;
+    localparam real STUCK_NS         = 100000.0;
+    localparam real RUN_LIMIT_NS     = 200.0e6;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'bx;
+    logic        enable = 1'b0;
+    wire         model_dout;
+    wire         dout;
+    logic [15:0] mu;
+    logic        valid, error;
+
+    wt_oscillator oscillator (.enable(enable), .dout(model_dout));
+
+    // Feed the counter through its own net
+    // The stuck cases force this net. Icarus merges an output port with the net it drives,
+    // so forcing model_dout would also freeze the model's own dout.
+    assign dout = model_dout;
+
+    wt_convert #(.PERIODS(PERIODS), .CLOCK_MHZ(CLOCK_MHZ)) counter (
+        .clk(clk), .rst_n(rst_n), .dout(dout), .mu(mu), .valid(valid), .error(error)
+    );
+
+    always #(CYCLE_NS / 2.0) clk = ~clk;
+
+    // Case bookkeeping
+    string case_name;
+    int    cases = 0;
+    int    failures = 0;
+    int    case_failures, checked, dropped;
+    real   nominal_threshold;
+
+    task automatic start_case(input string name);
+        case_name     = name;
+        case_failures = 0;
+        checked       = 0;
+        dropped       = 0;
+        $display("%s: started at %.3f ms", name, $realtime * 1e-6);
+    endtask
+
+    function automatic void fail(input string message);
+        case_failures++;
+        failures++;
+        $display("  FAIL %s", message);
+    endfunction
+
+    task automatic end_case;
+        cases++;
+        $display("case %s: %s, %0d failures, %0d checked, %0d dropped", case_name,
+                 case_failures == 0 ? "pass" : "FAIL", case_failures, checked, dropped);
+    endtask
+
+    // Count unknown outputs from the first reset on
+    // Each output is tested on its own, because Icarus 13 can report a concatenation of
+    // known nets as unknown.
+    bit reset_seen = 1'b0;
+    int reset_unknowns = 0;
+    int edges_checked = 0;
+
+    always @(negedge rst_n) reset_seen = 1'b1;
+
+    always @(clk) begin
+        if (reset_seen) begin
+            edges_checked++;
+            if ($isunknown(mu) || $isunknown(valid) || $isunknown(error)) begin
+                reset_unknowns++;
+                if (reset_unknowns <= 10)
+                    $display("  unknown output at %.6f ms: mu %b, valid %b, error %b", $realtime * 1e-6, mu, valid,
+                             error);
+            end
+        end
+    end
+
+    // Reject a valid during reset
+    always @(posedge valid)
+        if (rst_n === 1'b0)
+            fail($sformatf("valid at %.6f ms while rst_n is asserted", $realtime * 1e-6));
+
+    // Track dout edges and the error flag
+    real last_edge_at = 0.0;
+    real rise_at = -1.0;
+    real fall_at = -1.0;
+    real high_ns = 0.0;
+    real low_ns = 0.0;
+    real error_rose_at = -1.0;
+
+    always @(dout)
+        last_edge_at = $realtime;
+
+    always @(posedge dout) begin
+        if (fall_at >= 0.0)
+            low_ns = $realtime - fall_at;
+        rise_at = $realtime;
+    end
+
+    always @(negedge dout) begin
+        if (rise_at >= 0.0)
+            high_ns = $realtime - rise_at;
+        fall_at = $realtime;
+    end
+
+    always @(posedge error)
+        error_rose_at = $realtime;
+
+    // Compare mu with the model's duty cycle
+    // The bound is one clock cycle per period, for a DOUT locked to the clock, plus one LSB of
+    // the divider's truncation.
+    function automatic void check_mu(input string what);
+        real measured, bound, difference;
+
+        checked++;
+        if ($isunknown(mu)) begin
+            fail($sformatf("%s: mu is unknown", what));
+            return;
+        end
+        measured   = mu / 65536.0;
+        bound      = 1.0 / (CLOCK_MHZ * 1.0e6 * oscillator.period_s) + LSB;
+        difference = measured - oscillator.duty;
+        $display("  %s: mu %0d (%.6f), duty %.6f, difference %+.6f, bound %.6f", what, mu, measured,
+                 oscillator.duty, difference, bound);
+        if (difference > bound || difference < -bound)
+            fail($sformatf("%s: mu off the model's duty cycle by %+.6f", what, difference));
+        if (error !== 1'b0)
+            fail($sformatf("%s: error is %b at a good conversion", what, error));
+    endfunction
+
+    // Wait for the next valid and sample it in mid-cycle
+    real valid_seen_at = -1.0;
+
+    task automatic await_valid(input string what, output bit seen);
+        seen = 1'b0;
+        fork
+            begin
+                @(posedge valid);
+                @(negedge clk);
+                seen = 1'b1;
+            end
+            #(CONVERSION_NS);
+        join_any
+        disable fork;
+        if (seen)
+            valid_seen_at = $realtime;
+        else
+            fail($sformatf("%s: no valid within %.2f ms", what, CONVERSION_NS * 1e-6));
+    endtask
+
+    task automatic check_next(input string what);
+        bit seen;
+        await_valid(what, seen);
+        if (seen)
+            check_mu(what);
+    endtask
+
+    task automatic drop_next(input string why);
+        bit seen;
+        await_valid(why, seen);
+        if (seen) begin
+            dropped++;
+            $display("  dropped mu %0d, %s", mu, why);
+        end
+    endtask
+
+    // Start on a conversion boundary
+    task automatic align;
+        if (valid_seen_at != $realtime)
+            drop_next("to start on a conversion boundary");
+    endtask
+
+    // Fail on any valid until the calling case stops the watch
+    task automatic forbid_valid(input string why);
+        forever begin
+            @(posedge valid);
+            @(negedge clk);
+            fail($sformatf("valid with mu %0d at %.6f ms %s", mu, $realtime * 1e-6, why));
+        end
+    endtask
+
+    // Assert rst_n between clock edges
+    task automatic assert_reset;
+        @(negedge clk);
+        #(CYCLE_NS * 0.13);
+        rst_n = 1'b0;
+    endtask
+
+    function automatic string offset_name(input string prefix, input int offset);
+        if (offset < 0)
+            return $sformatf("%s_minus_%0d", prefix, -offset);
+        if (offset > 0)
+            return $sformatf("%s_plus_%0d", prefix, offset);
+        return $sformatf("%s_at", prefix);
+    endfunction
+
+    function automatic string phase_name(input bit level);
+        if (level)
+            return "high";
+        return "low";
+    endfunction
+
+    // Temperature step: drop the conversion that straddles it, check the next two
+    task automatic temperature_case(input real temperature);
+        if (temperature < 0.0)
+            start_case($sformatf("temperature_m%0d", $rtoi(-temperature)));
+        else
+            start_case($sformatf("temperature_%0d", $rtoi(temperature)));
+        align();
+        oscillator.temperature_c = temperature;
+        drop_next("straddles the temperature step");
+        check_next($sformatf("%.0f C", temperature));
+        check_next($sformatf("%.0f C", temperature));
+        end_case();
+    endtask
+
+    // Reset released a given time after a rising edge of dout
+    task automatic reset_point(input string name, input real high_share, input real low_share, input int cycles);
+        real delay, released_at, edge_at;
+
+        start_case(name);
+        align();
+        assert_reset();
+
+        // Let a whole period pass in reset, so that the phase lengths are current
+        @(posedge dout);
+        @(posedge dout);
+        delay = high_share * high_ns + low_share * low_ns + cycles * CYCLE_NS;
+        #(delay);
+        rst_n       = 1'b1;
+        released_at = $realtime;
+        $display("  released %.3f ns after a rising edge, high phase %.3f ns, low phase %.3f ns", delay, high_ns,
+                 low_ns);
+
+        // Confirm a release placed ahead of an edge from the last period
+        if (cycles < 0) begin
+            if (low_share > 0.0)
+                @(posedge dout);
+            else
+                @(negedge dout);
+            edge_at = $realtime - released_at;
+            if (edge_at < -cycles * CYCLE_NS - 1.0e-3 || edge_at > -cycles * CYCLE_NS + 1.0e-3)
+                fail($sformatf("the edge came %.6f ns after the release, not %.3f ns", edge_at,
+                               -cycles * CYCLE_NS));
+        end
+
+        check_next("first conversion");
+        if (error_rose_at > released_at)
+            fail($sformatf("error set at %.6f ms after a clean reset", error_rose_at * 1e-6));
+        end_case();
+    endtask
+
+    // DOUT stuck at a level, then released in the model's high or low phase
+    task automatic stuck_case(input string name, input bit level, input bit release_level);
+        real forced_at, quiet_from;
+
+        start_case(name);
+        align();
+
+        // Force 1 us into a phase of the same level, so that the force makes no edge
+        if (level)
+            @(posedge model_dout);
+        else
+            @(negedge model_dout);
+        #1000.0;
+        if (error !== 1'b0)
+            fail("error already set before dout was stuck");
+        if (level)
+            force dout = 1'b1;
+        else
+            force dout = 1'b0;
+        forced_at  = $realtime;
+        quiet_from = last_edge_at;
+        $display("  dout forced to %b at %.6f ms, %.3f us after its last edge", level, forced_at * 1e-6,
+                 (forced_at - quiet_from) * 1e-3);
+
+        // A conversion already finished may still publish, but none after the error
+        fork
+            forever begin
+                @(posedge valid);
+                @(negedge clk);
+                if (error_rose_at >= forced_at)
+                    fail($sformatf("valid with mu %0d after the time-out while dout is stuck", mu));
+                else
+                    check_mu("conversion finished before dout stuck");
+            end
+            begin
+                #(STUCK_NS);
+                if (release_level)
+                    @(posedge model_dout);
+                else
+                    @(negedge model_dout);
+                #1000.0;
+            end
+        join_any
+        disable fork;
+
+        // Error between the time-out and the synchroniser's latency after the last edge
+        if (error_rose_at < forced_at)
+            fail("error never set while dout was stuck");
+        else begin
+            $display("  error set %.3f us after the last dout edge", (error_rose_at - quiet_from) * 1e-3);
+            if (error_rose_at < quiet_from + TIMEOUT_NS || error_rose_at > quiet_from + TIMEOUT_NS + 4.0 * CYCLE_NS)
+                fail($sformatf("error set %.3f us after the last dout edge, not at the %.0f us time-out",
+                               (error_rose_at - quiet_from) * 1e-3, TIMEOUT_NS * 1e-3));
+        end
+        if (error !== 1'b1)
+            fail($sformatf("error is %b at the release of dout", error));
+
+        // Recover
+        release dout;
+        $display("  dout released in the model's %s phase at %.6f ms", phase_name(release_level), $realtime * 1e-6);
+        if (release_level && !level)
+            drop_next("starts at the rising edge the release made");
+        check_next("first conversion after the release");
+        end_case();
+    endtask
+
+    // Threshold scaled so that the window is out of range, then restored
+    task automatic threshold_case(input string name, input real scale, input real limit_ns, input real hold_ns);
+        real changed_at;
+
+        start_case(name);
+        align();
+        changed_at = $realtime;
+        oscillator.threshold_v = nominal_threshold * scale;
+        $display("  threshold %g V", oscillator.threshold_v);
+
+        fork
+            forbid_valid($sformatf("with the threshold at %g V", oscillator.threshold_v));
+            #(hold_ns);
+        join_any
+        disable fork;
+        $display("  period %.3f us, duty %.6f", oscillator.period_s * 1e6, oscillator.duty);
+
+        if (error_rose_at < changed_at || error_rose_at > changed_at + limit_ns)
+            fail($sformatf("error not set within %.0f us of the change", limit_ns * 1e-3));
+        else
+            $display("  error set %.3f us after the change", (error_rose_at - changed_at) * 1e-3);
+        if (error !== 1'b1)
+            fail($sformatf("error is %b before the threshold is restored", error));
+
+        oscillator.threshold_v = nominal_threshold;
+        drop_next("straddles the restored threshold");
+        check_next("first whole conversion after the restore");
+        end_case();
+    endtask
+
+    // Run the cases
+    initial begin : run
+        int k;
+
+        // Power-up: flops unknown until the first reset
+        start_case("reset_power_up");
+        #12.3;
+        nominal_threshold = oscillator.threshold_v;
+        if (!($isunknown(mu) && $isunknown(valid) && $isunknown(error)))
+            fail("outputs known before the first reset, so the power-up state is not modelled");
+        rst_n = 1'b0;
+        #40.0 enable = 1'b1;
+        #1000.0 rst_n = 1'b1;
+        check_next("first conversion");
+        if (error_rose_at >= 0.0)
+            fail("error set after power-up");
+        $display("  unknown outputs so far: %0d", reset_unknowns);
+        end_case();
+
+        // Temperatures
+        temperature_case(-40.0);
+        temperature_case(125.0);
+        temperature_case(-10.0);
+        temperature_case(90.0);
+        temperature_case(60.0);
+        temperature_case(27.0);
+
+        // Reset released across a high phase and near both edges
+        reset_point("reset_high_early", 0.1, 0.0, 0);
+        reset_point("reset_high_middle", 0.5, 0.0, 0);
+        reset_point("reset_high_late", 0.9, 0.0, 0);
+        for (k = -2; k <= 2; k++)
+            reset_point(offset_name("reset_rise", k), k < 0 ? 1.0 : 0.0, k < 0 ? 1.0 : 0.0, k);
+        for (k = -2; k <= 2; k++)
+            reset_point(offset_name("reset_fall", k), 1.0, 0.0, k);
+
+        // DOUT stuck
+        stuck_case("stuck_high_release_high", 1'b1, 1'b1);
+        stuck_case("stuck_high_release_low", 1'b1, 1'b0);
+        stuck_case("stuck_low_release_low", 1'b0, 1'b0);
+        stuck_case("stuck_low_release_high", 1'b0, 1'b1);
+
+        // Oscillator too fast (threshold missing) and too slow
+        threshold_case("too_fast_threshold_missing", 1.0e-6, SHORTEST_NS + TIMEOUT_NS, SHORTEST_NS + 2.0 * TIMEOUT_NS);
+        threshold_case("too_slow_threshold_high", 4.0, LONGEST_NS + TIMEOUT_NS, LONGEST_NS + 2.0 * TIMEOUT_NS);
+
+        // Reset in mid-run
+        start_case("reset_while_counting");
+        align();
+        #300000.0;
+        assert_reset();
+        #2000.0 rst_n = 1'b1;
+        check_next("first conversion");
+        $display("  unknown outputs so far: %0d", reset_unknowns);
+        end_case();
+
+        start_case("reset_while_dividing");
+        align();
+        @(posedge counter.divider_busy);
+        #(4.0 * CYCLE_NS);
+        assert_reset();
+        #2000.0 rst_n = 1'b1;
+        check_next("first conversion");
+        $display("  unknown outputs so far: %0d", reset_unknowns);
+        end_case();
+
+        start_case("reset_during_error");
+        align();
+        @(negedge model_dout);
+        #1000.0 force dout = 1'b0;
+        #(TIMEOUT_NS + 1000.0);
+        if (error !== 1'b1)
+            fail("no error with dout stuck low");
+        assert_reset();
+        #1.0;
+        if (error !== 1'b0)
+            fail($sformatf("error is %b in reset", error));
+        @(negedge model_dout);
+        #1000.0 release dout;
+        #1000.0 rst_n = 1'b1;
+        check_next("first conversion");
+        $display("  unknown outputs so far: %0d", reset_unknowns);
+        end_case();
+
+        start_case("reset_short_pulse");
+        align();
+        #200000.0;
+        assert_reset();
+        #(CYCLE_NS * 0.25) rst_n = 1'b1;
+        check_next("first conversion");
+        $display("  unknown outputs so far: %0d", reset_unknowns);
+        end_case();
+
+        $display("summary: %0d cases, %0d failures, %0d reset unknowns in %0d clock edges", cases, failures,
+                 reset_unknowns, edges_checked);
+        $finish;
+    end
+
+    // Stop a run that hangs
+    initial begin
+        #(RUN_LIMIT_NS);
+        $fatal(1, "wt_logic_tb: still running after %.0f ms, in %s", RUN_LIMIT_NS * 1e-6, case_name);
+    end
+
+endmodule

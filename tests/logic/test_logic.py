@@ -1,0 +1,73 @@
+# Reading of the logic testbench's log
+from pathlib import Path
+
+import pytest
+
+from benches import logic
+from benches.measure.duty import MeasureError
+
+# Logs of whole runs, one with the sync_reset_low fault and one on a counter whose mu had no reset
+LOGS = Path(__file__).resolve().parent.parent / "cases/logic"
+
+
+def read(name):
+    return (LOGS / name).read_text()
+
+
+def test_known_failures():
+    assert logic.read_log(read("sync_reset_low.log")) == {"cases": 30, "failures": 3, "reset_unknowns": 0}
+
+
+def test_known_reset_unknowns():
+    assert logic.read_log(read("mu_without_reset.log")) == {"cases": 30, "failures": 0, "reset_unknowns": 327899}
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("summary: 30 cases, 3 failures,", "summary: 30 cases, three failures,", "unreadable summary"),
+    ("in 16745798 clock edges", "in 16745798 clock", "unreadable summary"),
+    ("summary: 30 cases, 3 failures,", "summary: 30 cases, 2 failures,", "the summary gives"),
+    ("case temperature_m40: pass, 0 failures, 2 checked, 1 dropped", "case temperature_m40: pass, 0 failures",
+     "unreadable case line"),
+    ("case reset_high_late: FAIL, 1 failures,", "case reset_high_late: pass, 1 failures,", "says pass"),
+])
+def test_garbled_log_raises(old, new, reason):
+    text = read("sync_reset_low.log")
+    assert old in text
+    with pytest.raises(MeasureError, match=reason):
+        logic.read_log(text.replace(old, new))
+
+
+def test_missing_summary_raises():
+    text = read("sync_reset_low.log")
+    kept = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("summary"))
+    with pytest.raises(MeasureError, match="no summary"):
+        logic.read_log(kept)
+
+
+def test_repeated_summary_raises():
+    text = read("sync_reset_low.log")
+    summary = next(line for line in text.splitlines() if line.startswith("summary"))
+    with pytest.raises(MeasureError, match="2 summaries"):
+        logic.read_log(text + summary + "\n")
+
+
+def test_fewer_cases_raise():
+    text = read("mu_without_reset.log")
+    short = text.replace("case reset_short_pulse: pass, 0 failures, 1 checked, 0 dropped\n", "")
+    short = short.replace("summary: 30 cases,", "summary: 29 cases,")
+    assert short.count("\ncase ") == 29
+    with pytest.raises(MeasureError, match="29 cases ran, 30 expected"):
+        logic.read_log(short)
+
+
+def test_repeated_case_raises():
+    text = read("mu_without_reset.log")
+    line = "case reset_short_pulse: pass, 0 failures, 1 checked, 0 dropped\n"
+    with pytest.raises(MeasureError, match="ran twice"):
+        logic.read_log(text.replace(line, line + line))
+
+
+def test_no_clock_edge_checked_raises():
+    text = read("mu_without_reset.log").replace("327899 reset unknowns in 16791486", "0 reset unknowns in 0")
+    with pytest.raises(MeasureError, match="checked no clock edge"):
+        logic.read_log(text)

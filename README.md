@@ -80,8 +80,8 @@ where the kit's IS and rppd shifts move VBE in proportion to absolute temperatur
 error budget predicts. doc/crossings.md gives the runs at the
 crossed corners and the ends of the threshold range, where every mismatch sample also holds
 3 C. The stretch goal of 1.5 C holds at the three corners without mismatch (worst 0.99 C)
-and is missed at the crossings. The model, the logic bench and the flow are not built yet and
-stand in signoff/pending with their reasons.
+and is missed at the crossings. The model and the flow are not built yet and stand in
+signoff/pending with their reasons.
 
 `make budget` prints the error budget after trim at each corner and crossing, with the
 operating-point ratios and dead times that budget/measured.toml holds from the block benches,
@@ -133,6 +133,7 @@ Other targets:
 | make comparator | comparator delays at both ramp slopes, its bias and its current, at each corner |
 | make control | reset hold, toggles, DOUT skew and phase overlap of the control block, at each corner |
 | make crossings | trim with 10 mismatch samples, start-up, loop, comparator, control and headroom benches at the crossed corners, and trim at both ends of the threshold range, outside CI |
+| make logic | the self-checking counter testbench on the oscillator model at typical, with the reset test, in build/logic |
 | make missing-threshold | the whole sensor with VTH at 0 V, its DOUT replayed into the counter, outside CI |
 | make signoff | the sign-off of the whole sensor, as CI runs it |
 
@@ -199,6 +200,18 @@ the clock, so at 50 MHz it is 1.15 K at 12.7 us.
 The convert bench runs the counter through rtl/wt_convert_cosim.sv at 500 MHz over two
 periods, to keep its transistor run short. These are bench settings and differ from the
 defaults above.
+
+The logic bench (benches/logic.py, `make logic`) runs the counter at its defaults on the
+oscillator model in Icarus, with the typical corner's model parameters in
+model/parameters/tt.txt. Every valid mu must lie within one clock cycle per period plus one
+LSB of the model's duty cycle. The bench steps through six temperatures from -40 to 125 C,
+releases reset at 13 points of a DOUT high phase and its edges, and resets the counter while
+it counts, divides and flags an error. It also holds DOUT high and low and runs the
+oscillator far too fast (VTH missing) and too slow, where error must be set within its limit,
+no reading may follow, and the first whole conversion after recovery must be right. Any
+unknown on mu, valid or error at a clock edge from the first reset on counts as a reset
+unknown. The bench prints failures and reset_unknowns, which the logic_bench and
+logic_reset rows judge, and takes about a minute.
 
 ## Documents
 

@@ -191,3 +191,14 @@ converge but those at ss_cold fail. A supply ramp in the fallback did not help e
 bench now reaches -40 and 125 C by a DC sweep of temperature from 27 C in 5 C steps, each
 step starting from the one before, and takes an operating point afresh only at the corner's
 own temperature. It then gives 517, 395 and 509 mV at tt, ss_cold and ff_hot.
+
+## Logic testbench problems
+The counter passed every case of the logic bench on its first run, and the failures were in
+the testbench. A trial force on the net that the model's output port drives also froze the
+model's own dout, because Icarus merges an output port with the net it drives, and the
+model's phase could no longer be read while DOUT was stuck. The counter now takes DOUT
+through a continuous assignment, and only that net is forced. Icarus 13 also rejects a
+procedural force whose value is an automatic variable, so the level is forced as a constant
+in each branch. The first run printed every temperature case without a name: a conditional
+operator with $sformatf calls in both arms returned an empty string, and one with two string
+literals padded the shorter one with a space. Those strings are now chosen with if and else.
