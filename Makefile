@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control logic crossings missing-threshold layout layout-png extracted flow signoff clean
+.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control logic crossings missing-threshold layout layout-png extracted flow model-parameters sweep signoff clean
 
 all: cosim
 
@@ -83,6 +83,24 @@ missing-threshold: cosim extracted
 # counter through the stock OpenROAD flow, into build/flow
 flow:
 	$(PYTHON) flow/run.py
+
+# model parameters of every corner, committed in model/parameters
+model-parameters: extracted
+	mkdir -p model/parameters
+	for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) model_parameters --corner $$corner --out build/model/$$corner || exit 1; \
+	    cp build/model/$$corner/spec/model_parameters/$$corner/parameters.txt model/parameters/$$corner.txt || exit 1; \
+	done
+
+# model against the transistors, then its fine sweep with the counter at its defaults, at every corner
+sweep: extracted
+	mkdir -p build/sweep
+	for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/sweep/run_$$corner || exit 1; \
+	    $(PYTHON) model/sweep.py build/sweep/run_$$corner/spec/model/$$corner --out build/sweep/$$corner.csv \
+	        > build/sweep/$$corner.log || { cat build/sweep/$$corner.log; exit 1; }; \
+	    cat build/sweep/$$corner.log; \
+	done
 
 signoff: cosim extracted
 	$(SIGNOFF) run $(CONFIG)

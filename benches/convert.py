@@ -16,7 +16,7 @@ VVP = oscillator.ROOT / "build/cosim/wt_convert_cosim.vvp"
 
 def sensor_body():
     return "\n".join([oscillator.circuit(), ".control", "set wr_singlescale",
-                      *oscillator.transient_lines("sensor"), ".endc"])
+                      *oscillator.transient_lines("sensor", oscillator.COUNTER_STOP), ".endc"])
 
 
 def counter_deck(time, voltage, vddd, stop, release):

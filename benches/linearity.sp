@@ -28,7 +28,9 @@ CCMP CMP 0 20f
 * the bias loops unsettled.
 optran 1 1 1 100n 200u 0
 set wr_singlescale
-dc temp -40 125 5
+* Step by a quarter degree and keep the 5 C points, because each point starts from the last one
+* and lags it by a share of I_P that grows with the step.
+dc temp -40 125 0.25
 wrdata linearity.txt i(vp) i(vv)
 .endc
 .end

@@ -20,7 +20,7 @@ def main(argv=None):
 
     # Run the sensor with the threshold held at 0 V
     body = "\n".join([oscillator.circuit(vth=0.0), ".control", "set wr_singlescale",
-                      *oscillator.transient_lines("sensor"), ".endc"])
+                      *oscillator.transient_lines("sensor", oscillator.COUNTER_STOP), ".endc"])
     oscillator.run(folder, oscillator.deck(header, netlist, body, "sensor with VTH at 0 V"), "sensor")
     time, voltage = duty.read_wave(folder / "sensor.txt")
     keep = np.concatenate(([True], np.diff(time) > 0))

@@ -11,10 +11,13 @@ from benches.measure import duty  # noqa: E402
 
 LEAVES = ("wt_core", "wt_opamp", "wt_mirror", "wt_startup", "wt_steer", "wt_ramp", "wt_comparator", "wt_control")
 # Settled reading from 45 us on: on the extracted core the startup bench settles within 0.1 C
-# by 25.3, 25.4 and 31.3 us at tt, ss_cold and ff_hot after a slower, 10 us ramp. The stop leaves room for the
-# wait for a rising edge and two periods of up to 20 us (VTH at 1.1 V, slow and cold).
+# by 25.3, 25.4 and 31.3 us at tt, ss_cold and ff_hot after a slower, 10 us ramp. One period is
+# read once it matches the period before it. The stop leaves room for the wait for a rising edge
+# and one period of up to 19 us (VTH at 1.1 V, slow and cold).
 SETTLE = 45e-6
-STOP = 105e-6
+STOP = 85e-6
+# The counter's replay needs two whole periods after its release
+COUNTER_STOP = 105e-6
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix.*aborted", re.I | re.M)
 
 
@@ -78,7 +81,7 @@ def transient_lines(label, stop=STOP):
     return [f"tran 10n {stop} 0 20n", f"wrdata {label}.txt v(dout) i(vdd)"]
 
 
-def dout_duty(folder, label, vddd, start=SETTLE, periods=2):
-    """mu and period over whole periods of one written run"""
+def dout_duty(folder, label, vddd, start=SETTLE):
+    """mu and period of one settled period of a written run"""
     time, voltage = duty.read_wave(Path(folder) / f"{label}.txt")
-    return duty.duty(time, voltage, vddd / 2, start=start, periods=periods)
+    return duty.settled_duty(time, voltage, vddd / 2, start=start)

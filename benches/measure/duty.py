@@ -70,6 +70,21 @@ def duty(time, voltage, threshold, start=0.0, periods=None):
     return high / (last - first), (last - first) / count
 
 
+def settled_duty(time, voltage, threshold, start, tolerance=1e-3):
+    """mu and period of the first whole period after start, once it matches the period before it"""
+    rising, _ = edges(time, voltage, threshold)
+    index = int(np.searchsorted(rising, start))
+    if index == 0 or index + 1 >= len(rising):
+        raise MeasureError(f"no whole period after {start:.3g} s with a rising edge before it")
+    before = rising[index] - rising[index - 1]
+    period = rising[index + 1] - rising[index]
+    if abs(period - before) > tolerance * period:
+        raise MeasureError(f"the period moved from {before:.6g} to {period:.6g} s at {start:.3g} s, "
+                           "so the oscillator has not settled")
+    mu, _ = duty(time, voltage, threshold, start=rising[index], periods=1)
+    return mu, period
+
+
 def reading(mu, slope, intercept):
     return slope * mu + intercept
 
@@ -117,7 +132,7 @@ def arguments(description, argv=None, **extra):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     for name, settings in extra.items():
-        parser.add_argument(f"--{name}", **settings)
+        parser.add_argument(f"--{name.replace('_', '-')}", **settings)
     return parser.parse_args(argv)
 
 

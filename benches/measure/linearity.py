@@ -12,6 +12,15 @@ def read(path):
     return duty.read_table(path, "temperature and two currents", columns=3, rows=3).T
 
 
+def on_grid(temperature, step=5.0):
+    """Mask of the sweep points at whole multiples of step, which must cover the sweep's span"""
+    kept = np.isclose(np.remainder(temperature + step / 2, step) - step / 2, 0.0, atol=1e-6)
+    expected = int(round((temperature[-1] - temperature[0]) / step)) + 1
+    if np.count_nonzero(kept) != expected:
+        raise duty.MeasureError(f"the sweep holds {np.count_nonzero(kept)} points on its {step} C grid, not {expected}")
+    return kept
+
+
 def endpoint_inl(temperature, mu):
     """Signed departure at each point from the line through both end points, in C"""
     if np.any(np.diff(temperature) <= 0):
@@ -26,7 +35,8 @@ def endpoint_inl(temperature, mu):
 def main(argv=None):
     args = duty.arguments(__doc__, argv)
     temperature, ptat, vbe = read(Path(args.folder) / "linearity.txt")
-    ptat, vbe = np.abs(ptat), np.abs(vbe)
+    kept = on_grid(temperature)
+    temperature, ptat, vbe = temperature[kept], np.abs(ptat[kept]), np.abs(vbe[kept])
     mu = ptat / (ptat + vbe)
     inl = endpoint_inl(temperature, mu)
     print(f"mu_cold = {mu[0]:.6f}")

@@ -107,3 +107,12 @@ def test_missing_files_fail(tmp_path):
     for reader in (convert.read, startup.read, linearity.read):
         with pytest.raises(duty.MeasureError):
             reader(garbled)
+
+
+def test_grid_keeps_the_5_degree_points_of_a_fine_sweep():
+    temperature = np.arange(-40.0, 125.0 + 1e-9, 0.25)
+    kept = linearity.on_grid(temperature)
+    assert list(temperature[kept][:3]) == [-40.0, -35.0, -30.0]
+    assert np.count_nonzero(kept) == 34
+    with pytest.raises(duty.MeasureError):
+        linearity.on_grid(np.delete(temperature, 20))

@@ -76,3 +76,19 @@ def test_glitch_between_edges_fails():
     glitch = (time > 1.3e-6 + 10e-6) & (time < 1.3e-6 + 10.05e-6)
     with pytest.raises(duty.MeasureError):
         duty.duty(time, np.where(glitch, 1.2, voltage), 0.6)
+
+
+def test_settled_period_is_read_after_start():
+    time, voltage = square(6.0e-6, 9.0e-6, 5)
+    mu, period = duty.settled_duty(time, voltage, 0.6, start=20e-6)
+    assert mu == pytest.approx(0.4, abs=2e-4)
+    assert period == pytest.approx(15e-6, rel=1e-4)
+
+
+def test_moving_or_missing_period_fails():
+    time, voltage = square(6.0e-6, 9.0e-6, 5)
+    with pytest.raises(duty.MeasureError):
+        duty.settled_duty(time, voltage, 0.6, start=1e-6)
+    stretched = np.where(time < 31.3e-6, time, 31.3e-6 + (time - 31.3e-6) * 1.01)
+    with pytest.raises(duty.MeasureError):
+        duty.settled_duty(stretched, voltage, 0.6, start=20e-6)
