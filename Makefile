@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control crossings missing-threshold layout layout-png extracted flow signoff clean
+.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control noise crossings missing-threshold layout layout-png extracted flow signoff clean
 
 all: cosim
 
@@ -43,6 +43,10 @@ comparator: extracted
 
 control: extracted
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) control --corner $$corner || exit 1; done
+
+# reading noise estimate, into build/signoff/noise_CORNER
+noise: extracted
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out build/signoff/noise_$$corner || exit 1; done
 
 # crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_res_low ff_hot_res_high

@@ -98,6 +98,32 @@ shows every corner settled by 31.3 us, and a readout made from 45 us gave the sa
 one made from 60 us. A maximum step of 40 or 60 ns instead of 20 ns gave the same mu to six
 digits and no shorter run, so the step limit was left at 20 ns.
 
+## Reading noise
+
+ngspice's devices make no noise in a transient run, so the reading noise is an estimate from
+small-signal noise analyses (benches/noise.sp, with benches/measure/noise.py). The bench
+holds both steered currents at half the threshold and reads the noise of each, and it
+linearizes the comparator at its rising trip point with its bias from ICMP. The script
+averages each current's noise over its own charge time, turns the comparator's input noise
+(weighted by its own gain shape) and the reset's kT/C into edge jitter through the ramp
+slope, and combines them into the noise of mu over one 64-period conversion. Flicker noise is
+counted from 1 Hz, the two currents are taken as uncorrelated, and the comparator's slow
+noise, which moves both crossings of a period alike, drops out of mu. `make noise` gave:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PTAT current noise at 1 kHz | 1.02 pA/rtHz | 0.85 pA/rtHz | 1.29 pA/rtHz |
+| VBE current noise at 1 kHz | 0.29 pA/rtHz | 0.25 pA/rtHz | 0.33 pA/rtHz |
+| Comparator input noise over its bandwidth | 296 uV in 43 MHz | 248 uV in 31 MHz | 379 uV in 59 MHz |
+| Reset kT/C on 3.6 pF | 34 uV | 30 uV | 39 uV |
+| RMS jitter of the PTAT phase | 4.0 ns | 5.4 ns | 3.0 ns |
+| RMS jitter of the VBE phase | 1.6 ns | 1.3 ns | 2.4 ns |
+| RMS noise of mu over one conversion | 28 ppm | 25 ppm | 30 ppm |
+| The same as a reading | 0.020 C | 0.018 C | 0.022 C |
+
+The PTAT current's own noise sets most of it. doc/failures.md describes a narrow gain peak
+of the comparator near 30 MHz, which the estimate leaves out.
+
 ## Running it
 
 You need the tools of this machine: ngspice 45, Icarus Verilog 13, KLayout 0.30 with its
@@ -130,6 +156,7 @@ Other targets:
 | make budget | prints the error budget with the measured inputs in budget/measured.toml |
 | make budget-inputs | reruns the block benches at every corner and rewrites budget/measured.toml |
 | make readout | reruns the typical transistor runs and rewrites benches/readout.txt (A and B) |
+| make noise | the reading noise estimate at each corner, into build/signoff/noise_CORNER |
 | make comparator | comparator delays at both ramp slopes, its bias and its current, at each corner |
 | make control | reset hold, toggles, DOUT skew and phase overlap of the control block, at each corner |
 | make crossings | trim with 10 mismatch samples, start-up, loop, comparator, control and headroom benches at the crossed corners, and trim at both ends of the threshold range, outside CI |

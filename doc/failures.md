@@ -191,3 +191,21 @@ converge but those at ss_cold fail. A supply ramp in the fallback did not help e
 bench now reaches -40 and 125 C by a DC sweep of temperature from 27 C in 5 C steps, each
 step starting from the one before, and takes an operating point afresh only at the corner's
 own temperature. It then gives 517, 395 and 509 mV at tt, ss_cold and ff_hot.
+
+## Noise bench could not hold the comparator at its trip point
+The noise bench needs the comparator linearized at its trip point with its real bias. With
+the threshold held by a fixed source, the operating point settled at a rail, because the hold
+sink makes the comparator bistable within about 1 mV. A servo that set CMP to half the supply
+worked at tt in Newton, but at ss_cold the bias loops need the transient fallback, in which
+the servo and the hold formed a relaxation loop and never settled. A servo through 1 POhm,
+meant to open it for AC, lost its operating point to the 1 TOhm that rshunt puts on every
+node. The servo now holds CMP at 0.2 V, below the hold switch's threshold, which is also the
+state in which the ramp crosses the threshold. It stays closed in the AC and noise runs, and
+the post script divides it out of the measured gain.
+
+At that point the comparator's gain at tt and ss_cold has a narrow peak near 30 MHz (20 dB
+at tt) whose phase rises through the peak, so the linearized comparator has a complex pole
+pair in the right half-plane. It grows with a time constant of about 150 ns, while the ramp
+crosses the comparator's linear range of about 0.3 mV in a few nanoseconds, and the
+comparator bench sees no chatter. The comparator is unchanged, and the noise estimate clips
+the gain shape at its low-frequency value.
