@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control noise crossings missing-threshold layout layout-png extracted flow signoff clean
+.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow signoff clean
 
 all: cosim
 
@@ -47,6 +47,32 @@ control: extracted
 # reading noise estimate, into build/signoff/noise_CORNER
 noise: extracted
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out build/signoff/noise_$$corner || exit 1; done
+
+# datasheet plots in doc/, each from the run folder named below
+SIGNOFF_RUN ?= build/signoff/wavetherm
+READOUT_RUN ?= build/signoff/wavetherm.sim.readout
+LINEARITY_RUN ?= $(SIGNOFF_RUN)
+TRIM_RUN ?= $(SIGNOFF_RUN)
+STARTUP_RUN ?= $(SIGNOFF_RUN)
+LOOP_RUN ?= $(SIGNOFF_RUN)
+SWEEP_DIR ?= build/sweep
+
+plots: plot-mu plot-trim plot-startup plot-loop plot-sweep
+
+plot-mu:
+	$(PYTHON) doc/plots/mu_vs_temperature.py --readout $(READOUT_RUN) --linearity $(LINEARITY_RUN) doc/mu_vs_temperature.png
+
+plot-trim:
+	$(PYTHON) doc/plots/trimmed_error.py --run $(TRIM_RUN) doc/trimmed_error.png
+
+plot-startup:
+	$(PYTHON) doc/plots/startup.py --run $(STARTUP_RUN) doc/startup.png
+
+plot-loop:
+	$(PYTHON) doc/plots/loop_gain.py --run $(LOOP_RUN) doc/loop_gain.png
+
+plot-sweep:
+	$(PYTHON) doc/plots/fine_sweep.py --folder $(SWEEP_DIR) doc/fine_sweep.png
 
 # crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_res_low ff_hot_res_high

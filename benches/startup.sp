@@ -19,8 +19,10 @@ CSYNC DOUT 0 10f
 
 .control
 set wr_singlescale
-save v(dout)
+save v(dout) v(vdd) v(xdut.ramp)
 tran 10n 200u 0 20n
 wrdata startup.txt v(dout)
+* supply and ramp for the datasheet's plot
+wrdata waveforms.txt v(vdd) v(xdut.ramp) v(dout)
 .endc
 .end

@@ -124,6 +124,32 @@ noise, which moves both crossings of a period alike, drops out of mu. `make nois
 The PTAT current's own noise sets most of it. doc/failures.md describes a narrow gain peak
 of the comparator near 30 MHz, which the estimate leaves out.
 
+## Datasheet plots
+
+The scripts in doc/plots/ draw the datasheet's plots with matplotlib (`pip install
+matplotlib`), each from finished runs, and `make plots` draws all of them. Each footnote names
+the run folder, the netlists (extracted core with the other blocks as schematic, schematic,
+or model) and the script. A script whose input is missing stops with a message and draws
+nothing. The make variables choose the run folders, and `SIGNOFF_RUN` (build/signoff/wavetherm,
+as `make signoff` leaves it) is the default for all but two of them.
+
+| PNG | Target | Variable and default | Committed from |
+|---|---|---|---|
+| doc/mu_vs_temperature.png | plot-mu | READOUT_RUN (build/signoff/wavetherm.sim.readout, from `make readout`) and LINEARITY_RUN | build/signoff/wavetherm.sim.readout and build/signoff/linearity (linearity at tt) |
+| doc/trimmed_error.png | plot-trim | TRIM_RUN | build/signoff/trim_tt (trim at tt without mismatch samples), to be redrawn from a full run |
+| doc/startup.png | plot-startup | STARTUP_RUN | build/signoff/stability (startup, loop_ptat and loop_vbe at tt, ss_cold and ff_hot) |
+| doc/loop_gain.png | plot-loop | LOOP_RUN | build/signoff/stability |
+| doc/fine_sweep.png | plot-sweep | SWEEP_DIR (build/sweep, from `make sweep`) | not drawn yet |
+
+For example, after your own `signoff sim` runs:
+
+    make plot-startup STARTUP_RUN=build/signoff/stability
+
+![mu against temperature](doc/mu_vs_temperature.png)
+![start-up](doc/startup.png)
+![loop gains](doc/loop_gain.png)
+![trimmed error](doc/trimmed_error.png)
+
 ## Running it
 
 You need the tools of this machine: ngspice 45, Icarus Verilog 13, KLayout 0.30 with its
@@ -157,6 +183,7 @@ Other targets:
 | make budget-inputs | reruns the block benches at every corner and rewrites budget/measured.toml |
 | make readout | reruns the typical transistor runs and rewrites benches/readout.txt (A and B) |
 | make noise | the reading noise estimate at each corner, into build/signoff/noise_CORNER |
+| make plots | the datasheet's plots in doc/ from finished runs, see Datasheet plots |
 | make comparator | comparator delays at both ramp slopes, its bias and its current, at each corner |
 | make control | reset hold, toggles, DOUT skew and phase overlap of the control block, at each corner |
 | make crossings | trim with 10 mismatch samples, start-up, loop, comparator, control and headroom benches at the crossed corners, and trim at both ends of the threshold range, outside CI |
