@@ -220,3 +220,21 @@ pair in the right half-plane. It grows with a time constant of about 150 ns, whi
 crosses the comparator's linear range of about 0.3 mV in a few nanoseconds, and the
 comparator bench sees no chatter. The comparator is unchanged, and the noise estimate clips
 the gain shape at its low-frequency value.
+
+## DC temperature sweeps lagged the circuit
+The model's first currents came from `dc temp` in 5 C steps from 25 C, and its reading at
+ss_cold missed the transistors by 1.3 C. At -40 C the sweep gave 0.8 % more PTAT current
+than a fresh operating point, and the transistor run agreed with the fresh one. Each sweep
+point starts from the one before, and the bias loops settle short of it by a share that
+grows with the step: 0.09 % of I_P at 1 C steps and 0.006 % at 0.1 C, slow and cold. The
+same lag put a step near -40 C into the linearity bench, whose 5 C sweep read 0.49 C of
+nonlinearity. Both decks now step by 0.25 C, and the linearity bench keeps the 5 C points
+(0.156 C at typical). The model bench sweeps out from the corner's own temperature, because
+a fresh operating point at -40 C failed at typical.
+
+## Model gave the reset to the wrong phase
+The first model added the reset that follows each comparator edge to the phase that had just
+ended, and read mu 2.5 C high at -40 C although its period matched the transistors to 0.01 %.
+DOUT changes as the comparator fires, so that reset belongs to the phase that follows, and
+it is 60 ns after a PTAT phase and 107 ns after a VBE phase at typical and -40 C. The model
+now opens each phase with its reset, and agrees within 0.03 C at every corner.
