@@ -80,7 +80,6 @@ def test_limit_from_the_specification():
 
 
 def test_sweep_plot_is_drawn(tmp_path):
-    pytest.importorskip("matplotlib", reason="matplotlib draws the datasheet plots and is not in CI's install")
     from PIL import Image
     output = tmp_path / "fine_sweep.png"
     done = subprocess.run([sys.executable, "doc/plots/fine_sweep.py", "--folder", SWEEP, str(output)],
