@@ -40,7 +40,11 @@ module wt_model_run #(
         if (!$value$plusargs("wt_settle=%d", settle))
             settle = 0;
 
-        // start the oscillator, then release the counter's reset
+        // start the oscillator at the first temperature, then release the counter's reset
+        code = $fscanf(file, " %f", temperature);
+        if (code != 1)
+            $fatal(1, "wt_model_run: %s holds no temperature", path);
+        oscillator.temperature_c = temperature;
         #100 enable = 1'b1;
         #1000 rst_n = 1'b1;
 
@@ -49,7 +53,7 @@ module wt_model_run #(
         // and its first VBE half was timed at the old temperature: one half in 2 x PERIODS.
         @(posedge valid);
         points = 0;
-        while ($fscanf(file, " %f", temperature) == 1) begin
+        do begin
             oscillator.temperature_c = temperature;
             started = $realtime;
             repeat (settle + 1) @(posedge valid);
@@ -59,7 +63,7 @@ module wt_model_run #(
                 $display("point %.4f %0d %.9f %.9e %.6f", temperature, mu, oscillator.duty, oscillator.period_s,
                          ($realtime - started) * 1e-3);
             points++;
-        end
+        end while ($fscanf(file, " %f", temperature) == 1);
         $fclose(file);
         $display("points %0d", points);
         $finish;
