@@ -34,29 +34,35 @@ top level and wt_bias, the level at which both op-amp loops are closed.
 
 ## Results
 
-Every figure below is from the whole sensor with the drawn core simulated from its
+Every transistor figure below is from the whole sensor with the drawn core simulated from its
 extraction and the other blocks as schematic with estimated wire loads. They were made by
-`.ci/run` in a clean clone of commit 3a4a3a7 with an empty HOME, which ran `signoff run` on
-signoff/wt_core.toml (SIGNOFF PASS) and on signoff/wavetherm.toml (SIGNOFF OPEN, with what
-is open listed in signoff/pending). The commits after it change only documents and the
-budget's measured inputs.
+`.ci/run` in a clean clone of commit 82df8d2 with an empty HOME, which ran `signoff run` on
+signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS. The commits
+after it change only documents and plots. doc/datasheet.md is the user guide, with min,
+typical and max of every row from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.012 / 0.034 / 0.071 C | | | convert |
 | Trimmed reading error, no mismatch | 3 C | 0.10 C | 0.99 C | 0.78 C | trim |
 | Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.76 C | 1.36 C | 1.44 C | trim |
-| Endpoint-fit nonlinearity | 1 C | 0.49 C | | | linearity |
+| Endpoint-fit nonlinearity | 1 C | 0.156 C | | | linearity |
 | Reading change, 3.0 to 3.6 V | 1 C | 0.0007 C | | | supply |
 | Core settled, mu within 0.1 C, after a 10 us ramp | 100 us | 25.3 us | 25.4 us | 31.3 us | startup |
 | Oscillator settled, period within 2 %, after a 10 us ramp | 100 us | 25.3 us | 25.4 us | 31.3 us | startup |
-| Phase margin, PTAT loop | 55 deg | 79.6 deg | 84.7 deg | 71.5 deg | loop_ptat |
-| Phase margin, PTAT loop, wt_core configuration | 55 deg | 79.6 deg | 84.7 deg | 71.5 deg | loop_ptat |
+| Phase margin, PTAT loop (also in the wt_core configuration) | 55 deg | 79.6 deg | 84.7 deg | 71.5 deg | loop_ptat |
 | Phase margin, VBE-to-current loop | 55 deg | 75.8 deg | 78.9 deg | 70.7 deg | loop_vbe |
 | Supply current over one period | 150 uA | 63.6 uA | | | current |
+| Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.016 C | 0.027 C | 0.017 C | model |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
+| Counter routing violations | 0 | 0 | | | flow |
+| Setup / hold slack, slow corner, 5 % derate | 0 ns | 1.084 / 0.367 ns | | | flow |
+| Setup / hold slack, fast corner, 5 % derate | 0 ns | 3.252 / 0.121 ns | | | flow |
 | Smallest saturation margin (the project's own row) | 150 mV | 517 mV | 395 mV | 509 mV | headroom |
 
-The mismatch rows in detail, from the same run (benches/spread.py on its trim runs):
+The model, logic and flow rows are judged once, at tt, because the logic bench and the flow
+have no process corner and print their own slow and fast figures. The mismatch rows in
+detail, from the same run (benches/spread.py on its trim runs):
 
 | Corner | Trimmed error at -40 C, mean / sigma | at 125 C, mean / sigma | Worst sample |
 |---|---|---|---|
@@ -77,26 +83,53 @@ the process corners, which the 27 C offset trim removes.
 At typical the period is 12.7 us, with 0.5 uA of PTAT current and 0.7 uA of VBE current
 into 3.6 pF and a 1.0 V threshold. The trimmed error is largest at the slow and fast corners,
 where the kit's IS and rppd shifts move VBE in proportion to absolute temperature, as the
-error budget predicts. doc/crossings.md gives the runs at the
-crossed corners and the ends of the threshold range, where every mismatch sample also holds
-3 C. The stretch goal of 1.5 C holds at the three corners without mismatch (worst 0.99 C)
-and is missed at the crossings. The model and the flow are not built yet and stand in
-signoff/pending with their reasons.
+error budget predicts. doc/crossings.md gives the runs at the crossed corners and the ends of
+the threshold range, where every mismatch sample also holds 3 C. The stretch goal of 1.5 C
+holds at the three corners without mismatch (worst 0.99 C) and is missed at the crossings.
 
 `make budget` prints the error budget after trim at each corner and crossing, with the
 operating-point ratios and dead times that budget/measured.toml holds from the block benches,
 and the transistor figures beside it. Its totals are 1.57, 2.65 and 2.31 K at tt, ss_cold and
 ff_hot, and 3.89 and 3.38 K at the crossings, where the transistors' worst samples are 2.31
-and 2.70 C. Its random total agrees with 3 sigma of the mismatch samples within 0.2 K at every
-corner. The counter's locked-phase bound at 200 MHz (0.35 to 0.44 K) is one of its lines.
+and 2.70 C. That excess stays open as crossed_corners in signoff/pending, after two attempts
+recorded in doc/crossings.md. The budget's random total agrees with 3 sigma of the mismatch
+samples within 0.2 K at every corner. The counter's locked-phase bound at 200 MHz (0.35 to
+0.44 K) is one of its lines.
 
-That CI run took 1757 s on 8 cores, within the 30 minutes aimed at. Nearly all of it is the
-spec check of signoff/wavetherm.toml (1571 s), and the slowest benches in it are the 33 trim
-runs of about 3.5 to 4 minutes each, then the three startup runs of 200 us and the three
-convert runs. The trim transients read from 45 us and stop at 105 us. The startup bench
-shows every corner settled by 31.3 us, and a readout made from 45 us gave the same A and B as
-one made from 60 us. A maximum step of 40 or 60 ns instead of 20 ns gave the same mu to six
-digits and no shorter run, so the step limit was left at 20 ns.
+### Model and fine sweep
+
+model/wt_oscillator.sv models the oscillator in real numbers, from a parameter file per
+corner that block runs make (model/parameters/, `make model-parameters`). The model bench
+(benches/model.py) makes that file afresh in its own run folder, runs the model with the
+counter and the whole sensor in transistors at -40 and 125 C, and prints the larger
+difference of the untrimmed readings. `make sweep` then runs the model with the counter at
+its defaults from -40 to 125 C in 0.1 C steps at each corner. Its run on commit 82df8d2 gave
+a worst trimmed error of +0.22, -0.99 and +0.77 C at tt, ss_cold and ff_hot, and counter
+errors against the model's own duty cycle of up to 0.21 C in the windows where the period is
+a whole number of clock cycles. One point took 0.9 to 1.4 s on the model (a 64-period
+conversion) against 55 to 126 s for an 85 us transistor run, on this machine in the same
+runs.
+
+### Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/small_miller_cap.patch | Miller capacitor of op-amp 2 cut from 4 to 1 pF | phase_margin_vbe |
+| tests/faults/double_ptat_copy.patch | steered PTAT copy given two mirror units in place of one | nonlinearity (6.4 C) |
+| tests/faults/unjoined_npn_column.patch | one npn column of the drawn core left unjoined | LVS of wt_core |
+| tests/faults/sync_reset_low.patch | DOUT synchroniser flops reset to 0 | logic_bench (3 failures) |
+
+The doubled PTAT copy moves the model too. With it, the model's DC-sweep mu at -40 C rose
+from 0.325 to 0.491 (`signoff sim signoff/wavetherm.toml model_parameters --corner tt` on a
+patched copy), because its currents come from the same mirror.
+
+### CI time
+
+That CI run took 1806 s on 8 cores, of which the spec check of signoff/wavetherm.toml took
+1597 s. A fine sweep of the model shared the machine during its first 12 minutes. The slowest
+benches were trim (33 runs, 9398 s in all, longest 418 s), model (3 runs, 654 s, longest
+220 s) and convert (3 runs, 586 s, longest 203 s), as `.ci/run` prints them. The trim and
+model transients read one settled period from 45 us and stop at 85 us.
 
 ## Reading noise
 
@@ -135,11 +168,14 @@ as `make signoff` leaves it) is the default for all but two of them.
 
 | PNG | Target | Variable and default | Committed from |
 |---|---|---|---|
-| doc/mu_vs_temperature.png | plot-mu | READOUT_RUN (build/signoff/wavetherm.sim.readout, from `make readout`) and LINEARITY_RUN | build/signoff/wavetherm.sim.readout and build/signoff/linearity (linearity at tt) |
-| doc/trimmed_error.png | plot-trim | TRIM_RUN | build/signoff/trim_tt (trim at tt without mismatch samples), to be redrawn from a full run |
-| doc/startup.png | plot-startup | STARTUP_RUN | build/signoff/stability (startup, loop_ptat and loop_vbe at tt, ss_cold and ff_hot) |
-| doc/loop_gain.png | plot-loop | LOOP_RUN | build/signoff/stability |
-| doc/fine_sweep.png | plot-sweep | SWEEP_DIR (build/sweep, from `make sweep`) | not drawn yet |
+| doc/mu_vs_temperature.png | plot-mu | READOUT_RUN (build/signoff/wavetherm.sim.readout, from `make readout`) and LINEARITY_RUN | build/signoff/wavetherm.sim.readout and the linearity run of the CI run named under Results |
+| doc/trimmed_error.png | plot-trim | TRIM_RUN | the trim runs of that CI run, every corner and sample |
+| doc/startup.png | plot-startup | STARTUP_RUN | the startup runs of that CI run |
+| doc/loop_gain.png | plot-loop | LOOP_RUN | the loop runs of that CI run |
+| doc/fine_sweep.png | plot-sweep | SWEEP_DIR (build/sweep, from `make sweep`) | `make sweep` on commit 82df8d2 |
+
+The CI run's folder was copied to build/signoff/ci_82df8d2 before the plots were drawn with
+`make plots SIGNOFF_RUN=build/signoff/ci_82df8d2`, so the footnotes name that folder.
 
 For example, after your own `signoff sim` runs:
 
@@ -153,7 +189,7 @@ For example, after your own `signoff sim` runs:
 ## Running it
 
 You need the tools of this machine: ngspice 45, Icarus Verilog 13, KLayout 0.30 with its
-Python module ($PYTHON_EXE), Magic, Python 3 with numpy and pytest, the IHP SG13G2 kit under
+Python module ($PYTHON_EXE), Magic, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 kit under
 $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
 from `signoff run` is a sign-off. A last line of SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
@@ -190,6 +226,8 @@ Other targets:
 | make logic | the self-checking counter testbench on the oscillator model at typical, with the reset test, in build/logic |
 | make missing-threshold | the whole sensor with VTH at 0 V, its DOUT replayed into the counter, outside CI |
 | make flow | the counter through the stock OpenROAD flow into build/flow, with its routing violations and its slacks at the slow and fast corners |
+| make model-parameters | the model's parameter files of the three corners from block runs, into model/parameters |
+| make sweep | the model bench and then the model's fine sweep at each corner, into build/sweep |
 | make signoff | the sign-off of the whole sensor, as CI runs it |
 
 ## Drawn core
@@ -248,7 +286,7 @@ period, a period that is not a whole number of cycles moves its edges against th
 one period to the next, and the error in mu averages to about 1/(N*PERIODS). A period locked
 to a whole number of cycles keeps its phase, so every period can carry the same count of
 error and mu can be off by up to 1/N however many periods are counted. With the 200 MHz
-default this is 730.91/1600 = 0.46 K for the shortest period of 8 us (VTH at 0.8 V, fast
+default this is 731.45/1640 = 0.45 K for the shortest period of 8.2 us (VTH at 0.8 V, fast
 corner, 125 C) and 0.29 K at the typical 12.7 us. The bound grows in inverse proportion to
 the clock, so at 50 MHz it is 1.15 K at 12.7 us.
 

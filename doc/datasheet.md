@@ -1,0 +1,269 @@
+# wavetherm die temperature sensor
+
+wavetherm reads the die temperature of a power-management chip on IHP SG13G2 from -40 to
+125 C. It is an analog macro in sg13_hv devices for a 3.0 to 3.6 V supply, and a small
+synthesisable counter that you place in your digital domain. The macro gives a duty-cycle
+signal, DOUT, whose high share mu rises with temperature. The counter turns mu into a 16-bit
+code, and your firmware turns the code into degrees with two constants and one offset that
+you trim per part at 27 C.
+
+A relaxation oscillator charges one 3.6 pF cap_cmim from reset to the threshold VTH. In one
+phase the charging current is a PTAT current alpha*dVBE/R1, and in the other it is VBE/R2.
+DOUT is high during the VBE phase, so
+
+    mu = t_VBE / (t_PTAT + t_VBE) = alpha*dVBE / (VBE + alpha*dVBE)
+
+and the capacitor, the threshold and the sheet resistance of rppd cancel. dVBE comes from
+two groups of npn13G2 at a 1:8 current density, and alpha = 8.4 (a mirror ratio of 3 and
+R2/R1 = 28/10) makes the second derivative of mu vanish at 27 C.
+
+## Block diagram
+
+    VDD --+---------------+--------------------------+
+          |               |                          |
+     [wt_startup] --> [wt_core: 2 x 16 npn13G2, R1, R2, both input pairs]
+          | READY         |  A, B, R2T                |
+          |        [wt_opamp x 2] --> G1, G2 --> [wt_mirror: cascoded copies, bias]
+          |                                   | I_P, I_V         | ICMP
+          |                            [wt_steer: PH selects]    |
+          |                                   | RAMP             |
+          +------> [wt_control] <-- CMP -- [wt_comparator] <-- VTH
+                      | RST, PH, PHB           ^
+                      |                  [wt_ramp: 3.6 pF cap_cmim, reset switch]
+                      | DOUT (VDDD)
+               clk -> [wt_convert: synchroniser, counter, divider] -> mu[15:0], valid, error
+
+The analog macro is the subcircuit wavetherm in cells/wavetherm.spice, built from the leaf
+blocks in cells/. The core wt_core (the bipolar array, R1, R2 and both op-amp input pairs)
+is drawn (layout/wt_core.py). The counter is rtl/wt_convert.sv.
+
+## Pins
+
+Analog macro (wavetherm):
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VSS | ground | 0 V | ground and substrate |
+| VDDD | supply | 1.08 to 1.32 V | supply of the DOUT level shifter, the core logic supply |
+| VTH | input | 0.8 to 1.1 V | ramp threshold from your reference, through 10 kOhm or less |
+| DOUT | output | 0 to VDDD | duty-cycle output, high in the VBE phase, drives 60 fF |
+
+Counter (wt_convert):
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | system clock, CLOCK_MHZ |
+| rst_n | input | 1 | asynchronous assert, release synchronised inside by two flops |
+| dout | input | 1 | DOUT, through a two-flop synchroniser |
+| mu | output | 16 | code of the last good conversion, mu * 65536 |
+| valid | output | 1 | one-cycle pulse when mu updates |
+| error | output | 1 | set by a time-out or a conversion outside its window, cleared by the next good conversion |
+
+| Parameter | Default | Function |
+|---|---|---|
+| PERIODS | 64 | whole DOUT periods in one conversion |
+| CLOCK_MHZ | 200 | your clock in MHz, from which the window and time-out are set in cycles |
+
+## Operating conditions
+
+| Condition | Min | Typical | Max |
+|---|---|---|---|
+| VDD | 3.0 V | 3.3 V | 3.6 V |
+| VDDD | 1.08 V | 1.2 V | 1.32 V |
+| Junction temperature | -40 C | 27 C | 125 C |
+| VTH | 0.8 V | 1.0 V | 1.1 V |
+| Counter clock | | 200 MHz | 200 MHz |
+
+The sign-off corners are tt (3.3 V, 27 C), ss_cold (ss MOS, 3.0 V, -40 C, worst-case rppd,
+cap_cmim and npn13G2) and ff_hot (ff MOS, 3.6 V, 125 C, best-case passives). Every
+temperature row is also run at -40 and 125 C at each corner.
+
+## Reading the temperature
+
+The host reads mu when valid pulses and computes
+
+    T = A * mu / 65536 + B - offset
+
+with A = 731.4465 C and B = -278.0635 C, from six typical transistor runs of the whole
+sensor with the drawn core (benches/readout.txt, made by `make readout`). To trim a part,
+hold it at a known 27 C, read one code mu27, and store
+
+    offset = A * mu27 / 65536 + B - 27
+
+Every reading after that uses the stored offset. Note that the trim reading carries the
+counter's quantization error (see Quantization), and the stored offset keeps it.
+
+## Counter timing
+
+A conversion starts at a rising edge of DOUT after a synchronised low, counts clock cycles
+with DOUT high and in total over PERIODS whole periods, and divides them in 17 clock cycles
+into mu = floor(65536 * n_high / n_total). Conversions follow back to back, so valid pulses
+once every PERIODS periods.
+
+| Figure | Min | Typical | Max |
+|---|---|---|---|
+| DOUT period (all corners, 0.8 to 1.1 V VTH) | 8.2 us | 12.7 us | 18.6 us |
+| Conversion time, 64 periods | 0.53 ms | 0.81 ms | 1.19 ms |
+| Period window accepted by the counter | 5 us | | 40 us |
+| Time-out without a DOUT edge | | 40 us | |
+| First valid after rst_n rises | | | about one conversion and one period |
+
+A DOUT that stays high or low, or that toggles far too fast because VTH is missing, sets
+error within the time-out or the window, and no valid follows until good periods return. A
+reset released while DOUT is high never starts a conversion in mid-phase.
+
+### Quantization
+
+Each high phase can gain or lose one clock cycle at its edges. When the period is not a
+whole number of clock cycles, the edges move against the clock from one period to the next
+and the error averages out over the conversion. When the period locks to a whole number of
+cycles N (or a simple fraction of one), every period can carry the same error, and mu can be
+off by up to 1/N. With the default 200 MHz clock this bound is 0.29 C at the typical 12.7 us
+period and 0.45 C at the shortest period of 8.2 us. It grows in inverse proportion to the
+clock.
+
+## Electrical characteristics
+
+Every transistor figure below is from the whole sensor with the drawn core simulated from
+its extraction and the other blocks as schematic with estimated wire loads. All come from
+one run, `.ci/run` in a clean clone of commit 82df8d2 with an empty HOME (run A below),
+which ran `signoff run` on signoff/wt_core.toml and signoff/wavetherm.toml, and both ended
+SIGNOFF PASS. Min and max are taken over the three corners (and their mismatch samples
+where the row has them). Typical is the tt corner.
+
+| Parameter | Min | Typical | Max | Limit | Source |
+|---|---|---|---|---|---|
+| Untrimmed reading error with the counter, at -40, 27 and 125 C | 0.012 C | 0.034 C | 0.071 C | 3 C | extracted core, tt only |
+| Reading error after the 27 C trim, at -40 and 125 C | 0.10 C | 0.10 C | 0.99 C | 3 C | extracted core |
+| The same, 10 mismatch samples at each corner | 0.14 C | 0.76 C | 1.44 C | 3 C | extracted core |
+| Endpoint-fit nonlinearity of mu, DC sweep in 5 C steps | | 0.156 C | | 1 C | extracted core, tt only |
+| Reading change from 3.0 to 3.6 V at 27 C | | 0.0007 C | | 1 C | extracted core, tt only |
+| PTAT core settled after a 10 us supply ramp | 25.3 us | 25.3 us | 31.3 us | 100 us | extracted core |
+| Oscillator settled after a 10 us supply ramp | 25.3 us | 25.3 us | 31.3 us | 100 us | extracted core |
+| Phase margin, PTAT core loop | 71.5 deg | 79.6 deg | 84.7 deg | 55 deg min | extracted core |
+| Phase margin, VBE-to-current loop | 70.7 deg | 75.8 deg | 78.9 deg | 55 deg min | extracted core |
+| Supply current over one period, 3.3 V, 27 C | | 63.6 uA | | 150 uA | extracted core, tt only |
+| Model against transistors, untrimmed reading at -40 and 125 C | 0.016 C | 0.016 C | 0.027 C | 0.5 C | model and extracted core |
+| Logic bench failures | | 0 | | 0 | model and RTL in Icarus |
+| Unknown counter outputs after reset | | 0 | | 0 | RTL in Icarus |
+| Routing violations of the counter | | 0 | | 0 | stock OpenROAD flow |
+| Setup slack, slow corner (1.08 V, 125 C), 5 % derate | | 1.084 ns | | 0 ns min | stock OpenROAD flow |
+| Hold slack, slow corner, 5 % derate | | 0.367 ns | | 0 ns min | stock OpenROAD flow |
+| Setup slack, fast corner (1.32 V, -40 C), 5 % derate | | 3.252 ns | | 0 ns min | stock OpenROAD flow |
+| Hold slack, fast corner, 5 % derate | | 0.121 ns | | 0 ns min | stock OpenROAD flow |
+| Smallest saturation margin of mirror, cascodes and tails | 395 mV | 517 mV | 517 mV | 150 mV min | extracted core |
+
+The trimmed error also meets the stretch goal of 1.5 C at the three corners without
+mismatch (worst 0.99 C). The loops' gain margins, read from the same loop runs, are 21 to
+22 dB (PTAT core loop, phase crossing near 2.7 MHz) and 18 to 19 dB (VBE-to-current loop,
+near 4.5 MHz). At ss_cold the PTAT loop's gain comes back to -1.0 dB near 450 kHz, after its
+crossing at 50 kHz, where its phase is far from -180 deg.
+
+Other figures of run A:
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DOUT period at -40 / 27 / 125 C | 14.12 / 12.69 / 12.50 us | 16.96 / 15.22 / 14.92 us | 11.52 / 10.37 / 10.25 us |
+| Untrimmed reading error at -40 / 27 / 125 C, no mismatch | +0.03 / -0.02 / +0.08 C | -0.87 / -1.49 / -2.48 C | +0.59 / +0.90 / +1.67 C |
+| PTAT / VBE charging current at -40 C | 390 / 811 nA | 355 / 742 nA | 433 / 896 nA |
+
+Before trim, the reading of the 33 runs (three corners and their samples) spreads with a
+sigma of 3.0 C at -40 C, 3.3 C at 27 C and 3.5 C at 125 C, and the worst run is 7.8 C off
+at 125 C. Most of it is the kit's 10 % IS draw of each npn13G2 instance, which the offset
+trim removes. After trim, the samples' sigma is 0.33 to 0.35 C at both ends of every corner.
+
+With VTH at 1.1 V (slow and cold) the period grows to 18.6 us, and with VTH at 0.8 V (fast
+and hot) it falls to 8.2 us, both inside the counter's window. Those runs and the crossed
+corners are in doc/crossings.md (run outside CI, before the later changes that it lists).
+
+## Reading noise
+
+ngspice's devices make no noise in a transient run, so these figures are estimates from
+small-signal noise analyses (`make noise`, benches/noise.sp and benches/measure/noise.py,
+extracted core with the other blocks as schematic). Each current's noise is averaged over
+its own charge time, the comparator's input noise and the reset's kT/C become edge jitter
+through the ramp slope, and the jitter of 64 periods gives the noise of one conversion.
+Flicker noise is counted from 1 Hz, and slower drift is left out.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| RMS jitter of the PTAT phase | 4.0 ns | 5.4 ns | 3.0 ns |
+| RMS jitter of the VBE phase | 1.6 ns | 1.3 ns | 2.4 ns |
+| RMS noise of one conversion, as a reading | 0.020 C | 0.018 C | 0.022 C |
+
+The PTAT current's own noise is the largest part. The estimated jitter is close to one
+period of the 200 MHz clock, which would dither the locked-phase quantization error, but no
+figure in this datasheet takes credit for that.
+
+## Real-number model
+
+model/wt_oscillator.sv is the oscillator in real numbers for your chip-level simulation. It
+times each phase as its reset, the charge of the ramp capacitance to VTH by the phase's
+current, and the comparator's delay at the ramp's slope, and toggles DOUT with the control
+block's delay. It reads its parameters from a file given as +wt_parameters=FILE, one file per
+corner in model/parameters/ (made by `make model-parameters` from block runs: a DC sweep of
+the two steered currents over temperature, and a timing run of the steering, ramp,
+comparator and control blocks fed with those currents). Set `temperature_c` in the instance
+to move the die temperature. The model holds no mismatch and no noise. It runs with the
+counter of rtl/ in Icarus (model/wt_model_run.sv).
+
+The model bench (benches/model.py) makes the parameter file in its own run folder at each
+corner, runs the model with the counter (at 1 GHz, so that quantization stays below 0.1 C),
+runs the whole sensor in transistors at -40 and 125 C, and compares the two untrimmed
+readings with the same A and B. In run A the largest difference was 0.016 C at tt,
+0.027 C at ss_cold and 0.017 C at ff_hot.
+
+`make sweep` runs the model bench and then the model with the counter at its defaults
+(200 MHz, 64 periods) from -40 to 125 C in 0.1 C steps at each corner, and writes
+build/sweep/CORNER.csv (model/sweep.py). Its run on commit 82df8d2 gave:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Worst trimmed error over the sweep | +0.22 C at 121.6 C | -0.99 C at 124.2 C | +0.77 C at 125.0 C |
+| Worst counter reading against the model's own duty cycle | +0.17 C at 106.4 C | +0.14 C at -0.7 C | -0.21 C at 14.8 C |
+| Clock cycles per period there | 2478.000 | 3150.001 | 2101.004 |
+| Model time per point (one 64-period conversion) | 0.88 s | 1.43 s | 1.25 s |
+| Transistor time per point (one 85 us run, mean of two) | 78 s | 55 s | 126 s |
+
+The worst quantization errors sit where the period is a whole number of clock cycles, and
+the narrow spikes in the sweep below are those windows. Both times are from the same run of
+`make sweep` on this machine, whose load changed between corners.
+
+## Plots
+
+Each plot is made by a make target from a finished run, with its generator in doc/plots/
+(`make plots SIGNOFF_RUN=...`). Each footnote names its run folder and its netlists.
+
+| Plot | Target | Data |
+|---|---|---|
+| doc/mu_vs_temperature.png | plot-mu | oscillator runs of `make readout` and the DC sweep of run A, tt, extracted core |
+| doc/trimmed_error.png | plot-trim | trim runs of run A, every corner and sample, extracted core |
+| doc/fine_sweep.png | plot-sweep | `make sweep` on commit 82df8d2, model |
+| doc/startup.png | plot-startup | startup runs of run A after a 10 us ramp, extracted core |
+| doc/loop_gain.png | plot-loop | loop runs of run A, extracted core |
+| doc/wt_core.png | layout-png | the drawn core, from `make layout` |
+
+![mu against temperature](mu_vs_temperature.png)
+![trimmed error](trimmed_error.png)
+![fine sweep on the model](fine_sweep.png)
+![start-up](startup.png)
+![loop gains](loop_gain.png)
+![drawn core](wt_core.png)
+
+## What was not run
+
+- Noise is an estimate from .noise, not a transient figure. The transient runs are noiseless.
+- The model holds no mismatch and no noise, and it was compared with the transistors only at
+  -40 and 125 C at the three corners.
+- The crossed corners and the ends of the VTH range were run outside CI by `make crossings`,
+  before the op-amps' zero resistors were split and before the trim bench read one settled
+  period. Every mismatch sample held 3 C there (worst 2.70 C), but the error budget totals
+  3.89 and 3.38 K there, which stays open in signoff/pending after two recorded attempts.
+- The supply sensitivity was run at 27 C and typical only, as specified.
+- The comparator linearized at its trip point has a narrow gain peak near 30 MHz at tt and
+  ss_cold (doc/failures.md). The comparator bench sees no chatter, and the cause was not
+  traced further.
+- The counter's layout from the flow was checked by the router and OpenSTA only, not by the
+  kit's DRC and LVS decks.
+- No supply ramp other than 10 us, no power-down sequence and no ESD event was simulated.
