@@ -110,7 +110,7 @@ def main(argv=None):
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if not PARAMETERS.is_file():
-        raise duty.MeasureError(f"{PARAMETERS} is missing: the model bench writes it")
+        raise duty.MeasureError(f"{PARAMETERS} is missing: make model-parameters writes it")
 
     result = read_log(run_testbench(folder, compile_testbench(folder)))
     for name, value in result.items():
