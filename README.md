@@ -38,8 +38,9 @@ Every transistor figure below is from the whole sensor with the drawn core simul
 extraction and the other blocks as schematic with estimated wire loads. They were made by
 `.ci/run` in a clean clone of commit 82df8d2 with an empty HOME, which ran `signoff run` on
 signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS. The commits
-after it change only documents and plots. doc/datasheet.md is the user guide, with min,
-typical and max of every row from the same run.
+after it change only documents, plots and one error message of the logic bench.
+doc/datasheet.md is the user guide, with min, typical and max of every row from the same
+run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
