@@ -126,11 +126,13 @@ patched copy), because its currents come from the same mirror.
 
 ### CI time
 
-That CI run took 1806 s on 8 cores, of which the spec check of signoff/wavetherm.toml took
-1597 s. A fine sweep of the model shared the machine during its first 12 minutes. The slowest
-benches were trim (33 runs, 9398 s in all, longest 418 s), model (3 runs, 654 s, longest
-220 s) and convert (3 runs, 586 s, longest 203 s), as `.ci/run` prints them. The trim and
-model transients read one settled period from 45 us and stop at 85 us.
+The last `.ci/run`, in a clean clone of commit 2e1ce56 with an empty HOME and nothing else on
+the machine, took 1551 s on 8 cores and gave the same figures as the run above. Its spec
+check of signoff/wavetherm.toml took 1345 s, and the slowest benches were trim (33 runs,
+7944 s in all, longest 337 s), model (3 runs, 584 s, longest 200 s) and startup (3 runs,
+575 s, longest 214 s), as `.ci/run` prints them. The run of 82df8d2 took 1806 s, because a
+fine sweep of the model shared the machine for its first 12 minutes. The trim and model
+transients read one settled period from 45 us and stop at 85 us.
 
 ## Reading noise
 
