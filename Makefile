@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim rtl-test budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters sweep signoff clean
+.PHONY: all layout-python brownout cosim rtl-test budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters sweep signoff clean
 
 all: cosim
 
@@ -93,8 +93,13 @@ crossings: cosim extracted
 	    $(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml trim --corner $$corner --samples 0 || exit 1; \
 	done
 
+# Python with the klayout module, named by PYTHON_EXE
+layout-python:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: set it (or LAYOUT_PYTHON) to a Python that has the klayout module, such as /opt/eda/bin/python3" >&2; exit 1; }
+	@test -x "$(LAYOUT_PYTHON)" || command -v "$(LAYOUT_PYTHON)" > /dev/null || { echo "$(LAYOUT_PYTHON) is not a program: set PYTHON_EXE to a Python that has the klayout module" >&2; exit 1; }
+
 # drawn core from the kit's KLayout PCells
-layout:
+layout: layout-python
 	$(LAYOUT_PYTHON) layout/wt_core.py build/gds/wt_core.gds
 
 # extracted core for every simulation, self-heating off in its units
@@ -103,7 +108,7 @@ extracted: layout
 	$(PYTHON) layout/extracted.py build/extracted/wt_core.spice build/own/wt_core.spice
 
 # doc/wt_core.png is generated: KLayout draws it from the built core
-layout-png: layout
+layout-png: layout layout-python
 	$(LAYOUT_PYTHON) layout/wt_core_png.py build/gds/wt_core.gds doc/wt_core.png
 
 # whole sensor with VTH at 0 V and its counter, outside CI

@@ -19,7 +19,7 @@ Vcmp cmp_source 0 PWL(0 {vdd} 2.5u {vdd} 2.502u 0
 + 32u 0 32.002u {vdd} 32.032u {vdd} 32.034u 0)
 Rcmp cmp_source cmp 1k
 
-XDUT vdd 0 vddd cmp ready rst ph phb dout wt_control
+XDUT vdd 0 vddd cmp ready rst ph phb dout ready_out wt_control
 
 * load RST with the reset switch and 20 fF of wire
 XMswitch 0 rst 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -38,10 +38,14 @@ XCphb phb 0 cap_cmim w=3.6u l=3.6u
 XCdout_wire dout 0 cap_cmim w=5.7u l=5.7u
 XCdout_flop dout 0 cap_cmim w=2.5u l=2.5u
 
+* load READY_OUT like DOUT
+XCready_wire ready_out 0 cap_cmim w=5.7u l=5.7u
+XCready_flop ready_out 0 cap_cmim w=2.5u l=2.5u
+
 .control
 * Keep the step at 1 ns or less. With 5 ns steps ngspice once flipped the flop within a single
 * step while none of its inputs moved.
-save v(vdd) v(vddd) v(cmp) v(ready) v(rst) v(ph) v(phb) v(dout) i(Vvdd) i(Vvddd)
+save v(vdd) v(vddd) v(cmp) v(ready) v(rst) v(ph) v(phb) v(dout) v(ready_out) i(Vvdd) i(Vvddd)
 tran 0.05n 36u 0 1n
 
 * set thresholds from the supplies
@@ -124,6 +128,15 @@ meas tran dout_high find v(dout) at=7u
 let dout_low = missing
 meas tran dout_low find v(dout) at=12u
 
+* check READY_OUT before and after READY rises
+echo "measuring READY_OUT"
+let ready_out_before = missing
+meas tran ready_out_before max v(ready_out) from=0.05u to=1.9u
+let ready_out_after = missing
+meas tran ready_out_after min v(ready_out) from=3u to=36u
+let ready_out_delay = missing
+meas tran ready_out_delay trig v(ready) val=$&half rise=1 targ v(ready_out) val=$&halfd rise=1
+
 * average the supply current over one 5 us interval with one reset
 echo "measuring supply current"
 let idd_average = missing
@@ -149,6 +162,7 @@ let failed = failed + (cross_rise ge missing) + (cross_fall ge missing) + (overl
 let failed = failed + (ph_1 ge missing) + (ph_2 ge missing) + (ph_3 ge missing) + (ph_4 ge missing) + (ph_5 ge missing) + (ph_6 ge missing)
 let failed = failed + (idd_average ge missing) + (iddd_average ge missing) + (idd_quiet ge missing)
 let failed = failed + (dout_high ge missing) + (dout_low ge missing)
+let failed = failed + (ready_out_before ge missing) + (ready_out_after ge missing) + (ready_out_delay ge missing)
 
 * derive the figures
 compose holds values $&hold_start $&hold_1 $&hold_2 $&hold_short $&hold_4 $&hold_long $&hold_6
@@ -171,6 +185,8 @@ let stuck_rst_ok = (rst_stuck_min gt high) * (rst_stuck_min lt missing) * (ph_st
 let long_rst_ok = (rst_long_min gt high) * (rst_long_min lt missing)
 let sequence_ok = (ph_1 gt high) * (ph_2 lt low) * (ph_3 gt high) * (ph_4 lt low) * (ph_5 gt high) * (ph_6 lt low)
 let dout_levels_ok = (dout_high gt 0.95*v(vddd)[0]) * (dout_high lt missing) * (dout_low lt 0.05*v(vddd)[0])
+let ready_out_ok = (ready_out_before lt 0.1*v(vddd)[0]) * (ready_out_after gt 0.9*v(vddd)[0]) * (ready_out_after lt missing)
+let ready_out_ns = 1e9*ready_out_delay
 let idd_ua = -1e6*idd_average
 let iddd_ua = -1e6*iddd_average
 let idd_quiet_ua = -1e6*idd_quiet
@@ -192,6 +208,9 @@ echo "stuck_rst_ok = $&stuck_rst_ok"
 echo "long_rst_ok = $&long_rst_ok"
 echo "dout_high_v = $&dout_high"
 echo "dout_levels_ok = $&dout_levels_ok"
+echo "ready_out_ok = $&ready_out_ok"
+echo "ready_out_ns = $&ready_out_ns"
+echo "ready_out_high_v = $&ready_out_after"
 echo "idd_ua = $&idd_ua"
 echo "iddd_ua = $&iddd_ua"
 echo "idd_quiet_ua = $&idd_quiet_ua"

@@ -13,8 +13,9 @@ VDD VDD 0 PWL(0 0 2u {vdd})
 VDDD VDDD 0 {vddd}
 VTHS VTHS 0 PWL(0 0 2u 0 3u 1.0)
 RTH VTHS VTH 10k
-XDUT VDD 0 VDDD VTH DOUT wavetherm
+XDUT VDD 0 VDDD VTH DOUT READY wavetherm
 CSYNC DOUT 0 10f
+CREADY READY 0 10f
 VHALF HALF 0 {vddd/2}
 
 .control

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.measure import duty  # noqa: E402
@@ -16,7 +18,7 @@ LEAVES = ("wt_core", "wt_opamp", "wt_mirror", "wt_startup", "wt_steer", "wt_ramp
 # and one period of up to 19 us (VTH at 1.1 V, slow and cold).
 SETTLE = 45e-6
 STOP = 85e-6
-# The counter's replay needs two whole periods after its release
+# The counter's replay needs its discarded conversion and two more whole periods after its release
 COUNTER_STOP = 105e-6
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix.*aborted", re.I | re.M)
 
@@ -37,23 +39,25 @@ def environment_files():
     return Path(header), Path(netlist)
 
 
-def circuit(vdd="{vdd}", vth=1.0):
+def circuit(vdd="{vdd}", vth=1.0, supply=None):
     """The sensor with its bench sources and load
 
     The run starts from the operating point with the analog supply at 0 V and ramps it in
     2 us. The operating point of the running sensor does not converge reliably, and this
     one always does. The threshold follows 1 us later, as an on-chip reference that comes
     up late would, so the ramp may already sit above it when it arrives. Readings are
-    taken from SETTLE on.
+    taken from SETTLE on. supply, when given, replaces the VDD source line.
     """
+    supply = supply or f"VDD VDD 0 PWL(0 0 2u {vdd})"
     return f"""
 .include {ROOT}/cells/wavetherm.spice
-VDD VDD 0 PWL(0 0 2u {vdd})
+{supply}
 VDDD VDDD 0 {{vddd}}
 VTHS VTHS 0 PWL(0 0 2u 0 3u {vth})
 RTH VTHS VTH 10k
-XDUT VDD 0 VDDD VTH DOUT wavetherm
+XDUT VDD 0 VDDD VTH DOUT READY wavetherm
 CSYNC DOUT 0 10f
+CREADY READY 0 10f
 """
 
 
@@ -77,11 +81,22 @@ def run(folder, text, name):
 
 
 def transient_lines(label, stop=STOP):
-    """Control lines that run one transient and write DOUT and VDD current as label.txt"""
-    return [f"tran 10n {stop} 0 20n", f"wrdata {label}.txt v(dout) i(vdd)"]
+    """Control lines that run one transient and write DOUT, both supply currents and READY as label.txt"""
+    return [f"tran 10n {stop} 0 20n", f"wrdata {label}.txt v(dout) i(vdd) i(vddd) v(ready)"]
 
 
 def dout_duty(folder, label, vddd, start=SETTLE):
     """mu and period of one settled period of a written run"""
     time, voltage = duty.read_wave(Path(folder) / f"{label}.txt")
     return duty.settled_duty(time, voltage, vddd / 2, start=start)
+
+
+def supply_current(folder, label, vddd, start=SETTLE):
+    """Current from VDD and VDDD averaged over the settled period that dout_duty reads"""
+    table = duty.read_table(Path(folder) / f"{label}.txt", "time, DOUT, VDD and VDDD current and READY columns",
+                            columns=5)
+    keep = np.concatenate(([True], np.diff(table[:, 0]) > 0))
+    time, voltage, analog, logic, _ = table[keep].T
+    first, last = duty.settled_period(time, voltage, vddd / 2, start)
+    # ngspice gives a source's current into its positive node, so the supply's own is the negative
+    return -(duty.mean_between(time, analog, first, last) + duty.mean_between(time, logic, first, last))

@@ -14,8 +14,9 @@ VDD VDD 0 PWL(0 0 10u {vdd})
 VDDD VDDD 0 {vddd}
 VTHS VTHS 0 1.0
 RTH VTHS VTH 10k
-XDUT VDD 0 VDDD VTH DOUT wavetherm
+XDUT VDD 0 VDDD VTH DOUT READY wavetherm
 CSYNC DOUT 0 10f
+CREADY READY 0 10f
 
 .control
 set wr_singlescale

@@ -73,6 +73,7 @@ def main(argv=None):
         print(f"mu_{label} = {mu[temperature]:.6f}")
         print(f"period_{label}_us = {period * 1e6:.4f}")
         print(f"untrimmed_{label}_c = {duty.reading(mu[temperature], slope, intercept) - temperature:.4f}")
+        print(f"idd_{label}_ua = {oscillator.supply_current(args.folder, label, vddd) * 1e6:.2f}")
     errors = duty.trimmed_errors(mu, slope, intercept)
     for temperature in (-40.0, 125.0):
         print(f"error_{'m40' if temperature < 0 else '125'}_c = {errors[temperature]:.4f}")

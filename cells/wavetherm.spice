@@ -19,14 +19,14 @@ CWVC VC VSS 50f
 CWVBP VBP VSS 40f
 .ends wt_bias
 
-.subckt wavetherm VDD VSS VDDD VTH DOUT
-XBIAS VDD VSS G1 G1 G2 G2 IP IV ICMP READY wt_bias
+.subckt wavetherm VDD VSS VDDD VTH DOUT READY
+XBIAS VDD VSS G1 G1 G2 G2 IP IV ICMP CORE_READY wt_bias
 
 * oscillator
 XSTEER VDD VSS IP IV PH PHB RAMP DUMP wt_steer
 XRAMP VSS RAMP RST wt_ramp
 XCMP VDD VSS RAMP VTH ICMP CMP wt_comparator
-XCTL VDD VSS VDDD CMP READY RST PH PHB DOUT wt_control
+XCTL VDD VSS VDDD CMP CORE_READY RST PH PHB DOUT READY wt_control
 
 * wire estimates
 CWIP IP VSS 30f
@@ -38,6 +38,7 @@ CWCMP CMP VSS 20f
 CWRST RST VSS 20f
 CWPH PH VSS 20f
 CWPHB PHB VSS 20f
-CWREADY READY VSS 20f
+CWREADY CORE_READY VSS 20f
 CWDOUT DOUT VSS 50f
+CWREADYOUT READY VSS 50f
 .ends wavetherm

@@ -1,6 +1,6 @@
 * wt_control oscillator control
 
-.subckt wt_control VDD VSS VDDD CMP READY RST PH PHB DOUT
+.subckt wt_control VDD VSS VDDD CMP READY RST PH PHB DOUT READY_OUT
 
 * buffer READY
 XMRN1 ready_n READY VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load, one gate
@@ -99,5 +99,12 @@ XMPBN2 PHB PH VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * track over corners, so the rise and fall delays match. Both are off during the phase overlap.
 XMDU VDDD PH DOUT VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; follower pull-up into 60 fF
 XMDD DOUT PHB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pull-down into 60 fF
+
+* shift READY down to VDDD
+* The same follower and pull-down as DOUT's. When VDD collapses neither gate is driven, so a weak
+* sink on VDDD pulls READY_OUT low and a brown-out never leaves it floating high.
+XMRU VDDD clear_n READY_OUT VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; follower pull-up into 60 fF
+XMRD READY_OUT ready_n VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pull-down into 60 fF
+XMRS READY_OUT VDDD VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; sink of a few tens of nA, weak against the follower
 
 .ends wt_control

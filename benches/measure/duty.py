@@ -70,8 +70,8 @@ def duty(time, voltage, threshold, start=0.0, periods=None):
     return high / (last - first), (last - first) / count
 
 
-def settled_duty(time, voltage, threshold, start, tolerance=1e-3):
-    """mu and period of the first whole period after start, once it matches the period before it"""
+def settled_period(time, voltage, threshold, start, tolerance=1e-3):
+    """Rising edges that open and close the first whole period after start, once it matches the period before it"""
     rising, _ = edges(time, voltage, threshold)
     index = int(np.searchsorted(rising, start))
     if index == 0 or index + 1 >= len(rising):
@@ -81,8 +81,24 @@ def settled_duty(time, voltage, threshold, start, tolerance=1e-3):
     if abs(period - before) > tolerance * period:
         raise MeasureError(f"the period moved from {before:.6g} to {period:.6g} s at {start:.3g} s, "
                            "so the oscillator has not settled")
-    mu, _ = duty(time, voltage, threshold, start=rising[index], periods=1)
-    return mu, period
+    return rising[index], rising[index + 1]
+
+
+def settled_duty(time, voltage, threshold, start, tolerance=1e-3):
+    """mu and period of the first whole period after start, once it matches the period before it"""
+    first, last = settled_period(time, voltage, threshold, start, tolerance)
+    mu, _ = duty(time, voltage, threshold, start=first, periods=1)
+    return mu, last - first
+
+
+def mean_between(time, values, first, last):
+    """Time average of a sampled wave from first to last, by the trapezoid rule"""
+    if not time[0] <= first < last <= time[-1]:
+        raise MeasureError(f"the window {first:.6g} to {last:.6g} s is not inside the run")
+    inside = (time > first) & (time < last)
+    points = np.concatenate(([first], time[inside], [last]))
+    samples = np.interp(points, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (last - first))
 
 
 def reading(mu, slope, intercept):

@@ -92,3 +92,19 @@ def test_moving_or_missing_period_fails():
     stretched = np.where(time < 31.3e-6, time, 31.3e-6 + (time - 31.3e-6) * 1.01)
     with pytest.raises(duty.MeasureError):
         duty.settled_duty(stretched, voltage, 0.6, start=20e-6)
+
+
+def test_mean_between_known_average():
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.where(time < 4e-6, 2e-6, 5e-6)
+    assert duty.mean_between(time, current, 0.0, 10e-6) == pytest.approx(3.8e-6, rel=2e-3)
+    assert duty.mean_between(time, current, 5e-6, 8e-6) == pytest.approx(5e-6, rel=1e-9)
+    assert duty.mean_between(time, current, 2e-6, 6e-6) == pytest.approx(3.5e-6, rel=2e-3)
+
+
+def test_mean_between_outside_the_run_fails():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(duty.MeasureError):
+        duty.mean_between(time, np.ones_like(time), 5e-6, 11e-6)
+    with pytest.raises(duty.MeasureError):
+        duty.mean_between(time, np.ones_like(time), 6e-6, 5e-6)
