@@ -12,14 +12,19 @@ XMbias_cascode pbias IBIAS pbias_cascode VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68
 XMbias_copy pbias_cascode nbias VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches XMbias_bottom
 XMbias_p pbias pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit for every tail
 
-* Stage 1, 6 uA
+* Stage 1, 8 uA
+* ICMP is a PTAT voltage over rppd, so each rppd load drops a voltage proportional to absolute
+* temperature at every resistor corner (0.24, 0.31 and 0.43 V at ss_cold, tt and ff_hot). That
+* keeps the pair's drains far below VTH + |VTP| down to VTH 0.8 V, and the gain gm*R at about 3,
+* because gm/I of the pair falls with temperature as the drop rises.
 XMtail1_1 tail1 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
 XMtail1_2 tail1 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
 XMtail1_3 tail1 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
-XMin1_n s1p INN tail1 tail1 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8 um2 for offset, bulk on source for gm
-XMin1_p s1n INP tail1 tail1 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches XMin1_n
-XMload1_p s1p s1p VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; strong inversion, gain of about 3 with little mismatch
-XMload1_n s1n s1n VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches XMload1_p
+XMtail1_4 tail1 pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA unit
+XMin1_n s1p INN tail1 tail1 sg13_hv_pmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; near weak inversion with a small drain, bulk on source for gm
+XMin1_p s1n INP tail1 tail1 sg13_hv_pmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; matches XMin1_n
+XRload1_p s1p VSS VSS rppd w=0.5u l=150u b=0 ; 78 kOhm, narrow for the least capacitance per ohm
+XRload1_n s1n VSS VSS rppd w=0.5u l=150u b=0 ; matches XRload1_p
 
 * Stage 2, 6 uA
 * The cross-coupled pair is kept at half the diode width so that mismatch does not push it into latching.
@@ -46,8 +51,15 @@ XMin3_p s3n s2p tail3 tail3 sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6
 XMload3_p s3p s3p VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror reference, 1:3 per unit
 XMload3_n s3n s3n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches XMload3_p
 
+* Empty the off side
+* A constant sink of about a third of a unit on each load takes the off side's leak (0.4 uA at
+* ff_hot against 1.1 uA of sink), so that side's load and the output mirrors behind it carry
+* nothing and the idle current is the tails alone.
+XMsink3_p s3p nbias VSS VSS sg13_hv_nmos w=0.7u l=1u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; W/L 0.35 of the bottom diode, small drain on s3p
+XMsink3_n s3n nbias VSS VSS sg13_hv_nmos w=0.7u l=1u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; matches XMsink3_p
+
 * Mirror s3p at 1:6
-* The mirror and drive branches carry current only while s3p conducts, so with OUT low the idle current is the tails alone.
+* The mirror and drive branches carry current only while s3p conducts.
 XMmirror_cascode1 mirror IBIAS mirror_source VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small drain, isolates s3p from the swing
 XMmirror_unit1 mirror_source s3p VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 3x the reference
 XMmirror_cascode2 mirror IBIAS mirror_source VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMmirror_cascode1
