@@ -19,18 +19,20 @@ def sensor_body():
                       *oscillator.transient_lines("sensor", oscillator.COUNTER_STOP), ".endc"])
 
 
-def counter_deck(time, voltage, vddd, stop, release):
-    """Replay of DOUT into the counter, with its reset released once the sensor has settled"""
-    points = " ".join(f"{t:.12e} {v:.6e}" for t, v in zip(time, voltage))
-    return f"""* counter on the recorded DOUT
-VDOUT DOUT 0 PWL({points})
+def counter_deck(time, dout, ready, vddd, stop, release):
+    """Replay of DOUT and READY into the counter, with its reset released once the sensor has settled"""
+    dout_points = " ".join(f"{t:.12e} {v:.6e}" for t, v in zip(time, dout))
+    ready_points = " ".join(f"{t:.12e} {v:.6e}" for t, v in zip(time, ready))
+    return f"""* counter on the recorded DOUT and READY
+VDOUT DOUT 0 PWL({dout_points})
+VREADY READY 0 PWL({ready_points})
 VRST RST_A 0 PWL(0 0 {release:.6e} 0 {release + 2e-9:.6e} {vddd})
-ABRIDGE [DOUT RST_A] [DOUT_D RST_N] logic_in
+ABRIDGE [DOUT READY RST_A] [DOUT_D READY_D RST_N] logic_in
 .model logic_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p
 VCTL CTL 0 0
 ACLOCK CTL CLK clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[{CLOCK_HZ:.6g} {CLOCK_HZ:.6g}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
-ACOUNTER [DOUT_D RST_N CLK] [ERR VALID MU15 MU14 MU13 MU12 MU11 MU10 MU9 MU8 MU7 MU6 MU5 MU4 MU3 MU2 MU1 MU0] counter
+ACOUNTER [READY_D DOUT_D RST_N CLK] [ERR VALID MU15 MU14 MU13 MU12 MU11 MU10 MU9 MU8 MU7 MU6 MU5 MU4 MU3 MU2 MU1 MU0] counter
 .model counter d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay=1p queue_size=1024
 AREAD [ERR VALID MU15 MU14 MU13 MU12 MU11 MU10 MU9 MU8 MU7 MU6 MU5 MU4 MU3 MU2 MU1 MU0]
 + [ERR_A VALID_A M15 M14 M13 M12 M11 M10 M9 M8 M7 M6 M5 M4 M3 M2 M1 M0] logic_out
@@ -47,13 +49,21 @@ wrdata convert.txt v(dout) v(mu_a) v(valid_a) v(err_a)
 """
 
 
-def run_counter(folder, time, voltage, vddd, stop, release):
-    """Replay DOUT into the counter in folder and return its table"""
+def run_counter(folder, time, dout, ready, vddd, stop, release):
+    """Replay DOUT and READY into the counter in folder and return its table
+
+    ready is a voltage array on the time base of dout. The counter discards its first whole
+    conversion after reset and after READY rises, so the first valid reading is the second
+    conversion that starts after both.
+    """
+    if len(ready) != len(time) or len(dout) != len(time):
+        raise oscillator.BenchError(f"{len(time)} times, {len(dout)} DOUT and {len(ready)} READY values")
+
     # Copy the counter beside the deck, because ngspice lowercases the path in
     # sim_args and a project below a folder with a capital letter is not found.
     folder = Path(folder)
     shutil.copyfile(VVP, folder / VVP.name)
-    oscillator.run(folder, counter_deck(time, voltage, vddd, stop, release), "counter")
+    oscillator.run(folder, counter_deck(time, dout, ready, vddd, stop, release), "counter")
     return convert.read(folder / "convert.txt")
 
 

@@ -11,7 +11,7 @@ from benches.measure import duty  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("benches/logic/wt_logic_tb.sv", "model/wt_oscillator.sv", "rtl/wt_convert.sv")
 PARAMETERS = ROOT / "model/parameters/tt.txt"
-CASES = 30
+CASES = 45
 RUN_SECONDS = 600
 
 CASE = re.compile(r"case (\w+): (pass|FAIL), (\d+) failures, (\d+) checked, (\d+) dropped")

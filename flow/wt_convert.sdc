@@ -17,8 +17,9 @@ set_input_delay -clock clk -min 0.0 $inputs
 set_output_delay -clock clk -max $io_delay [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# dout feeds only sync_meta and rst_n only the clears of the reset synchroniser, so neither has a relation to clk
-set_false_path -from [get_ports {dout rst_n}]
+# dout and ready feed only the first flop of their synchronisers and rst_n only the clears of the reset
+# synchroniser, so none has a relation to clk
+set_false_path -from [get_ports {dout ready rst_n}]
 
 # Derates
 set_timing_derate -early -cell_delay 0.95

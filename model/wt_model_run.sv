@@ -12,14 +12,14 @@ module wt_model_run #(
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        enable = 1'b0;
-    logic        dout;
+    logic        dout, ready;
     logic [15:0] mu;
     logic        valid, error;
 
-    wt_oscillator oscillator (.enable(enable), .dout(dout));
+    wt_oscillator oscillator (.enable(enable), .dout(dout), .ready(ready));
 
     wt_convert #(.PERIODS(PERIODS), .CLOCK_MHZ(CLOCK_MHZ)) counter (
-        .clk(clk), .rst_n(rst_n), .dout(dout), .mu(mu), .valid(valid), .error(error)
+        .clk(clk), .rst_n(rst_n), .dout(dout), .ready(ready), .mu(mu), .valid(valid), .error(error)
     );
 
     always #(CLOCK_HALF_NS) clk = ~clk;

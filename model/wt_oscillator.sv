@@ -4,14 +4,27 @@
 
 module wt_oscillator (
     input  logic enable,
-    output logic dout
+    output logic dout,
+    output logic ready
 );
 
     localparam int ROWS = 64;
 
-    // Operating temperature and threshold, which a testbench may change
+    // Supply response, from the design review's transistor runs at typical
+    // DOUT starts to toggle at 1.39 V with periods near 43 us and a duty cycle near 0.68. In a
+    // 30 us dip to 0.8 V with 1 us edges it stopped for 30.5 us, the time spent below 1.39 V, so
+    // the core stops below that level. READY rises and falls there too, because the control
+    // holds DOUT until READY. Both phases are taken to be back to normal at 3.0 V, the lowest
+    // supply of the supply bench.
+    localparam real START_V        = 1.39;
+    localparam real FULL_V         = 3.0;
+    localparam real START_PERIOD_S = 43.0e-6;
+    localparam real START_DUTY     = 0.68;
+
+    // Operating temperature, threshold and supply, which a testbench may change
     real temperature_c = 27.0;
     real threshold_v;
+    real supply_v = 3.3;
 
     // Latest period, for testbenches
     real ptat_half_s, vbe_half_s, period_s, duty;
@@ -153,20 +166,68 @@ module wt_oscillator (
         phase_s = reset + capacitance * threshold_v / current + delay;
     endtask
 
-    // Run both phases while enabled
+    // Phase length at a low supply
+    // Between FULL_V and START_V each phase moves linearly from its own length to its share
+    // of the starting period.
+    function automatic real supply_length(input real length_s, input bit vbe_phase);
+        real start_s, lack;
+
+        start_s = START_PERIOD_S * (vbe_phase ? START_DUTY : 1.0 - START_DUTY);
+        lack    = (FULL_V - supply_v) / (FULL_V - START_V);
+        if (lack <= 0.0)
+            return length_s;
+        if (lack > 1.0)
+            lack = 1.0;
+        return length_s + (start_s - length_s) * lack;
+    endfunction
+
+    // Wait out one phase
+    // The phase advances at the rate of the present supply and is timed again at every change
+    // of supply_v, so a ramp or a dip stretches the part of the phase that it covers.
+    task automatic run_phase(input real length_s, input bit vbe_phase);
+        real left, stretched_s, started;
+        bit  finished;
+
+        left = 1.0;
+        while (left > 0.0) begin
+            stretched_s = supply_length(length_s, vbe_phase);
+            started     = $realtime;
+            finished    = 1'b0;
+            fork
+                begin
+                    #(left * stretched_s * 1e9);
+                    finished = 1'b1;
+                end
+                @(supply_v);
+            join_any
+            disable fork;
+            if (finished)
+                left = 0.0;
+            else
+                left = left - ($realtime - started) * 1e-9 / stretched_s;
+        end
+    endtask
+
+    // READY from the supply
+    always @(enable or supply_v)
+        ready = enable && supply_v >= START_V;
+
+    // Run both phases while enabled and ready
     // DOUT follows the control flop, which toggles as the comparator fires at the end of each
     // phase, so each DOUT edge trails the end of its phase by the control block's delay.
+    wire running = enable && ready;
+
     initial dout = 1'b0;
 
-    always @(posedge enable) begin : oscillate
+    always @(posedge running) begin : oscillate
         real phase_s, dout_delay_s;
 
         dout = 1'b0;
-        while (enable) begin
+        while (running) begin
             phase_time(1'b0, phase_s, dout_delay_s);
             ptat_half_s = phase_s;
-            #(phase_s * 1e9);
-            if (!enable)
+            run_phase(phase_s, 1'b0);
+            if (!running)
                 break;
             dout <= #(dout_delay_s * 1e9) 1'b1;
 
@@ -174,14 +235,14 @@ module wt_oscillator (
             vbe_half_s = phase_s;
             period_s   = ptat_half_s + vbe_half_s;
             duty       = vbe_half_s / period_s;
-            #(phase_s * 1e9);
-            if (!enable)
+            run_phase(phase_s, 1'b1);
+            if (!running)
                 break;
             dout <= #(dout_delay_s * 1e9) 1'b0;
         end
     end
 
-    always @(negedge enable) begin
+    always @(negedge running) begin
         disable oscillate;
         dout = 1'b0;
     end

@@ -6,14 +6,15 @@
 
 // One input and one output vector, because d_cosim connects ports by
 // position. d_cosim maps the first node of a vector to its most significant
-// bit, so the instance lists [dout rst_n clk] and [error valid mu15 .. mu0].
+// bit, so the instance lists [ready dout rst_n clk] and
+// [error valid mu15 .. mu0].
 // The convert bench clocks the counter at 500 MHz and reads two periods, to
 // keep its transistor run short, and these defaults differ from the counter's.
 module wt_convert_cosim #(
     parameter int PERIODS   = 2,
     parameter int CLOCK_MHZ = 500
 ) (
-    input  wire [2:0]  in,
+    input  wire [3:0]  in,
     output wire [17:0] out
 );
 
@@ -24,6 +25,7 @@ module wt_convert_cosim #(
         .clk  (in[0]),
         .rst_n(in[1]),
         .dout (in[2]),
+        .ready(in[3]),
         .mu   (out[15:0]),
         .valid(out[16]),
         .error(out[17])

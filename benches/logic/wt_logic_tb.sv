@@ -7,31 +7,36 @@ module wt_logic_tb;
     localparam int  PERIODS          = 64;
     localparam int  CLOCK_MHZ        = 200;
     localparam real CYCLE_NS         = 1000.0 / CLOCK_MHZ;
-    localparam real TIMEOUT_NS       = 40000.0;
-    localparam real SHORTEST_NS      = PERIODS * 5000.0;
-    localparam real LONGEST_NS       = PERIODS * 40000.0;
+    localparam real TIMEOUT_NS       = 15000.0;
+    localparam real MIN_PERIOD_NS    = 6500.0;
+    localparam real MAX_PERIOD_NS    = 22000.0;
+    localparam real SHORTEST_NS      = PERIODS * MIN_PERIOD_NS;
+    localparam real LONGEST_NS       = PERIODS * MAX_PERIOD_NS;
     localparam real LSB              = 1.0 / 65536.0;
-    localparam real CONVERSION_NS    = 2.0 * LONGEST_NS;
+    localparam real CONVERSION_NS    = 3.0 * LONGEST_NS;
     localparam real STUCK_NS         = 100000.0;
     localparam real RUN_LIMIT_NS     = 200.0e6;
+    localparam real FULL_SUPPLY_V    = 3.3;
+    localparam real RESET_SUPPLY_V   = 3.0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'bx;
     logic        enable = 1'b0;
-    wire         model_dout;
-    wire         dout;
+    wire         model_dout, model_ready;
+    wire         dout, ready;
     logic [15:0] mu;
     logic        valid, error;
 
-    wt_oscillator oscillator (.enable(enable), .dout(model_dout));
+    wt_oscillator oscillator (.enable(enable), .dout(model_dout), .ready(model_ready));
 
-    // Feed the counter through its own net
-    // The stuck cases force this net. Icarus merges an output port with the net it drives,
-    // so forcing model_dout would also freeze the model's own dout.
-    assign dout = model_dout;
+    // Feed the counter through its own nets
+    // The stuck and ready cases force these nets. Icarus merges an output port with the net it
+    // drives, so forcing model_dout would also freeze the model's own dout.
+    assign dout  = model_dout;
+    assign ready = model_ready;
 
     wt_convert #(.PERIODS(PERIODS), .CLOCK_MHZ(CLOCK_MHZ)) counter (
-        .clk(clk), .rst_n(rst_n), .dout(dout), .mu(mu), .valid(valid), .error(error)
+        .clk(clk), .rst_n(rst_n), .dout(dout), .ready(ready), .mu(mu), .valid(valid), .error(error)
     );
 
     always #(CYCLE_NS / 2.0) clk = ~clk;
@@ -112,8 +117,31 @@ module wt_logic_tb;
         fall_at = $realtime;
     end
 
-    always @(posedge error)
-        error_rose_at = $realtime;
+    real error_edge_at = -1.0;
+    bit  error_edge_rise;
+
+    always @(posedge error) begin
+        error_rose_at   = $realtime;
+        error_edge_at   = last_edge_at;
+        error_edge_rise = dout;
+    end
+
+    // Count dout rises since the counter last armed its discard
+    // Reset, a fault and ready rising each make the counter discard its next whole conversion,
+    // so the first valid after them must follow at least 2 x PERIODS + 1 rises.
+    int rises_seen = 0;
+    int rises_at_arm = 0;
+    real ready_fell_at = -1.0;
+
+    always @(posedge dout)
+        rises_seen++;
+
+    always @(negedge clk)
+        if (counter.reset_n !== 1'b1 || counter.fault === 1'b1 || counter.ready_rise === 1'b1)
+            rises_at_arm = rises_seen;
+
+    always @(negedge ready)
+        ready_fell_at = $realtime;
 
     // Compare mu with the model's duty cycle
     // The bound is one clock cycle per period, for a DOUT locked to the clock, plus one LSB of
@@ -164,6 +192,42 @@ module wt_logic_tb;
             check_mu(what);
     endtask
 
+    // First valid after reset, a fault or ready rising: the second whole conversion
+    task automatic check_first(input string what);
+        bit seen;
+        int rises;
+        await_valid(what, seen);
+        if (seen) begin
+            rises = rises_seen - rises_at_arm;
+            if (rises < 2 * PERIODS + 1)
+                fail($sformatf("%s: published after %0d rises, so the first whole conversion was not discarded",
+                               what, rises));
+            check_mu(what);
+        end
+    endtask
+
+    // Check every valid until the calling case stops the watch
+    task automatic check_every_valid(input string what);
+        forever begin
+            @(posedge valid);
+            @(negedge clk);
+            valid_seen_at = $realtime;
+            check_mu(what);
+        end
+    endtask
+
+    // Move the supply linearly in steps of step_ns
+    task automatic ramp_supply(input real target_v, input real duration_ns, input real step_ns);
+        real from_v;
+        int  steps;
+        from_v = oscillator.supply_v;
+        steps  = $rtoi(duration_ns / step_ns + 0.5);
+        for (int k = 1; k <= steps; k++) begin
+            #(step_ns);
+            oscillator.supply_v = from_v + (target_v - from_v) * k / steps;
+        end
+    endtask
+
     task automatic drop_next(input string why);
         bit seen;
         await_valid(why, seen);
@@ -186,6 +250,15 @@ module wt_logic_tb;
             @(negedge clk);
             fail($sformatf("valid with mu %0d at %.6f ms %s", mu, $realtime * 1e-6, why));
         end
+    endtask
+
+    // Fail on any valid for hold_ns
+    task automatic forbid_valid_for(input string why, input real hold_ns);
+        fork
+            forbid_valid(why);
+            #(hold_ns);
+        join_any
+        disable fork;
     endtask
 
     // Assert rst_n between clock edges
@@ -253,7 +326,7 @@ module wt_logic_tb;
                                -cycles * CYCLE_NS));
         end
 
-        check_next("first conversion");
+        check_first("first conversion");
         if (error_rose_at > released_at)
             fail($sformatf("error set at %.6f ms after a clean reset", error_rose_at * 1e-6));
         end_case();
@@ -317,15 +390,15 @@ module wt_logic_tb;
             fail($sformatf("error is %b at the release of dout", error));
 
         // Recover
+        // A release of a low dout in the model's high phase makes a rising edge in mid-phase,
+        // and the counter must discard the conversion that starts there.
         release dout;
         $display("  dout released in the model's %s phase at %.6f ms", phase_name(release_level), $realtime * 1e-6);
-        if (release_level && !level)
-            drop_next("starts at the rising edge the release made");
-        check_next("first conversion after the release");
+        check_first("first conversion after the release");
         end_case();
     endtask
 
-    // Threshold scaled so that the window is out of range, then restored
+    // Threshold scaled so that the period is far out of its bounds, then restored
     task automatic threshold_case(input string name, input real scale, input real limit_ns, input real hold_ns);
         real changed_at;
 
@@ -335,11 +408,7 @@ module wt_logic_tb;
         oscillator.threshold_v = nominal_threshold * scale;
         $display("  threshold %g V", oscillator.threshold_v);
 
-        fork
-            forbid_valid($sformatf("with the threshold at %g V", oscillator.threshold_v));
-            #(hold_ns);
-        join_any
-        disable fork;
+        forbid_valid_for($sformatf("with the threshold at %g V", oscillator.threshold_v), hold_ns);
         $display("  period %.3f us, duty %.6f", oscillator.period_s * 1e6, oscillator.duty);
 
         if (error_rose_at < changed_at || error_rose_at > changed_at + limit_ns)
@@ -350,8 +419,240 @@ module wt_logic_tb;
             fail($sformatf("error is %b before the threshold is restored", error));
 
         oscillator.threshold_v = nominal_threshold;
-        drop_next("straddles the restored threshold");
-        check_next("first whole conversion after the restore");
+        check_first("first conversion after the restore");
+        end_case();
+    endtask
+
+    // Supply below the start level in mid-conversion for less than a time-out
+    task automatic ready_fall_case;
+        real dropped_at, delay;
+
+        start_case("ready_fall_mid_conversion");
+        align();
+        #300000.0;
+        if (error !== 1'b0)
+            fail("error already set before the supply fell");
+        oscillator.supply_v = 0.8;
+        dropped_at = $realtime;
+        forbid_valid_for("after ready fell", 2000.0);
+
+        // Error two to three clock cycles after ready, through its synchroniser
+        if (error_rose_at < dropped_at) begin
+            fail("error never set by the fall of ready");
+        end else begin
+            delay = error_rose_at - ready_fell_at;
+            $display("  error set %.3f ns after ready fell", delay);
+            if (delay < 2.0 * CYCLE_NS || delay > 3.0 * CYCLE_NS + 1.0e-3)
+                fail($sformatf("error set %.3f ns after ready fell, not two to three clock cycles", delay));
+        end
+        if (counter.n_total != 0)
+            fail("counts not cleared while ready is low");
+
+        oscillator.supply_v = FULL_SUPPLY_V;
+        check_first("first conversion after ready rises");
+        end_case();
+    endtask
+
+    // READY held low from reset while the model runs, then released
+    task automatic ready_low_from_reset_case;
+        real released_at;
+
+        start_case("ready_low_from_reset");
+        align();
+        assert_reset();
+        force ready = 1'b0;
+        #2000.0 rst_n = 1'b1;
+        released_at = $realtime;
+        forbid_valid_for("while ready is held low", 20.0 * TIMEOUT_NS);
+        if (error_rose_at > released_at)
+            fail("error set while ready is held low from reset");
+        if (counter.n_total != 0 || counter.quiet_cycles != 0)
+            fail("counted or timed while ready is held low");
+
+        release ready;
+        check_first("first conversion after ready rises");
+        if (error_rose_at > released_at)
+            fail("error set by ready rising");
+        end_case();
+    endtask
+
+    // Supply off from reset for several time-outs, then back
+    task automatic supply_off_from_reset_case;
+        real released_at;
+
+        start_case("supply_off_from_reset");
+        align();
+        assert_reset();
+        oscillator.supply_v = 0.0;
+        #2000.0 rst_n = 1'b1;
+        released_at = $realtime;
+        #(5.0 * TIMEOUT_NS);
+        if (error_rose_at > released_at)
+            fail("error set while the supply is off");
+
+        oscillator.supply_v = FULL_SUPPLY_V;
+        check_first("first conversion after the supply returns");
+        if (error_rose_at > released_at)
+            fail("error set after the supply returned");
+        end_case();
+    endtask
+
+    // Steady low supply: a phase over the time-out, or a period over its bound with both phases
+    // under the time-out
+    task automatic supply_level_case(input string name, input real level_v, input bit by_timeout);
+        real changed_at, since;
+
+        start_case(name);
+        align();
+        changed_at = $realtime;
+        oscillator.supply_v = level_v;
+        forbid_valid_for($sformatf("with the supply at %g V", level_v), 2.0 * LONGEST_NS);
+        $display("  supply %g V: high phase %.3f us, low phase %.3f us", level_v, high_ns * 1e-3, low_ns * 1e-3);
+
+        if (error_rose_at < changed_at) begin
+            fail($sformatf("error never set with the supply at %g V", level_v));
+        end else begin
+            since = error_rose_at - error_edge_at;
+            if (error_edge_rise)
+                $display("  error set %.3f us after a rising edge", since * 1e-3);
+            else
+                $display("  error set %.3f us after a falling edge", since * 1e-3);
+            if (by_timeout) begin
+                if (since < TIMEOUT_NS || since > TIMEOUT_NS + 4.0 * CYCLE_NS)
+                    fail($sformatf("error set %.3f us after the last edge, not at the time-out", since * 1e-3));
+            end else begin
+                if (high_ns >= TIMEOUT_NS || low_ns >= TIMEOUT_NS || high_ns + low_ns <= MAX_PERIOD_NS)
+                    fail("the supply does not give a long period of short phases");
+                if (!error_edge_rise || since > 4.0 * CYCLE_NS)
+                    fail("error not set at the rising edge that ends the long period");
+            end
+        end
+
+        oscillator.supply_v = FULL_SUPPLY_V;
+        check_first("first conversion after the supply returns");
+        end_case();
+    endtask
+
+    // Threshold scaled to a period just outside or just inside a period bound
+    task automatic period_case(input string name, input real scale, input bit in_bounds);
+        real changed_at, period_ns;
+
+        start_case(name);
+        align();
+        changed_at = $realtime;
+        oscillator.threshold_v = nominal_threshold * scale;
+        if (in_bounds) begin
+            drop_next("straddles the threshold step");
+            check_next($sformatf("threshold scaled by %g", scale));
+        end else begin
+            forbid_valid_for($sformatf("with the threshold scaled by %g", scale), 2.0 * LONGEST_NS);
+        end
+        period_ns = high_ns + low_ns;
+        $display("  threshold scaled by %g: period %.3f us, high phase %.3f us, low phase %.3f us", scale,
+                 period_ns * 1e-3, high_ns * 1e-3, low_ns * 1e-3);
+        if (high_ns >= TIMEOUT_NS || low_ns >= TIMEOUT_NS)
+            fail("a phase is over the time-out");
+        if (in_bounds && (period_ns < MIN_PERIOD_NS || period_ns > MAX_PERIOD_NS))
+            fail("the period is not in_bounds its bounds");
+        if (!in_bounds && period_ns >= MIN_PERIOD_NS && period_ns <= MAX_PERIOD_NS)
+            fail("the period is not outside its bounds");
+        if (!in_bounds) begin
+            if (error_rose_at < changed_at)
+                fail("error never set");
+            else if (!error_edge_rise || error_rose_at - error_edge_at > 4.0 * CYCLE_NS)
+                fail("error not set at a rising edge");
+        end
+
+        oscillator.threshold_v = nominal_threshold;
+        if (in_bounds) begin
+            drop_next("straddles the restored threshold");
+            check_next("restored threshold");
+        end else begin
+            check_first("first conversion after the restore");
+        end
+        end_case();
+    endtask
+
+    // Release rst_n once the supply reaches the level the datasheet gives
+    task automatic release_at_supply(input bit supervised);
+        if (supervised) begin
+            wait (oscillator.supply_v >= RESET_SUPPLY_V);
+            rst_n = 1'b1;
+            $display("  rst_n released at %.6f ms, supply %.4f V", $realtime * 1e-6, oscillator.supply_v);
+        end
+    endtask
+
+    // 1 ms supply ramp from 0 V, every valid checked against the settled duty cycle
+    task automatic ramp_case(input string name, input bit supervised);
+        int checked_before;
+
+        start_case(name);
+        align();
+        assert_reset();
+        oscillator.supply_v = 0.0;
+        #2000.0;
+        if (!supervised)
+            rst_n = 1'b1;
+        checked_before = checked;
+        fork
+            check_every_valid("during or after the ramp");
+            begin
+                fork
+                    ramp_supply(FULL_SUPPLY_V, 1.0e6, 100.0);
+                    release_at_supply(supervised);
+                join
+                #(2.0 * LONGEST_NS);
+            end
+        join_any
+        disable fork;
+        $display("  %0d valid readings, error %b", checked - checked_before, error);
+        if (checked == checked_before)
+            fail($sformatf("no valid within %.2f ms of the end of the ramp", 2.0 * LONGEST_NS * 1e-6));
+        end_case();
+    endtask
+
+    // Supply dip with 1 us edges, optionally with rst_n held low below RESET_SUPPLY_V
+    task automatic dip(input real low_v, input real hold_ns, input bit supervised);
+        fork
+            begin
+                ramp_supply(low_v, 1000.0, 10.0);
+                #(hold_ns);
+                ramp_supply(FULL_SUPPLY_V, 1000.0, 10.0);
+            end
+            if (supervised) begin
+                wait (oscillator.supply_v < RESET_SUPPLY_V);
+                rst_n = 1'b0;
+                wait (oscillator.supply_v >= RESET_SUPPLY_V);
+                rst_n = 1'b1;
+            end
+        join
+    endtask
+
+    // One dip in the high phase and one in the low phase, every valid checked
+    task automatic dip_case(input string name, input real low_v, input real hold_ns, input bit supervised);
+        int checked_before;
+
+        start_case(name);
+        align();
+        fork
+            check_every_valid("around the dip");
+            for (int phase = 0; phase < 2; phase++) begin
+                if (phase == 0)
+                    @(posedge model_dout);
+                else
+                    @(negedge model_dout);
+                #1000.0;
+                $display("  dip to %g V for %.0f us in the %s phase at %.6f ms", low_v, hold_ns * 1e-3,
+                         phase_name(phase == 0), $realtime * 1e-6);
+                checked_before = checked;
+                dip(low_v, hold_ns, supervised);
+                #(2.0 * LONGEST_NS);
+                $display("  %0d valid readings after the dip, error %b", checked - checked_before, error);
+                if (checked == checked_before)
+                    fail($sformatf("no valid within %.2f ms of the dip", 2.0 * LONGEST_NS * 1e-6));
+            end
+        join_any
+        disable fork;
         end_case();
     endtask
 
@@ -368,7 +669,7 @@ module wt_logic_tb;
         rst_n = 1'b0;
         #40.0 enable = 1'b1;
         #1000.0 rst_n = 1'b1;
-        check_next("first conversion");
+        check_first("first conversion");
         if (error_rose_at >= 0.0)
             fail("error set after power-up");
         $display("  unknown outputs so far: %0d", reset_unknowns);
@@ -398,8 +699,9 @@ module wt_logic_tb;
         stuck_case("stuck_low_release_high", 1'b0, 1'b1);
 
         // Oscillator too fast (threshold missing) and too slow
-        threshold_case("too_fast_threshold_missing", 1.0e-6, SHORTEST_NS + TIMEOUT_NS, SHORTEST_NS + 2.0 * TIMEOUT_NS);
-        threshold_case("too_slow_threshold_high", 4.0, LONGEST_NS + TIMEOUT_NS, LONGEST_NS + 2.0 * TIMEOUT_NS);
+        threshold_case("too_fast_threshold_missing", 1.0e-6, TIMEOUT_NS + 2.0 * MIN_PERIOD_NS,
+                       SHORTEST_NS + 2.0 * TIMEOUT_NS);
+        threshold_case("too_slow_threshold_high", 4.0, TIMEOUT_NS + MAX_PERIOD_NS, LONGEST_NS + 2.0 * TIMEOUT_NS);
 
         // Reset in mid-run
         start_case("reset_while_counting");
@@ -407,7 +709,7 @@ module wt_logic_tb;
         #300000.0;
         assert_reset();
         #2000.0 rst_n = 1'b1;
-        check_next("first conversion");
+        check_first("first conversion");
         $display("  unknown outputs so far: %0d", reset_unknowns);
         end_case();
 
@@ -417,7 +719,7 @@ module wt_logic_tb;
         #(4.0 * CYCLE_NS);
         assert_reset();
         #2000.0 rst_n = 1'b1;
-        check_next("first conversion");
+        check_first("first conversion");
         $display("  unknown outputs so far: %0d", reset_unknowns);
         end_case();
 
@@ -435,7 +737,7 @@ module wt_logic_tb;
         @(negedge model_dout);
         #1000.0 release dout;
         #1000.0 rst_n = 1'b1;
-        check_next("first conversion");
+        check_first("first conversion");
         $display("  unknown outputs so far: %0d", reset_unknowns);
         end_case();
 
@@ -444,9 +746,30 @@ module wt_logic_tb;
         #200000.0;
         assert_reset();
         #(CYCLE_NS * 0.25) rst_n = 1'b1;
-        check_next("first conversion");
+        check_first("first conversion");
         $display("  unknown outputs so far: %0d", reset_unknowns);
         end_case();
+
+        // READY and the supply
+        ready_fall_case();
+        ready_low_from_reset_case();
+        supply_off_from_reset_case();
+        supply_level_case("phase_timeout_supply_2v0", 2.0, 1'b1);
+        supply_level_case("period_long_supply_2v42", 2.42, 1'b0);
+
+        // Period bounds
+        period_case("period_short_outside", 0.50, 1'b0);
+        period_case("period_short_inside", 0.55, 1'b1);
+        period_case("period_long_inside", 1.70, 1'b1);
+        period_case("period_long_outside", 1.78, 1'b0);
+
+        // Power-up and dips
+        ramp_case("supply_ramp_1ms", 1'b0);
+        ramp_case("supply_ramp_1ms_reset_to_3v0", 1'b1);
+        dip_case("dip_1v5_10us", 1.5, 10000.0, 1'b0);
+        dip_case("dip_0v8_10us", 0.8, 10000.0, 1'b0);
+        dip_case("dip_0v8_30us", 0.8, 30000.0, 1'b0);
+        dip_case("dip_1v5_10us_reset_below_3v0", 1.5, 10000.0, 1'b1);
 
         $display("summary: %0d cases, %0d failures, %0d reset unknowns in %0d clock edges", cases, failures,
                  reset_unknowns, edges_checked);

@@ -12,13 +12,16 @@ wt_convert in d_cosim: counter mu against the edge-time duty cycle
 * The high time at the 0.6 V threshold is pw plus half of each edge.
 vdout dout_a 0 pulse(0 {vddd} 0 {edge} {edge} {duty*period - edge} {period})
 
+* READY, high from 0.5 us
+vready ready_a 0 pwl(0 0 0.5u 0 {0.5u + 100p} {vddd})
+
 * Reset, released at 1 us while DOUT is high
 vrst rst_a 0 pwl(0 0 1u 0 {1u + 100p} {vddd})
 
-* Bridge DOUT and reset into the logic
+* Bridge DOUT, READY and reset into the logic
 * Equal thresholds keep the bridge out of its unknown state, which the
 * synchroniser would otherwise sample as x.
-abridge [dout_a rst_a] [dout rst_n] logic_in
+abridge [dout_a ready_a rst_a] [dout ready rst_n] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 
 * Clock at 500 MHz
@@ -28,7 +31,7 @@ aclock control clk clock_500m
 + init_phase=0 rise_delay=1p fall_delay=1p
 
 * Counter with the transistor-bench parameters of the wrapper
-acounter [dout rst_n clk] [error valid mu15 mu14 mu13 mu12 mu11 mu10 mu9 mu8
+acounter [ready dout rst_n clk] [error valid mu15 mu14 mu13 mu12 mu11 mu10 mu9 mu8
 + mu7 mu6 mu5 mu4 mu3 mu2 mu1 mu0] counter
 .model counter d_cosim simulation="ivlng" sim_args=["build/cosim/wt_convert_cosim.vvp"]
 + delay=1p queue_size=1024
@@ -45,7 +48,7 @@ bmu mu_a 0 v = (v(m15)*32768 + v(m14)*16384 + v(m13)*8192 + v(m12)*4096
 .control
 set num_threads=1
 save dout_a valid_a error_a mu_a
-tran 1n 62u
+tran 1n 90u
 
 * Find the two valid pulses and read mu during each
 meas tran t_valid_first when v(valid_a)=0.5 rise=1
@@ -54,33 +57,35 @@ let t_read_first = t_valid_first + 1n
 let t_read_second = t_valid_second + 1n
 meas tran mu_first find v(mu_a) at=$&t_read_first
 meas tran mu_counter find v(mu_a) at=$&t_read_second
-meas tran error_max max v(error_a) from=2u to=62u
+meas tran error_max max v(error_a) from=2u to=90u
 
 * Take the duty cycle of DOUT from its edge times
 * Reset ends in the first high phase, so the first conversion runs from the
-* second rising edge to the fourth and the second from the fourth to the sixth.
-meas tran rise_2 when v(dout_a)=0.6 rise=2
-meas tran fall_2 when v(dout_a)=0.6 fall=2
-meas tran rise_3 when v(dout_a)=0.6 rise=3
-meas tran fall_3 when v(dout_a)=0.6 fall=3
+* second rising edge to the fourth and is discarded. The two published ones
+* run from the fourth to the sixth and from the sixth to the eighth, which
+* is why the run lasts seven periods.
 meas tran rise_4 when v(dout_a)=0.6 rise=4
 meas tran fall_4 when v(dout_a)=0.6 fall=4
 meas tran rise_5 when v(dout_a)=0.6 rise=5
 meas tran fall_5 when v(dout_a)=0.6 fall=5
 meas tran rise_6 when v(dout_a)=0.6 rise=6
+meas tran fall_6 when v(dout_a)=0.6 fall=6
+meas tran rise_7 when v(dout_a)=0.6 rise=7
+meas tran fall_7 when v(dout_a)=0.6 fall=7
+meas tran rise_8 when v(dout_a)=0.6 rise=8
 
-let mu_expected_first = (fall_2 - rise_2 + fall_3 - rise_3) / (rise_4 - rise_2)
-let mu_expected = (fall_4 - rise_4 + fall_5 - rise_5) / (rise_6 - rise_4)
+let mu_expected_first = (fall_4 - rise_4 + fall_5 - rise_5) / (rise_6 - rise_4)
+let mu_expected = (fall_6 - rise_6 + fall_7 - rise_7) / (rise_8 - rise_6)
 let mu_difference_first = mu_first - mu_expected_first
 let mu_difference = mu_counter - mu_expected
 
 * Bound the quantisation
 * Two high phases and the window can each be one clock count off.
-let counts = (rise_6 - rise_4) * 500e6
+let counts = (rise_8 - rise_6) * 500e6
 let mu_limit = 3 / counts
 
 echo
-print t_valid_first t_valid_second error_max
+print t_valid_first t_valid_second rise_6 rise_8 error_max
 print mu_first mu_expected_first mu_difference_first
 print mu_counter mu_expected mu_difference mu_limit
 .endc

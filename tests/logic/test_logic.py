@@ -15,20 +15,20 @@ def read(name):
 
 
 def test_known_failures():
-    assert logic.read_log(read("sync_reset_low.log")) == {"cases": 30, "failures": 3, "reset_unknowns": 0}
+    assert logic.read_log(read("sync_reset_low.log")) == {"cases": 45, "failures": 2, "reset_unknowns": 0}
 
 
 def test_known_reset_unknowns():
-    assert logic.read_log(read("mu_without_reset.log")) == {"cases": 30, "failures": 0, "reset_unknowns": 327899}
+    assert logic.read_log(read("mu_without_reset.log")) == {"cases": 45, "failures": 2, "reset_unknowns": 652797}
 
 
 @pytest.mark.parametrize("old, new, reason", [
-    ("summary: 30 cases, 3 failures,", "summary: 30 cases, three failures,", "unreadable summary"),
-    ("in 16745798 clock edges", "in 16745798 clock", "unreadable summary"),
-    ("summary: 30 cases, 3 failures,", "summary: 30 cases, 2 failures,", "the summary gives"),
+    ("summary: 45 cases, 2 failures,", "summary: 45 cases, two failures,", "unreadable summary"),
+    ("in 48096275 clock edges", "in 48096275 clock", "unreadable summary"),
+    ("summary: 45 cases, 2 failures,", "summary: 45 cases, 3 failures,", "the summary gives"),
     ("case temperature_m40: pass, 0 failures, 2 checked, 1 dropped", "case temperature_m40: pass, 0 failures",
      "unreadable case line"),
-    ("case reset_high_late: FAIL, 1 failures,", "case reset_high_late: pass, 1 failures,", "says pass"),
+    ("case dip_1v5_10us: FAIL, 2 failures,", "case dip_1v5_10us: pass, 2 failures,", "says pass"),
 ])
 def test_garbled_log_raises(old, new, reason):
     text = read("sync_reset_low.log")
@@ -54,9 +54,9 @@ def test_repeated_summary_raises():
 def test_fewer_cases_raise():
     text = read("mu_without_reset.log")
     short = text.replace("case reset_short_pulse: pass, 0 failures, 1 checked, 0 dropped\n", "")
-    short = short.replace("summary: 30 cases,", "summary: 29 cases,")
-    assert short.count("\ncase ") == 29
-    with pytest.raises(MeasureError, match="29 cases ran, 30 expected"):
+    short = short.replace("summary: 45 cases,", "summary: 44 cases,")
+    assert short.count("\ncase ") == 44
+    with pytest.raises(MeasureError, match="44 cases ran, 45 expected"):
         logic.read_log(short)
 
 
@@ -68,6 +68,6 @@ def test_repeated_case_raises():
 
 
 def test_no_clock_edge_checked_raises():
-    text = read("mu_without_reset.log").replace("327899 reset unknowns in 16791486", "0 reset unknowns in 0")
+    text = read("mu_without_reset.log").replace("652797 reset unknowns in 48096275", "0 reset unknowns in 0")
     with pytest.raises(MeasureError, match="checked no clock edge"):
         logic.read_log(text)

@@ -22,8 +22,13 @@ def test_cosim_counter_matches_edge_times():
                           timeout=600)
     assert done.returncode == 0, done.stdout[-2000:]
     found = values(done.stdout)
-    for name in ("mu_counter", "mu_expected", "mu_difference", "mu_limit", "error_max"):
+    for name in ("mu_counter", "mu_expected", "mu_difference", "mu_limit", "error_max", "t_valid_first",
+                 "t_valid_second", "rise_6", "rise_8"):
         assert name in found, f"{name} was not printed"
+
+    # The conversion that reset interrupts is discarded, so the first valid follows the sixth rise
+    assert found["rise_6"] < found["t_valid_first"] < found["rise_6"] + 1e-6
+    assert found["rise_8"] < found["t_valid_second"] < found["rise_8"] + 1e-6
     assert found["mu_expected"] == pytest.approx(0.4, abs=1e-3)
     assert abs(found["mu_difference"]) <= found["mu_limit"]
     assert found["error_max"] == 0
@@ -38,14 +43,16 @@ import numpy as np
 sys.path.insert(0, sys.argv[1])
 from benches import convert as bench  # noqa: E402
 
-# Four periods of a 0.4 duty cycle with 10 ns edges, reset released in the first high phase
-period, duty_cycle, edge, vddd = 12.3e-6, 0.4, 10e-9, 1.2
-starts = np.arange(4) * period
+# Seven periods of a 0.4 duty cycle with 10 ns edges, READY high throughout, reset released in
+# the first high phase. The counter discards the conversion from the second rise to the fourth,
+# so the first valid reading covers the fourth rise to the sixth.
+count, period, duty_cycle, edge, vddd = 7, 12.3e-6, 0.4, 10e-9, 1.2
+starts = np.arange(count) * period
 time = np.sort(np.concatenate([starts, starts + edge, starts + duty_cycle * period,
-                               starts + duty_cycle * period + edge, [4 * period]]))
-voltage = np.tile([0.0, vddd, vddd, 0.0], 4)
-voltage = np.append(voltage, 0.0)
-table = bench.run_counter(sys.argv[2], time, voltage, vddd, 4 * period, 1e-6)
+                               starts + duty_cycle * period + edge, [count * period]]))
+voltage = np.append(np.tile([0.0, vddd, vddd, 0.0], count), 0.0)
+ready = np.full_like(time, vddd)
+table = bench.run_counter(sys.argv[2], time, voltage, ready, vddd, count * period, 1e-6)
 counter, edge_mu, measured_period, flag = bench.convert.compare(*table, vddd / 2)
 print(json.dumps({"counter": counter, "edges": edge_mu, "period": measured_period, "flag": flag}))
 """

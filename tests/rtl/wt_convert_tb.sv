@@ -129,27 +129,39 @@ module wt_convert_tb;
     localparam realtime CLOCK_PERIOD = 5.0;
 
     // Parameter sets in clock cycles
-    // The small and fast sets declare slow clocks to shrink their windows,
-    // which the counter sets at 5 to 40 us per period and a 40 us time-out.
+    // The small and fast sets declare slow clocks to shrink their bounds,
+    // which the counter sets at 6.5 to 22 us per period and 15 us per phase.
     localparam int SMALL_PERIODS   = 4;
     localparam int SMALL_CLOCK_MHZ = 5;
-    localparam int SMALL_MIN       = SMALL_CLOCK_MHZ * 5;
-    localparam int SMALL_MAX       = SMALL_CLOCK_MHZ * 40;
-    localparam int SMALL_TIMEOUT   = SMALL_CLOCK_MHZ * 40;
+    localparam int SMALL_MIN       = SMALL_CLOCK_MHZ * 6500 / 1000;
+    localparam int SMALL_MAX       = SMALL_CLOCK_MHZ * 22;
+    localparam int SMALL_TIMEOUT   = SMALL_CLOCK_MHZ * 15;
 
     localparam int FAST_CLOCK_MHZ  = 1;
 
     localparam int FULL_PERIODS    = 64;
 
+    // Bounds of the default 200 MHz clock
+    localparam int BOUNDS_PERIODS  = 2;
+    localparam int BOUNDS_MIN      = 1300;
+    localparam int BOUNDS_MAX      = 4400;
+    localparam int BOUNDS_TIMEOUT  = 3000;
+
+    // Two whole conversions, since the first after reset or an error is discarded
+    localparam int SMALL_LIMIT  = (2 * SMALL_PERIODS + 3) * SMALL_MAX + 100;
+    localparam int BOUNDS_LIMIT = (2 * BOUNDS_PERIODS + 3) * BOUNDS_MAX + 100;
+
     logic clk = 1'b0;
     logic dout = 1'b0;
+    logic ready = 1'b1;
     logic rst_small = 1'b1;
     logic rst_full = 1'b1;
     logic rst_fast = 1'b1;
+    logic rst_bounds = 1'b1;
 
-    logic [15:0] mu_small, mu_full, mu_fast;
-    logic        valid_small, valid_full, valid_fast;
-    logic        error_small, error_full, error_fast;
+    logic [15:0] mu_small, mu_full, mu_fast, mu_bounds;
+    logic        valid_small, valid_full, valid_fast, valid_bounds;
+    logic        error_small, error_full, error_fast, error_bounds;
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
 
@@ -159,6 +171,7 @@ module wt_convert_tb;
         rst_small = 1'b0;
         rst_full  = 1'b0;
         rst_fast  = 1'b0;
+        rst_bounds = 1'b0;
     end
 
     wt_convert #(
@@ -168,6 +181,7 @@ module wt_convert_tb;
         .clk  (clk),
         .rst_n(rst_small),
         .dout (dout),
+        .ready(ready),
         .mu   (mu_small),
         .valid(valid_small),
         .error(error_small)
@@ -186,6 +200,7 @@ module wt_convert_tb;
         .clk  (clk),
         .rst_n(rst_full),
         .dout (dout),
+        .ready(ready),
         .mu   (mu_full),
         .valid(valid_full),
         .error(error_full)
@@ -208,6 +223,7 @@ module wt_convert_tb;
         .clk  (clk),
         .rst_n(rst_fast),
         .dout (dout),
+        .ready(ready),
         .mu   (mu_fast),
         .valid(valid_fast),
         .error(error_fast)
@@ -220,6 +236,26 @@ module wt_convert_tb;
         .mu   (mu_fast),
         .valid(valid_fast),
         .error(error_fast)
+    );
+
+    // Default clock with short conversions, for the exact bounds
+    wt_convert #(.PERIODS(BOUNDS_PERIODS)) dut_bounds (
+        .clk  (clk),
+        .rst_n(rst_bounds),
+        .dout (dout),
+        .ready(ready),
+        .mu   (mu_bounds),
+        .valid(valid_bounds),
+        .error(error_bounds)
+    );
+
+    convert_monitor #(.PERIODS(BOUNDS_PERIODS)) check_bounds (
+        .clk  (clk),
+        .rst_n(rst_bounds),
+        .dout (dout),
+        .mu   (mu_bounds),
+        .valid(valid_bounds),
+        .error(error_bounds)
     );
 
     // Bank of default counters at several phases
@@ -255,6 +291,7 @@ module wt_convert_tb;
             .clk  (clk),
             .rst_n(rst_lock),
             .dout (lock_dout[phase]),
+            .ready(ready),
             .mu   (mu),
             .valid(valid),
             .error(error)
@@ -320,19 +357,29 @@ module wt_convert_tb;
         return $rtoi(value * 500.0 + 0.5) / 500.0;
     endfunction
 
-    task automatic start_wave(input real period_cycles, input real duty);
-        realtime period;
-        period = period_cycles * CLOCK_PERIOD;
-        wave_high = even_ps(period * duty);
-        wave_low  = even_ps(period) - wave_high;
+    // Set the phases and start the wave if it is idle
+    task automatic set_wave(input realtime high, input realtime low);
+        wave_high = high;
+        wave_low  = low;
         if (!wave_run) begin
             @(posedge clk);
             #1.001;
             wave_run = 1'b1;
             -> wave_change;
         end
+    endtask
+
+    task automatic start_wave(input real period_cycles, input real duty);
+        realtime period;
+        period = period_cycles * CLOCK_PERIOD;
+        set_wave(even_ps(period * duty), even_ps(period) - even_ps(period * duty));
         $display("  dout period %0.3f cycles, high %0.3f ns, low %0.3f ns",
                  period_cycles, wave_high, wave_low);
+    endtask
+
+    task automatic start_phases(input real high_cycles, input real low_cycles);
+        set_wave(even_ps(high_cycles * CLOCK_PERIOD), even_ps(low_cycles * CLOCK_PERIOD));
+        $display("  dout high %0.1f cycles, low %0.1f cycles", high_cycles, low_cycles);
     endtask
 
     task automatic stop_wave(input logic level);
@@ -363,12 +410,13 @@ module wt_convert_tb;
     string  case_name;
 
     function automatic int all_mismatches;
-        return check_small.mismatches + check_full.mismatches + check_fast.mismatches;
+        return check_small.mismatches + check_full.mismatches + check_fast.mismatches
+               + check_bounds.mismatches;
     endfunction
 
     function automatic int all_unknowns;
         int total;
-        total = check_small.unknowns + check_full.unknowns + check_fast.unknowns;
+        total = check_small.unknowns + check_full.unknowns + check_fast.unknowns + check_bounds.unknowns;
         for (int phase = 0; phase < LOCK_PHASES; phase++)
             total = total + lock_unknowns[phase];
         return total;
@@ -407,12 +455,37 @@ module wt_convert_tb;
         end
     endtask
 
+    // Count whole conversions and error rises of the small counter
+    int small_ends = 0;
+    int small_error_rises = 0;
+
+    always @(negedge clk)
+        if (dut.good_end === 1'b1)
+            small_ends = small_ends + 1;
+
+    always @(posedge error_small)
+        small_error_rises = small_error_rises + 1;
+
     // Reset helpers
     task automatic reset_small;
         rst_small = 1'b0;
         cycles(4);
         #1.0;
         rst_small = 1'b1;
+    endtask
+
+    task automatic reset_bounds;
+        rst_bounds = 1'b0;
+        cycles(4);
+        #1.0;
+        rst_bounds = 1'b1;
+    endtask
+
+    // Change ready between clock edges
+    task automatic set_ready(input logic level);
+        @(posedge clk);
+        #1.3;
+        ready = level;
     endtask
 
     // Run the bank once and keep the first mu of each counter
@@ -445,24 +518,39 @@ module wt_convert_tb;
         #(high + low + 2 * CLOCK_PERIOD);
     endtask
 
-    task automatic wait_valid_small(input int limit, output bit seen);
+    // Wait for a valid from one monitored counter
+    localparam int SMALL_SET  = 0;
+    localparam int FULL_SET   = 1;
+    localparam int BOUNDS_SET = 2;
+
+    function automatic int valid_count(input int set);
+        case (set)
+            SMALL_SET: return check_small.valid_count;
+            FULL_SET:  return check_full.valid_count;
+            default:   return check_bounds.valid_count;
+        endcase
+    endfunction
+
+    task automatic wait_valid(input int set, input int limit, output bit seen);
         int start;
-        start = check_small.valid_count;
+        start = valid_count(set);
         seen  = 1'b0;
         for (int i = 0; i < limit && !seen; i++) begin
             @(posedge clk);
-            seen = check_small.valid_count > start;
+            seen = valid_count(set) > start;
         end
     endtask
 
-    task automatic wait_valid_full(input int limit, output bit seen);
-        int start;
-        start = check_full.valid_count;
-        seen  = 1'b0;
-        for (int i = 0; i < limit && !seen; i++) begin
-            @(posedge clk);
-            seen = check_full.valid_count > start;
-        end
+    // First valid after a discard: the second whole conversion, which clears error
+    task automatic expect_recovery(input string label, input int ends_before, input real period_cycles,
+                                   input real duty);
+        bit seen;
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
+        expect_true(seen, $sformatf("%s: valid", label));
+        expect_true(small_ends - ends_before == 2, $sformatf("%s: first valid from the second whole conversion", label));
+        expect_duty(mu_small, SMALL_PERIODS, period_cycles, duty, label);
+        cycles(1);
+        expect_true(error_small === 1'b0, $sformatf("%s: error cleared", label));
     endtask
 
     // Compare with the ideal duty cycle
@@ -487,11 +575,16 @@ module wt_convert_tb;
     initial slope_given = $value$plusargs("readout_slope=%f", readout_slope);
 
     // Cases
-    localparam int SMALL_LIMIT = (SMALL_PERIODS + 3) * SMALL_MAX + 100;
 
     initial begin : cases
         bit      seen;
         int      valid_before;
+        int      ends_before;
+        int      error_rises_before;
+        real     phase_trials [4][2];
+        bit      phase_inside [4];
+        real     bound_periods [4];
+        bit      bound_inside [4];
         logic [15:0] mu_before;
         logic [15:0] mu_low_duty;
         real     period;
@@ -504,25 +597,28 @@ module wt_convert_tb;
         int      lock_sizes [2];
         real     lock_fractions [2];
 
-        $display("wt_convert testbench, small set PERIODS=%0d window %0d to %0d cycles, time-out %0d",
+        $display("wt_convert testbench, small set PERIODS=%0d, period %0d to %0d cycles, phase time-out %0d",
                  SMALL_PERIODS, SMALL_MIN, SMALL_MAX, SMALL_TIMEOUT);
 
         // Case 1
         begin_case("reset released with dout low, duty 0.4");
         settle_low();
         reset_small();
+        ends_before = small_ends;
         cycles(5);
         period = 61.73;
         duty   = 0.4;
         start_wave(period, duty);
-        wait_valid_small(SMALL_LIMIT, seen);
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
         expect_true(seen, "first valid");
+        expect_true(small_ends - ends_before == 2,
+                    $sformatf("first valid from the second whole conversion (%0d ended)", small_ends - ends_before));
         expect_true(check_small.last_total > 0,
                     $sformatf("reference n_high %0d, n_total %0d, mu %0d", check_small.last_high,
                               check_small.last_total, check_small.last_expected));
         expect_duty(mu_small, SMALL_PERIODS, period, duty, "first valid");
         expect_true(error_small === 1'b0, "error low");
-        wait_valid_small(SMALL_LIMIT, seen);
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
         expect_true(seen, "second valid");
         expect_duty(mu_small, SMALL_PERIODS, period, duty, "second valid");
         end_case();
@@ -550,11 +646,14 @@ module wt_convert_tb;
             @(posedge clk);
             #1.0;
             rst_small = 1'b1;
+            ends_before = small_ends;
             $display("  reset released %0.1f ns after the rise (%s), high phase %0.1f ns",
                      $realtime - rise_time, points[point], wave_high);
             expect_true(dout === 1'b1, $sformatf("%s: dout high at release", points[point]));
-            wait_valid_small(SMALL_LIMIT, seen);
+            wait_valid(SMALL_SET, SMALL_LIMIT, seen);
             expect_true(seen, $sformatf("%s: first valid", points[point]));
+            expect_true(small_ends - ends_before == 2,
+                        $sformatf("%s: first valid from the second whole conversion", points[point]));
             expect_duty(mu_small, SMALL_PERIODS, period, duty, points[point]);
             expect_true(error_small === 1'b0, $sformatf("%s: error low", points[point]));
         end
@@ -568,7 +667,7 @@ module wt_convert_tb;
         reset_small();
         cycles(5);
         start_wave(period, duty);
-        wait_valid_small(SMALL_LIMIT, seen);
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
         expect_true(seen, "valid before the stall");
 
         rises(2);
@@ -582,12 +681,9 @@ module wt_convert_tb;
         expect_true(error_small === 1'b1, "stuck high: error set");
         expect_true(check_small.valid_count == valid_before, "stuck high: no valid");
         expect_true(mu_small == mu_before, "stuck high: mu unchanged");
+        ends_before = small_ends;
         start_wave(period, duty);
-        wait_valid_small(SMALL_LIMIT, seen);
-        expect_true(seen, "stuck high: valid after recovery");
-        expect_duty(mu_small, SMALL_PERIODS, period, duty, "stuck high recovery");
-        cycles(1);
-        expect_true(error_small === 1'b0, "stuck high: error cleared");
+        expect_recovery("stuck high recovery", ends_before, period, duty);
 
         rises(1);
         valid_before = check_small.valid_count;
@@ -599,12 +695,9 @@ module wt_convert_tb;
         expect_true(error_small === 1'b1, "stuck low: error set");
         expect_true(check_small.valid_count == valid_before, "stuck low: no valid");
         expect_true(mu_small == mu_before, "stuck low: mu unchanged");
+        ends_before = small_ends;
         start_wave(period, duty);
-        wait_valid_small(SMALL_LIMIT, seen);
-        expect_true(seen, "stuck low: valid after recovery");
-        expect_duty(mu_small, SMALL_PERIODS, period, duty, "stuck low recovery");
-        cycles(1);
-        expect_true(error_small === 1'b0, "stuck low: error cleared");
+        expect_recovery("stuck low recovery", ends_before, period, duty);
         end_case();
 
         // Case 4
@@ -619,7 +712,7 @@ module wt_convert_tb;
         expect_true(check_small.valid_count == valid_before, "from reset: never valid");
 
         start_wave(58.1, 0.4);
-        wait_valid_small(SMALL_LIMIT, seen);
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
         expect_true(seen, "valid with a good wave");
         start_wave(8.3, 0.5);
         rises(SMALL_PERIODS + 4);
@@ -634,7 +727,7 @@ module wt_convert_tb;
 
         // Case 5
         begin_case("period at the edges of the window");
-        trial_periods = '{200.6, 24.6, 199.4, 25.6};
+        trial_periods = '{110.6, 31.4, 109.4, 32.6};
         for (int trial = 0; trial < 4; trial++) begin
             real trial_period;
             bit  in_window;
@@ -669,14 +762,14 @@ module wt_convert_tb;
         reset_small();
         cycles(5);
         start_wave(70.3, 0.3);
-        wait_valid_small(SMALL_LIMIT, seen);
-        wait_valid_small(SMALL_LIMIT, seen);
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
         expect_true(seen, "duty 0.3: valid");
         expect_duty(mu_small, SMALL_PERIODS, 70.3, 0.3, "duty 0.3");
         mu_low_duty = mu_small;
         start_wave(45.9, 0.6);
-        wait_valid_small(SMALL_LIMIT, seen);
-        wait_valid_small(SMALL_LIMIT, seen);
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
         expect_true(seen, "duty 0.6: valid");
         expect_duty(mu_small, SMALL_PERIODS, 45.9, 0.6, "duty 0.6");
         expect_true(mu_low_duty < 16'd32768 && mu_small > 16'd32768,
@@ -694,13 +787,13 @@ module wt_convert_tb;
         @(posedge clk);
         #1.0;
         rst_full = 1'b1;
-        wait_valid_full((FULL_PERIODS + 2) * 2600, seen);
+        wait_valid(FULL_SET, (2 * FULL_PERIODS + 2) * 2600, seen);
         expect_true(seen, "first valid");
         expect_true(check_full.last_total > 0,
                     $sformatf("reference n_high %0d, n_total %0d, mu %0d", check_full.last_high,
                               check_full.last_total, check_full.last_expected));
         expect_duty(mu_full, FULL_PERIODS, period, duty, "first valid");
-        wait_valid_full((FULL_PERIODS + 2) * 2600, seen);
+        wait_valid(FULL_SET, (FULL_PERIODS + 2) * 2600, seen);
         expect_true(seen, "second valid");
         expect_duty(mu_full, FULL_PERIODS, period, duty, "second valid");
         expect_true(error_full === 1'b0, "error low");
@@ -767,7 +860,7 @@ module wt_convert_tb;
                 expect_true(edges == 2,
                             $sformatf("%s: counter leaves reset on clock edge %0d", label, edges));
 
-            wait_valid_small(SMALL_LIMIT, seen);
+            wait_valid(SMALL_SET, SMALL_LIMIT, seen);
             expect_true(seen, $sformatf("%s: first valid", label));
             expect_duty(mu_small, SMALL_PERIODS, period, duty, label);
             expect_true(error_small === 1'b0, $sformatf("%s: error low", label));
@@ -827,7 +920,8 @@ module wt_convert_tb;
                     high  = (whole + lock_fractions[fraction]) * CLOCK_PERIOD;
                     worst = 0.0;
                     $display("  %s, high %0.2f cycles", kind, high / CLOCK_PERIOD);
-                    run_lock_bank(high, wave_period - high, (FULL_PERIODS + 3) * (cycles_per_period + 1), seen);
+                    run_lock_bank(high, wave_period - high, (2 * FULL_PERIODS + 3) * (cycles_per_period + 1),
+                                  seen);
                     expect_true(seen, "every phase gave a valid");
 
                     for (int phase = 0; phase < LOCK_PHASES; phase++) begin
@@ -854,6 +948,180 @@ module wt_convert_tb;
                 end
             end
         end
+        end_case();
+
+        // Case 11
+        begin_case("ready falls in mid-conversion");
+        rst_lock = 1'b0;
+        settle_low();
+        reset_small();
+        cycles(5);
+        period = 61.73;
+        duty   = 0.4;
+        start_wave(period, duty);
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
+        expect_true(seen && error_small === 1'b0, "valid with ready high");
+        rises(2);
+        valid_before = check_small.valid_count;
+        ends_before  = small_ends;
+        set_ready(1'b0);
+        cycles(2);
+        #1.0;
+        expect_true(error_small === 1'b0, "error still low two clock edges after the fall");
+        cycles(1);
+        #1.0;
+        expect_true(error_small === 1'b1, "error set on the third clock edge after the fall");
+        expect_true(dut.n_high == 0 && dut.n_total == 0, "counts cleared");
+
+        // Keep dout toggling for longer than a conversion and a time-out
+        rises(2 * SMALL_PERIODS);
+        expect_true(check_small.valid_count == valid_before, "no valid while ready is low");
+        expect_true(small_ends == ends_before, "no conversion ends while ready is low");
+        expect_true(dut.n_total == 0 && dut.quiet_cycles == 0, "nothing counted and no time-out while ready is low");
+        expect_true(error_small === 1'b1, "error held while ready is low");
+
+        set_ready(1'b1);
+        expect_recovery("after ready rises", small_ends, period, duty);
+        expect_true(check_small.valid_count == valid_before + 1, "the aborted conversion gave no valid");
+        end_case();
+
+        // Case 12
+        begin_case("ready low from reset holds the counter");
+        settle_low();
+        ready = 1'b0;
+        reset_small();
+        error_rises_before = small_error_rises;
+        valid_before       = check_small.valid_count;
+        ends_before        = small_ends;
+        cycles(5);
+        start_wave(period, duty);
+        rises(3 * SMALL_PERIODS);
+        expect_true(check_small.valid_count == valid_before && small_ends == ends_before,
+                    "dout toggling: no conversion and no valid");
+        expect_true(dut.n_total == 0 && dut.quiet_cycles == 0, "dout toggling: nothing counted, no time-out running");
+
+        // Hold dout high and low, each for three time-outs
+        stop_wave(1'b1);
+        wait (wave_idle);
+        cycles(3 * SMALL_TIMEOUT);
+        expect_true(dout === 1'b1 && dut.quiet_cycles == 0, "dout held high: no time-out running");
+        stop_wave(1'b0);
+        -> wave_change;
+        cycles(3 * SMALL_TIMEOUT);
+        expect_true(dout === 1'b0 && dut.quiet_cycles == 0, "dout held low: no time-out running");
+        expect_true(small_error_rises == error_rises_before && error_small === 1'b0, "error never set");
+
+        start_wave(period, duty);
+        rises(1);
+        set_ready(1'b1);
+        ends_before = small_ends;
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
+        expect_true(seen, "valid after ready rises");
+        expect_true(small_ends - ends_before == 2, "first valid from the second whole conversion after ready rises");
+        expect_duty(mu_small, SMALL_PERIODS, period, duty, "after ready rises");
+        expect_true(small_error_rises == error_rises_before, "error never set by ready rising");
+        end_case();
+
+        // Case 13
+        begin_case("discard after reset, after an error and after ready rising");
+        settle_low();
+        reset_small();
+        ends_before  = small_ends;
+        valid_before = check_small.valid_count;
+        start_wave(period, duty);
+        wait (small_ends - ends_before == 1);
+        cycles(40);
+        expect_true(check_small.valid_count == valid_before, "after reset: first whole conversion gave no valid");
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
+        expect_true(seen && small_ends - ends_before == 2, "after reset: second whole conversion published");
+
+        // Error from periods far too short
+        start_wave(8.3, 0.5);
+        rises(6);
+        expect_true(error_small === 1'b1, "short periods: error set");
+        start_wave(period, duty);
+        rises(1);
+        ends_before  = small_ends;
+        valid_before = check_small.valid_count;
+        wait (small_ends - ends_before == 1);
+        cycles(40);
+        expect_true(check_small.valid_count == valid_before && error_small === 1'b1,
+                    "after an error: first whole conversion gave no valid and kept error");
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
+        expect_true(seen && small_ends - ends_before == 2, "after an error: second whole conversion published");
+        cycles(1);
+        expect_true(error_small === 1'b0, "after an error: error cleared by the published conversion");
+
+        // READY low from reset, so that its rise comes with no error
+        ready = 1'b0;
+        reset_small();
+        rises(2);
+        set_ready(1'b1);
+        ends_before  = small_ends;
+        valid_before = check_small.valid_count;
+        wait (small_ends - ends_before == 1);
+        cycles(40);
+        expect_true(check_small.valid_count == valid_before, "after ready rising: first whole conversion gave no valid");
+        wait_valid(SMALL_SET, SMALL_LIMIT, seen);
+        expect_true(seen && small_ends - ends_before == 2, "after ready rising: second whole conversion published");
+        expect_true(error_small === 1'b0, "after ready rising: error low");
+        end_case();
+
+        // Case 14
+        begin_case("phase just under and just over the time-out, 200 MHz");
+        rst_small = 1'b0;
+        phase_trials = '{'{BOUNDS_TIMEOUT - 0.4, 1000.4}, '{BOUNDS_TIMEOUT + 1.4, 1000.4},
+                         '{1000.4, BOUNDS_TIMEOUT - 0.4}, '{1000.4, BOUNDS_TIMEOUT + 1.4}};
+        phase_inside = '{1'b1, 1'b0, 1'b1, 1'b0};
+        for (int trial = 0; trial < 4; trial++) begin
+            string label;
+            label = $sformatf("high %0.1f, low %0.1f cycles", phase_trials[trial][0], phase_trials[trial][1]);
+            settle_low();
+            reset_bounds();
+            cycles(5);
+            valid_before = check_bounds.valid_count;
+            start_phases(phase_trials[trial][0], phase_trials[trial][1]);
+            if (phase_inside[trial]) begin
+                wait_valid(BOUNDS_SET, BOUNDS_LIMIT, seen);
+                expect_true(seen, $sformatf("%s: valid", label));
+                expect_true(error_bounds === 1'b0, $sformatf("%s: error low", label));
+                expect_duty(mu_bounds, BOUNDS_PERIODS, phase_trials[trial][0] + phase_trials[trial][1],
+                            phase_trials[trial][0] / (phase_trials[trial][0] + phase_trials[trial][1]), label);
+            end else begin
+                rises(2 * BOUNDS_PERIODS + 3);
+                cycles(40);
+                expect_true(check_bounds.valid_count == valid_before, $sformatf("%s: never valid", label));
+                expect_true(error_bounds === 1'b1, $sformatf("%s: error set", label));
+            end
+        end
+        end_case();
+
+        // Case 15
+        begin_case("period just inside and just outside both bounds, 200 MHz");
+        bound_periods = '{BOUNDS_MIN - 1.4, BOUNDS_MIN + 0.4, BOUNDS_MAX - 0.4, BOUNDS_MAX + 1.4};
+        bound_inside  = '{1'b0, 1'b1, 1'b1, 1'b0};
+        for (int trial = 0; trial < 4; trial++) begin
+            string label;
+            label = $sformatf("period %0.1f cycles", bound_periods[trial]);
+            settle_low();
+            reset_bounds();
+            cycles(5);
+            valid_before = check_bounds.valid_count;
+            start_wave(bound_periods[trial], 0.5);
+            if (bound_inside[trial]) begin
+                wait_valid(BOUNDS_SET, BOUNDS_LIMIT, seen);
+                expect_true(seen, $sformatf("%s: valid", label));
+                expect_true(error_bounds === 1'b0, $sformatf("%s: error low", label));
+                expect_duty(mu_bounds, BOUNDS_PERIODS, bound_periods[trial], 0.5, label);
+            end else begin
+                rises(2 * BOUNDS_PERIODS + 3);
+                cycles(40);
+                expect_true(check_bounds.valid_count == valid_before, $sformatf("%s: never valid", label));
+                expect_true(error_bounds === 1'b1, $sformatf("%s: error set", label));
+                expect_true(dut_bounds.quiet_cycles < BOUNDS_TIMEOUT, $sformatf("%s: no time-out", label));
+            end
+        end
+        rst_bounds = 1'b0;
         end_case();
 
         // Stop silently on a failure
