@@ -115,6 +115,13 @@ layout-png: layout layout-python
 missing-threshold: cosim extracted
 	$(SIGNOFF) sim benches/crossings/wavetherm_crossings.toml missing_threshold --corner tt --samples 0
 
+# whole sensor through supply ramps and dips, DOUT and READY replayed into the counter, outside CI
+BROWNOUT := tt_ramp_1ms tt_dip_1v5_10us tt_dip_0v8_10us tt_dip_0v8_30us tt_ramp_10us ss_cold_ramp_10us ff_hot_ramp_10us
+brownout: $(addprefix brownout-,$(BROWNOUT))
+
+brownout-%: extracted
+	$(SIGNOFF) sim benches/brownout/wavetherm_brownout.toml brownout --corner $* --samples 0 --out build/brownout/$*
+
 # counter through the stock OpenROAD flow, into build/flow
 flow:
 	$(PYTHON) flow/run.py

@@ -11,6 +11,9 @@ from benches import oscillator  # noqa: E402
 from benches.measure import convert, duty  # noqa: E402
 
 CLOCK_HZ = 500e6
+# The counter drops its first conversion after reset, which then spans the settling before
+# SETTLE: two periods from the first rising edge after the release end at 45 us or later.
+RELEASE = oscillator.SETTLE - 25e-6
 VVP = oscillator.ROOT / "build/cosim/wt_convert_cosim.vvp"
 
 
@@ -67,6 +70,14 @@ def run_counter(folder, time, dout, ready, vddd, stop, release):
     return convert.read(folder / "convert.txt")
 
 
+def sensor_waves(path):
+    """Time, DOUT and READY of a sensor run, with repeated time points dropped"""
+    table = duty.read_table(path, "time, DOUT, VDD and VDDD current and READY columns", columns=5)
+    keep = np.concatenate(([True], np.diff(table[:, 0]) > 0))
+    time, dout, _, _, ready = table[keep].T
+    return time, dout, ready
+
+
 def main(argv=None):
     args = duty.arguments(__doc__, argv)
     header, netlist = oscillator.environment_files()
@@ -80,10 +91,8 @@ def main(argv=None):
     # Record DOUT, then replay it into the counter in a second run
     # The Icarus shim of d_cosim cannot step back in time, and the sensor's run rejects time steps.
     oscillator.run(folder, oscillator.deck(header, netlist, sensor_body(), "convert bench, sensor"), "sensor")
-    time, voltage = duty.read_wave(folder / "sensor.txt")
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    release = oscillator.SETTLE - 2e-6
-    table = run_counter(folder, time[keep], voltage[keep], vddd, time[-1], release)
+    time, dout, ready = sensor_waves(folder / "sensor.txt")
+    table = run_counter(folder, time, dout, ready, vddd, time[-1], RELEASE)
 
     counter, edge_mu, period, flag = convert.compare(*table, vddd / 2)
     print(f"mu_counter = {counter:.6f}")

@@ -22,12 +22,11 @@ def main(argv=None):
     body = "\n".join([oscillator.circuit(vth=0.0), ".control", "set wr_singlescale",
                       *oscillator.transient_lines("sensor", oscillator.COUNTER_STOP), ".endc"])
     oscillator.run(folder, oscillator.deck(header, netlist, body, "sensor with VTH at 0 V"), "sensor")
-    time, voltage = duty.read_wave(folder / "sensor.txt")
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    release = oscillator.SETTLE - 2e-6
+    time, dout_wave, ready = convert.sensor_waves(folder / "sensor.txt")
+    release = convert.RELEASE
 
     # Replay DOUT into the counter and look for any valid reading
-    table_time, dout, mu, valid, error = convert.run_counter(folder, time[keep], voltage[keep], vddd, time[-1], release)
+    table_time, dout, mu, valid, error = convert.run_counter(folder, time, dout_wave, ready, vddd, time[-1], release)
     rising, _ = duty.edges(table_time, dout, vddd / 2)
     after = rising[rising > release]
     pulses = int(np.count_nonzero((valid[1:] > 0.5) & (valid[:-1] <= 0.5)))

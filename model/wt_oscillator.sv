@@ -10,16 +10,19 @@ module wt_oscillator (
 
     localparam int ROWS = 64;
 
-    // Supply response, from the design review's transistor runs at typical
-    // DOUT starts to toggle at 1.39 V with periods near 43 us and a duty cycle near 0.68. In a
-    // 30 us dip to 0.8 V with 1 us edges it stopped for 30.5 us, the time spent below 1.39 V, so
-    // the core stops below that level. READY rises and falls there too, because the control
-    // holds DOUT until READY. Both phases are taken to be back to normal at 3.0 V, the lowest
-    // supply of the supply bench.
+    // Supply response, from the typical transistor runs of make brownout
+    // On a 1 ms ramp READY rises at 1.29 V and DOUT starts at 1.39 V with a 43 us period and a
+    // duty cycle of 0.68, and both are back to normal by 1.95 V. A dip with 1 us edges drops
+    // READY at 1.6 V or below (at 1.26 V on the way to 0.8 V, within 1 us at 1.5 V), and READY
+    // returned between 1.43 and 2.16 V on the way up, taken here as 2.2 V. While VDD slews the
+    // transistors' duty cycle also moves (0.0073 high at 3.3 V/ms), which this model leaves out.
     localparam real START_V        = 1.39;
-    localparam real FULL_V         = 3.0;
+    localparam real FULL_V         = 1.95;
     localparam real START_PERIOD_S = 43.0e-6;
     localparam real START_DUTY     = 0.68;
+    localparam real READY_RISE_V   = 1.29;
+    localparam real READY_FALL_V   = 1.6;
+    localparam real READY_RETURN_V = 2.2;
 
     // Operating temperature, threshold and supply, which a testbench may change
     real temperature_c = 27.0;
@@ -209,13 +212,29 @@ module wt_oscillator (
     endtask
 
     // READY from the supply
-    always @(enable or supply_v)
-        ready = enable && supply_v >= START_V;
+    // Only a falling supply drops READY, so the first ramp passes the fall level with READY high.
+    real last_supply_v = 0.0;
+    bit  dipped = 1'b0;
 
-    // Run both phases while enabled and ready
+    initial ready = 1'b0;
+
+    always @(enable or supply_v) begin
+        if (!enable) begin
+            ready  = 1'b0;
+            dipped = 1'b0;
+        end else if (ready && supply_v < READY_FALL_V && supply_v < last_supply_v) begin
+            ready  = 1'b0;
+            dipped = 1'b1;
+        end else if (!ready && supply_v >= (dipped ? READY_RETURN_V : READY_RISE_V)) begin
+            ready = 1'b1;
+        end
+        last_supply_v = supply_v;
+    end
+
+    // Run both phases while enabled, ready and above the starting supply
     // DOUT follows the control flop, which toggles as the comparator fires at the end of each
     // phase, so each DOUT edge trails the end of its phase by the control block's delay.
-    wire running = enable && ready;
+    wire running = enable && ready && supply_v >= START_V;
 
     initial dout = 1'b0;
 

@@ -754,8 +754,8 @@ module wt_logic_tb;
         ready_fall_case();
         ready_low_from_reset_case();
         supply_off_from_reset_case();
-        supply_level_case("phase_timeout_supply_2v0", 2.0, 1'b1);
-        supply_level_case("period_long_supply_2v42", 2.42, 1'b0);
+        supply_level_case("phase_timeout_supply_1v65", 1.65, 1'b1);
+        supply_level_case("period_long_supply_1v75", 1.75, 1'b0);
 
         // Period bounds
         period_case("period_short_outside", 0.50, 1'b0);

@@ -6,7 +6,7 @@ import pytest
 from benches import logic
 from benches.measure.duty import MeasureError
 
-# Logs of whole runs, one with the sync_reset_low fault and one on a counter whose mu had no reset
+# Logs of whole runs, one with the discard_reset_only fault and one on a counter whose mu had no reset
 LOGS = Path(__file__).resolve().parent.parent / "cases/logic"
 
 
@@ -15,7 +15,7 @@ def read(name):
 
 
 def test_known_failures():
-    assert logic.read_log(read("sync_reset_low.log")) == {"cases": 45, "failures": 2, "reset_unknowns": 0}
+    assert logic.read_log(read("discard_reset_only.log")) == {"cases": 45, "failures": 14, "reset_unknowns": 0}
 
 
 def test_known_reset_unknowns():
@@ -23,29 +23,29 @@ def test_known_reset_unknowns():
 
 
 @pytest.mark.parametrize("old, new, reason", [
-    ("summary: 45 cases, 2 failures,", "summary: 45 cases, two failures,", "unreadable summary"),
-    ("in 48096275 clock edges", "in 48096275 clock", "unreadable summary"),
-    ("summary: 45 cases, 2 failures,", "summary: 45 cases, 3 failures,", "the summary gives"),
+    ("summary: 45 cases, 14 failures,", "summary: 45 cases, fourteen failures,", "unreadable summary"),
+    ("in 44630028 clock edges", "in 44630028 clock", "unreadable summary"),
+    ("summary: 45 cases, 14 failures,", "summary: 45 cases, 13 failures,", "the summary gives"),
     ("case temperature_m40: pass, 0 failures, 2 checked, 1 dropped", "case temperature_m40: pass, 0 failures",
      "unreadable case line"),
-    ("case dip_1v5_10us: FAIL, 2 failures,", "case dip_1v5_10us: pass, 2 failures,", "says pass"),
+    ("case stuck_high_release_high: FAIL, 1 failures,", "case stuck_high_release_high: pass, 1 failures,", "says pass"),
 ])
 def test_garbled_log_raises(old, new, reason):
-    text = read("sync_reset_low.log")
+    text = read("discard_reset_only.log")
     assert old in text
     with pytest.raises(MeasureError, match=reason):
         logic.read_log(text.replace(old, new))
 
 
 def test_missing_summary_raises():
-    text = read("sync_reset_low.log")
+    text = read("discard_reset_only.log")
     kept = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("summary"))
     with pytest.raises(MeasureError, match="no summary"):
         logic.read_log(kept)
 
 
 def test_repeated_summary_raises():
-    text = read("sync_reset_low.log")
+    text = read("discard_reset_only.log")
     summary = next(line for line in text.splitlines() if line.startswith("summary"))
     with pytest.raises(MeasureError, match="2 summaries"):
         logic.read_log(text + summary + "\n")

@@ -26,8 +26,8 @@ and B trimmed per part at 27 C.
           +------> [wt_control] <-- CMP -- [wt_comparator] <-- VTH
                       | RST, PH, PHB           ^
                       |                  [wt_ramp: 3.6 pF cap_cmim, reset switch]
-                      | DOUT (VDDD)
-               clk -> [wt_convert: synchroniser, counter, divider] -> mu[15:0], valid, error
+                      | DOUT, READY (VDDD)
+               clk -> [wt_convert: synchronisers, counter, divider] -> mu[15:0], valid, error
 
 Each block is one hand-written SPICE subcircuit in cells/. cells/wavetherm.spice holds the
 top level and wt_bias, the level at which both op-amp loops are closed.

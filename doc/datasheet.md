@@ -30,8 +30,8 @@ R2/R1 = 28/10) makes the second derivative of mu vanish at 27 C.
           +------> [wt_control] <-- CMP -- [wt_comparator] <-- VTH
                       | RST, PH, PHB           ^
                       |                  [wt_ramp: 3.6 pF cap_cmim, reset switch]
-                      | DOUT (VDDD)
-               clk -> [wt_convert: synchroniser, counter, divider] -> mu[15:0], valid, error
+                      | DOUT, READY (VDDD)
+               clk -> [wt_convert: synchronisers, counter, divider] -> mu[15:0], valid, error
 
 The analog macro is the subcircuit wavetherm in cells/wavetherm.spice, built from the leaf
 blocks in cells/. The core wt_core (the bipolar array, R1, R2 and both op-amp input pairs)
@@ -45,9 +45,10 @@ Analog macro (wavetherm):
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | analog supply |
 | VSS | ground | 0 V | ground and substrate |
-| VDDD | supply | 1.08 to 1.32 V | supply of the DOUT level shifter, the core logic supply |
+| VDDD | supply | 1.08 to 1.32 V | supply of the DOUT and READY level shifters, the core logic supply |
 | VTH | input | 0.8 to 1.1 V | ramp threshold from your reference, through 10 kOhm or less |
 | DOUT | output | 0 to VDDD | duty-cycle output, high in the VBE phase, drives 60 fF |
+| READY | output | 0 to VDDD | high while the core runs, pulled low by a weak sink when VDD collapses, drives 60 fF |
 
 Counter (wt_convert):
 
