@@ -263,26 +263,40 @@ periods and divides them into mu = floor(65536*n_high/n_total).
 | Parameter | Default | Function |
 |---|---|---|
 | PERIODS | 64 | whole DOUT periods in one conversion |
-| CLOCK_MHZ | 200 | system clock in MHz, from which the window and time-out are set in cycles |
+| CLOCK_MHZ | 200 | system clock in MHz, from which the time-out and the period window are set in cycles |
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | input | 1 | system clock |
 | rst_n | input | 1 | asynchronous assert, synchronous release |
+| ready | input | 1 | READY of the macro, through a two-flop synchroniser that resets to 0 |
 | dout | input | 1 | DOUT, through a two-flop synchroniser that resets to 1 |
 | mu | output | 16 | reading of the last good conversion |
 | valid | output | 1 | one-cycle pulse when mu updates |
-| error | output | 1 | set by a time-out or a conversion outside its window |
+| error | output | 1 | set by a time-out, a period outside its window or a fall of READY |
 
 The release of rst_n is synchronised inside the counter by two flops, so the logic leaves
 reset on the second clock edge after rst_n rises and you can release rst_n at any time.
 
 A conversion starts only at a rising edge after a synchronised low, so a reset released
-while DOUT is high never starts mid-phase. The conversion must average 5 to 40 us per
-period, and 40 us without an edge of DOUT is a time-out. Both limits are set in cycles from
-CLOCK_MHZ, so they hold at whatever clock you give. A stuck DOUT, or a DOUT that toggles far
-too fast because VTH is missing, sets error and never gives a valid reading. Counts saturate
-instead of wrapping.
+while DOUT is high never starts mid-phase. Nothing is counted while READY is low. Every
+phase and every period is bounded, and the first whole conversion after reset, after an
+error and after READY rises is counted but never published, because it may have begun while
+the supply or the oscillator was still coming up.
+
+| Rule | Value | At 200 MHz | Reason |
+|---|---|---|---|
+| Phase time-out | 15 us | 3000 cycles | the longest phase is the PTAT half at -40 C with VTH at 1.1 V at the slow corner, 0.69 of 18.6 us, 12.8 us |
+| Shortest period | 6.5 us | 1300 cycles | 8.2 us (VTH 0.8 V, fast, 125 C) less about 20 % |
+| Longest period | 22 us | 4400 cycles | 18.6 us (VTH 1.1 V, slow, -40 C) plus about 20 % |
+| READY falls | abort, error | 2 to 3 cycles | the sensor stopped under a conversion |
+| Discard | first conversion after reset, error or READY rising | | it may have begun during power-up or recovery |
+
+The period window also covers 150 C, where the period is a little longer than at 125 C,
+because the VBE current falls faster there than the PTAT current rises. A stuck DOUT, a DOUT
+that toggles far too fast because VTH is missing, a supply dip and a stalled core all set
+error, and none gives a valid reading. Counts saturate instead of wrapping. Every bound is set
+in cycles from CLOCK_MHZ, so it holds at whatever clock you give.
 
 Each high phase can gain or lose one count of n_high at its edges. With N clock cycles per
 period, a period that is not a whole number of cycles moves its edges against the clock from
@@ -294,8 +308,10 @@ corner, 125 C) and 0.29 K at the typical 12.7 us. The bound grows in inverse pro
 the clock, so at 50 MHz it is 1.15 K at 12.7 us.
 
 The convert bench runs the counter through rtl/wt_convert_cosim.sv at 500 MHz over two
-periods, to keep its transistor run short. These are bench settings and differ from the
-defaults above.
+periods, to keep its transistor run short, and releases its reset at 20 us so that the
+discarded conversion covers the settling before 45 us. make brownout replays DOUT and READY
+into the counter at 1 GHz with PERIODS at 8 for the same reason. These are bench settings
+and differ from the defaults above.
 
 The logic bench (benches/logic.py, `make logic`) runs the counter at its defaults on the
 oscillator model in Icarus, with the typical corner's model parameters in
@@ -304,10 +320,15 @@ LSB of the model's duty cycle. The bench steps through six temperatures from -40
 releases reset at 13 points of a DOUT high phase and its edges, and resets the counter while
 it counts, divides and flags an error. It also holds DOUT high and low and runs the
 oscillator far too fast (VTH missing) and too slow, where error must be set within its limit,
-no reading may follow, and the first whole conversion after recovery must be right. Any
-unknown on mu, valid or error at a clock edge from the first reset on counts as a reset
-unknown. The bench prints failures and reset_unknowns, which the logic_bench and
-logic_reset rows judge, and takes about a minute.
+no reading may follow, and the first whole conversion after recovery must be right. It
+checks each rule of the counter on the model: READY falling mid-conversion and low from
+reset, a phase and a period made too long by a low supply, periods just inside and outside
+both bounds, a 1 ms supply ramp with the counter out of reset and with rst_n held until
+3.0 V, and the three dips of make brownout. The model's supply response comes from the
+typical transistor runs of make brownout, without the slew term that doc/brownout.md
+describes. Any unknown on mu, valid or error at a clock edge from the first reset on counts
+as a reset unknown. The bench runs 45 cases, prints failures and reset_unknowns, which the
+logic_bench and logic_reset rows judge, and takes about 3.5 minutes.
 
 ### Implementation
 
@@ -318,8 +339,9 @@ once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -
 with 5 % derates on cell and net delays. The flow bench of signoff/wavetherm.toml runs it.
 
 The SDC clocks clk at 5 ns, the CLOCK_MHZ default, with 1 ns of input and output delay, a
-sg13g2_buf_4 driver and a 10 fF load. dout and rst_n are false paths, because dout feeds
-only the first synchroniser flop and rst_n only the clears of the reset synchroniser.
+sg13g2_buf_4 driver and a 10 fF load. dout, ready and rst_n are false paths, because dout
+and ready feed only the first flop of their synchronisers and rst_n only the clears of the
+reset synchroniser.
 
 | Figure | Slow | Fast |
 |---|---|---|

@@ -238,3 +238,56 @@ ended, and read mu 2.5 C high at -40 C although its period matched the transisto
 DOUT changes as the comparator fires, so that reset belongs to the phase that follows, and
 it is 60 ns after a PTAT phase and 107 ns after a VBE phase at typical and -40 C. The model
 now opens each phase with its reset, and agrees within 0.03 C at every corner.
+
+## Comparator input pair in triode at a low threshold
+At ff_hot with VTH at 0.8 V the NMOS diode loads of stage 1 held the PMOS pair's drains above
+VTH + |VTP|, so the pair ran in triode. The comparator then took 73 uA and needed about
+150 mV of input before its supply current moved. Stage 1 now loads the pair with rppd
+resistors, whose drop follows the PTAT bias (0.24 to 0.43 V over the corners), and the pair
+keeps at least 0.8 V of saturation margin there. The first resistor loads, with a 2 x 8 um
+pair and 290 um of rppd, slowed stage 1 to a 12.3 ns dead time at tt. A smaller pair, a
+narrower resistor and a fourth tail unit brought it back to 9.6 ns.
+
+## Stage 3 leaked into the output mirrors
+With stage 1 fixed, the off side of stage 3 still carried 0.44 uA at ff_hot, because its
+on-side device ran in triode and lifted the tail node. The 1:6 output mirrors multiplied it
+about 18 times. A constant sink of about a third of a unit on each stage-3 load now takes
+that leak. W/L 0.5 left only 1.8 times margin over it at ff_hot and W/L 1 cost 0.35 ns, so
+the sink is W/L 0.7.
+
+## Switching swing could not be read from OUT
+The hold that gives the comparator its hysteresis makes OUT snap within 0.2 mV, so OUT's
+10 to 90 % input width looked fine even with the pair in triode. The bench reads the
+switching swing from the supply current instead: the input below VTH at which the current
+first rises 20 % above idle on the slow ramp.
+
+## A 1.5 V dip passed the first counter rules on the model
+The first model of a falling supply kept READY high down to 1.39 V, so a 10 us dip to 1.5 V
+stretched one period to 17 to 21.7 us, inside the 22 us bound, and a reading 4.7 C high was
+published. The transistor runs of make brownout show READY falling in that dip (within 1 us
+at 1.5 V, again at 1.26 V on the way to 0.8 V). The model now takes its supply levels from
+those runs, and the case passes. The two cases that drove the model to a long phase and a
+long period by a low supply moved from 2.0 and 2.42 V to 1.65 and 1.75 V, where the new model
+gives those phases.
+
+## The synchroniser fault became harmless
+The planted fault that reset the DOUT synchroniser to 0 started the first conversion after
+reset in mid-phase. Once the counter discards the first conversion after reset, that
+conversion is never published, so the logic bench no longer saw the fault. It was replaced by
+a discard that only reset arms, which publishes the first conversion after an error or a rise
+of READY and fails 11 cases of the logic bench.
+
+## Replay testbench compared strings in a case statement
+Icarus 13 compiled a case statement on a string read by $fscanf, then stopped on every event
+with an operand width error and still exited 0, so the first replay published nothing. The
+testbench reads the signal name into a 64-bit vector and compares with if, and the replay's
+reader fails on any line it does not know.
+
+## Reading moves while VDD slews
+In the 1 ms ramp at typical, DOUT's duty cycle reads 0.0073 high (+5.3 C) for as long as VDD
+slews at 3.3 V/ms, from about 2.0 V up to the end of the ramp, with READY high and every
+period near 12.4 us. Once VDD stops, the reading is back within 0.01 C in the next
+conversion. The cause was not traced. It behaves like a current of a few nA into the bias
+loops from capacitance on VDD. The counter cannot see it, so the datasheet has the supply
+supervisor hold the counter in reset until VDD is in range, and the discarded first
+conversion covers the rest of the ramp.
