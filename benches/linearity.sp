@@ -30,7 +30,11 @@ optran 1 1 1 100n 200u 0
 set wr_singlescale
 * Step by a quarter degree and keep the 5 C points, because each point starts from the last one
 * and lags it by a share of I_P that grows with the step.
-dc temp -40 125 0.25
-wrdata linearity.txt i(vp) i(vv)
+* Sweep out from 27 C both ways, because the operating point with the comparator's resistor
+* loads is not found from scratch at -40 C, and every point after the first starts from the last.
+dc temp 27 -40 -0.25
+wrdata linearity_cold.txt i(vp) i(vv)
+dc temp 27 125 0.25
+wrdata linearity_hot.txt i(vp) i(vv)
 .endc
 .end

@@ -12,6 +12,15 @@ def read(path):
     return duty.read_table(path, "temperature and two currents", columns=3, rows=3).T
 
 
+def read_sweep(folder):
+    """Temperature and both currents of the two sweeps out from 27 C, in rising temperature"""
+    cold = read(Path(folder) / "linearity_cold.txt")
+    hot = read(Path(folder) / "linearity_hot.txt")
+    if cold[0, 0] != hot[0, 0] or np.any(np.diff(cold[0]) >= 0) or np.any(np.diff(hot[0]) <= 0):
+        raise duty.MeasureError("the sweeps do not run down and up from one temperature")
+    return np.hstack((cold[:, :0:-1], hot))
+
+
 def on_grid(temperature, step=5.0):
     """Mask of the sweep points at whole multiples of step, which must cover the sweep's span"""
     kept = np.isclose(np.remainder(temperature + step / 2, step) - step / 2, 0.0, atol=1e-6)
@@ -34,7 +43,7 @@ def endpoint_inl(temperature, mu):
 
 def main(argv=None):
     args = duty.arguments(__doc__, argv)
-    temperature, ptat, vbe = read(Path(args.folder) / "linearity.txt")
+    temperature, ptat, vbe = read_sweep(args.folder)
     kept = on_grid(temperature)
     temperature, ptat, vbe = temperature[kept], np.abs(ptat[kept]), np.abs(vbe[kept])
     mu = ptat / (ptat + vbe)

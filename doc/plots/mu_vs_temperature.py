@@ -26,7 +26,7 @@ def load_readout(run):
 
 def load_sweep(run):
     """Temperature and mu of the linearity bench's DC sweep"""
-    temperature, ptat, vbe = linearity.read(common.bench_folder(run, "linearity", "tt") / "linearity.txt")
+    temperature, ptat, vbe = linearity.read_sweep(common.bench_folder(run, "linearity", "tt"))
     ptat, vbe = np.abs(ptat), np.abs(vbe)
     return temperature, ptat / (ptat + vbe)
 

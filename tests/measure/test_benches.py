@@ -116,3 +116,25 @@ def test_grid_keeps_the_5_degree_points_of_a_fine_sweep():
     assert np.count_nonzero(kept) == 34
     with pytest.raises(duty.MeasureError):
         linearity.on_grid(np.delete(temperature, 20))
+
+
+def test_linearity_sweeps_join_in_rising_temperature(tmp_path):
+    cold = np.arange(27.0, -40.25, -0.25)
+    hot = np.arange(27.0, 125.25, 0.25)
+    for name, temperature in (("linearity_cold.txt", cold), ("linearity_hot.txt", hot)):
+        np.savetxt(tmp_path / name, np.column_stack((temperature, -1e-9 * (temperature + 300), -2e-9 * np.ones_like(temperature))))
+    temperature, ptat, vbe = linearity.read_sweep(tmp_path)
+    assert temperature[0] == -40.0 and temperature[-1] == 125.0
+    assert np.all(np.diff(temperature) == pytest.approx(0.25))
+    assert ptat[np.searchsorted(temperature, 27.0)] == pytest.approx(-327e-9)
+    assert np.count_nonzero(linearity.on_grid(temperature)) == 34
+
+
+def test_linearity_sweeps_from_two_starts_fail(tmp_path):
+    np.savetxt(tmp_path / "linearity_cold.txt", np.column_stack((np.arange(27.0, 20.0, -0.25), np.ones(28), np.ones(28))))
+    np.savetxt(tmp_path / "linearity_hot.txt", np.column_stack((np.arange(30.0, 37.0, 0.25), np.ones(28), np.ones(28))))
+    with pytest.raises(duty.MeasureError):
+        linearity.read_sweep(tmp_path)
+    (tmp_path / "linearity_hot.txt").unlink()
+    with pytest.raises(duty.MeasureError):
+        linearity.read_sweep(tmp_path)

@@ -118,11 +118,16 @@ runs.
 | tests/faults/small_miller_cap.patch | Miller capacitor of op-amp 2 cut from 4 to 1 pF | phase_margin_vbe |
 | tests/faults/double_ptat_copy.patch | steered PTAT copy given two mirror units in place of one | nonlinearity (6.4 C) |
 | tests/faults/unjoined_npn_column.patch | one npn column of the drawn core left unjoined | LVS of wt_core |
-| tests/faults/sync_reset_low.patch | DOUT synchroniser flops reset to 0 | logic_bench (3 failures) |
+| tests/faults/discard_reset_only.patch | the discard of the first conversion armed by reset alone, not by an error or READY rising | logic_bench (14 failures) |
 
 The doubled PTAT copy moves the model too. With it, the model's DC-sweep mu at -40 C rose
 from 0.325 to 0.491 (`signoff sim signoff/wavetherm.toml model_parameters --corner tt` on a
 patched copy), because its currents come from the same mirror.
+
+The logic fault was a DOUT synchroniser reset to 0 until the counter began to discard the
+first conversion after reset. That conversion is never published now, so the slip no longer
+gives a wrong reading, and the fault was replaced by the discard armed by reset alone
+(`python3 benches/logic.py` on a patched copy: 14 failures in 11 of 45 cases).
 
 ### CI time
 
@@ -215,7 +220,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| make layout | draws the core with KLayout into build/gds/wt_core.gds |
+| make layout | draws the core with KLayout into build/gds/wt_core.gds, with the Python that PYTHON_EXE names |
 | make extracted | signoff's extraction of the core, with selft=0 and without shorted dummies, in build/own/wt_core.spice |
 | make layout-png | draws doc/wt_core.png from the built core |
 | make budget | prints the error budget with the measured inputs in budget/measured.toml |
@@ -228,6 +233,7 @@ Other targets:
 | make crossings | trim with 10 mismatch samples, start-up, loop, comparator, control and headroom benches at the crossed corners, and trim at both ends of the threshold range, outside CI |
 | make logic | the self-checking counter testbench on the oscillator model at typical, with the reset test, in build/logic |
 | make missing-threshold | the whole sensor with VTH at 0 V, its DOUT replayed into the counter, outside CI |
+| make brownout | the whole sensor through a 1 ms ramp, three supply dips and the 10 us ramps, DOUT and READY replayed into the counter, outside CI (run it with -j7), into build/brownout (doc/brownout.md) |
 | make flow | the counter through the stock OpenROAD flow into build/flow, with its routing violations and its slacks at the slow and fast corners |
 | make model-parameters | the model's parameter files of the three corners from block runs, into model/parameters |
 | make sweep | the model bench and then the model's fine sweep at each corner, into build/sweep |

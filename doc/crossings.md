@@ -5,11 +5,11 @@ MOS corner. `make crossings` runs the block benches once more, outside CI, at tw
 that cross them, and the trim bench at both ends of the threshold range
 (benches/crossings/wavetherm_crossings.toml). Every figure below is from the extracted core
 with the other blocks as schematic, made by the benches of `make crossings` on this machine
-(each through `signoff sim`, one run folder each). They ran before each op-amp's zero
-resistor was split into two rppd halves of the same total length, a change that keeps its
-value, and the headroom runs came after it. The comparator figures come from the run of
-`make crossings`, before the comparator bench took the longer operating-point fallback, and
-a later run of that bench at ss_cold_res_low failed in its operating point.
+(each through `signoff sim`, one run folder each). The trim, comparator and control runs
+were repeated with the present comparator (resistor loads on its first stage, commit
+88b3913's cells). The startup, loop and headroom runs are from the earlier run of
+`make crossings`, with the earlier comparator, before each op-amp's zero resistor was split
+into two rppd halves of the same total length (the headroom runs came after that split).
 
 | Corner | MOS | Supply | Temperature | rppd | hbt | cap | VTH |
 |---|---|---|---|---|---|---|---|
@@ -26,15 +26,17 @@ other benches.
 | Bench | Figure | ss_cold_res_low | ff_hot_res_high | Limit |
 |---|---|---|---|---|
 | trim | trimmed error, no mismatch | 2.07 C (at 125 C) | 1.92 C (at 125 C) | 3 C |
-| trim | worst mismatch sample | -2.31 C | +2.70 C | 3 C |
-| startup | settled, mu within 0.1 C and period within 2 % | 23.2 us | 25.5 us | 100 us |
-| loop_ptat | phase margin | 85.5 deg | 74.4 deg | 55 deg |
-| loop_vbe | phase margin | 75.7 deg | 73.2 deg | 55 deg |
-| comparator | dead time (slowest rise plus fall), at the bias wt_bias gives | 9.7 ns (1.75 uA) | 9.0 ns (2.45 uA) | |
-| trim | 10 mismatch samples at -40 C, mean / sigma | +0.97 / 0.39 C | -1.10 / 0.40 C | |
-| trim | 10 mismatch samples at 125 C, mean / sigma | -1.85 / 0.29 C | +2.15 / 0.33 C | |
-| control | reset hold | 14.0 ns | 15.2 ns | 10 ns or more |
-| headroom | smallest saturation margin | 335 mV | 457 mV | 150 mV |
+| trim | worst mismatch sample | -2.42 C | +2.60 C | 3 C |
+| trim | 10 mismatch samples at -40 C, mean / sigma | +1.04 / 0.33 C | -1.02 / 0.33 C | |
+| trim | 10 mismatch samples at 125 C, mean / sigma | -1.93 / 0.32 C | +2.05 / 0.36 C | |
+| trim | supply current at -40 / 27 / 125 C, no mismatch | 58.5 / 72.3 / 92.4 uA | 47.9 / 59.2 / 75.5 uA | |
+| comparator | dead time (slowest rise plus fall), worse of VTH 0.8 and 1.1 V | 10.05 ns | 8.99 ns | |
+| comparator | switching swing, larger of VTH 0.8 and 1.1 V | 31.3 mV | 30.9 mV | 50 mV |
+| control | reset hold | 13.96 ns | 15.17 ns | 10 ns or more |
+| startup | settled, mu within 0.1 C and period within 2 % (earlier comparator) | 23.2 us | 25.5 us | 100 us |
+| loop_ptat | phase margin (earlier comparator) | 85.5 deg | 74.4 deg | 55 deg |
+| loop_vbe | phase margin (earlier comparator) | 75.7 deg | 73.2 deg | 55 deg |
+| headroom | smallest saturation margin (earlier comparator) | 335 mV | 457 mV | 150 mV |
 
 Every block works at both crossings, and every mismatch sample holds 3 C. The trimmed error
 at the crossings is the largest seen in any run, as the error budget predicts, because the
@@ -45,13 +47,16 @@ cannot remove that. The mismatch spread is close to the one at the locked corner
 
 | Corner | Period at -40 / 27 / 125 C | Trimmed error, no mismatch |
 |---|---|---|
-| ss_cold_vth_high (1.1 V) | 18.6 / 16.7 / 16.4 us | 0.96 C |
-| ff_hot_vth_low (0.8 V) | 9.3 / 8.3 / 8.2 us | 0.68 C |
+| ss_cold_vth_high (1.1 V) | 18.6 / 16.6 / 16.3 us | 0.95 C |
+| ff_hot_vth_low (0.8 V) | 9.2 / 8.3 / 8.2 us | 0.70 C |
 
-The longest period, 18.6 us, stays inside the counter's window of 5 to 40 us per period, and
-the trim transient (settled from 45 us, stopped at 105 us) still holds the wait for a rising
-edge and two whole periods. The shortest, 8.2 us, is the period that the counter's
-quantization bound assumes.
+With the present comparator the comparator bench at these two corners gives a switching
+swing of 26.9 mV and 39.0 mV and a dead time of 11.24 ns and 8.16 ns, and the control
+bench a reset hold of 16.59 ns and 12.52 ns. The longest period, 18.6 us, stays inside the
+counter's window of 6.5 to 22 us per period, and its longest phase, 0.68 of it, under the
+15 us time-out. The trim transient (settled from 45 us, stopped at 85 us) still holds the
+wait for a rising edge and one whole period. The shortest, 8.2 us, is the period that the
+counter's quantization bound assumes.
 
 ## Threshold missing
 
@@ -72,6 +77,9 @@ alone is 2.17 K at hbt wcs with res bcs.
 |---|---|---|---|
 | 1 | first circuit: 2 x 16 units, 1296 um2 pair, 600 um2 loads, 0.2 % dead-time allowance | 3.77 K and 3.40 K | 2.14 C and 1.85 C, no mismatch |
 | 2 | 1176 um2 loads at W/L 0.24, cascodes biased from ground, own compensation per loop, ratios and dead time from block runs, counter bound at 200 MHz | 3.89 K and 3.38 K | worst sample 2.31 C and 2.70 C |
+
+The trim runs repeated with the present comparator give worst samples of 2.42 C and 2.60 C.
+The budget was not rerun with that comparator, whose dead time moved by less than 0.3 ns.
 
 In the second attempt the budget's random total agrees with the samples (1.00 K and 1.03 K
 against 3 sigma of 1.18 C and 1.19 C at the crossings, and within 0.02 K at the three locked

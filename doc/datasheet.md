@@ -56,15 +56,16 @@ Counter (wt_convert):
 |---|---|---|---|
 | clk | input | 1 | system clock, CLOCK_MHZ |
 | rst_n | input | 1 | asynchronous assert, release synchronised inside by two flops |
+| ready | input | 1 | READY, through a two-flop synchroniser |
 | dout | input | 1 | DOUT, through a two-flop synchroniser |
 | mu | output | 16 | code of the last good conversion, mu * 65536 |
 | valid | output | 1 | one-cycle pulse when mu updates |
-| error | output | 1 | set by a time-out or a conversion outside its window, cleared by the next good conversion |
+| error | output | 1 | set by a phase time-out, a period outside its window or a fall of READY, cleared by the next published conversion |
 
 | Parameter | Default | Function |
 |---|---|---|
 | PERIODS | 64 | whole DOUT periods in one conversion |
-| CLOCK_MHZ | 200 | your clock in MHz, from which the window and time-out are set in cycles |
+| CLOCK_MHZ | 200 | your clock in MHz, from which the time-out and the period window are set in cycles |
 
 ## Operating conditions
 
@@ -97,22 +98,47 @@ counter's quantization error (see Quantization), and the stored offset keeps it.
 
 ## Counter timing
 
-A conversion starts at a rising edge of DOUT after a synchronised low, counts clock cycles
-with DOUT high and in total over PERIODS whole periods, and divides them in 17 clock cycles
-into mu = floor(65536 * n_high / n_total). Conversions follow back to back, so valid pulses
-once every PERIODS periods.
+A conversion starts at a rising edge of DOUT after a synchronised low while READY is high,
+counts clock cycles with DOUT high and in total over PERIODS whole periods, and divides them
+in 17 clock cycles into mu = floor(65536 * n_high / n_total). Conversions follow back to back,
+so valid pulses once every PERIODS periods. The first whole conversion after reset, after an
+error and after READY rises is counted but not published.
 
 | Figure | Min | Typical | Max |
 |---|---|---|---|
-| DOUT period (all corners, 0.8 to 1.1 V VTH) | 8.2 us | 12.7 us | 18.6 us |
+| DOUT period (all corners, 0.8 to 1.1 V VTH) | 8.2 us | 12.6 us | 18.6 us |
 | Conversion time, 64 periods | 0.53 ms | 0.81 ms | 1.19 ms |
-| Period window accepted by the counter | 5 us | | 40 us |
-| Time-out without a DOUT edge | | 40 us | |
-| First valid after rst_n rises | | | about one conversion and one period |
+| Period accepted by the counter, each period | 6.5 us | | 22 us |
+| Phase time-out, each phase | | 15 us | |
+| Error after READY falls | 2 clock cycles | | 3 clock cycles |
+| First valid after READY rises or rst_n is released, 64 periods | 1.06 ms | 1.63 ms | 2.40 ms |
 
-A DOUT that stays high or low, or that toggles far too fast because VTH is missing, sets
-error within the time-out or the window, and no valid follows until good periods return. A
-reset released while DOUT is high never starts a conversion in mid-phase.
+The first valid reading comes at most 2 * PERIODS + 1 periods and about 22 clock cycles after
+READY rises or rst_n is released: up to one period to the first rising edge, the discarded
+conversion, and the published one. The period window is the datasheet's 8.2 to 18.6 us
+widened by about 20 % each way, which also covers 150 C, where the period is a little longer
+than at 125 C. The time-out sits 17 % above the longest phase, the PTAT phase at -40 C with
+VTH at 1.1 V on the slow corner (12.8 us). A DOUT that stays high or low, toggles far too
+fast because VTH is missing, or stretches a period in a supply dip sets error, and no valid
+follows until a whole good conversion has been discarded and another counted. A reset
+released while DOUT is high never starts a conversion in mid-phase.
+
+## Power-up and brown-out
+
+READY rises once the core runs (near 1.3 V of VDD on a ramp) and falls when VDD collapses.
+Connect it to the counter's ready input. Hold rst_n low from your chip's supply supervisor
+while VDD is outside 3.0 to 3.6 V. This is required, because while VDD still slews the
+reading moves although READY is high and every period is normal: in a 1 ms ramp to 3.3 V it
+reads 5.3 C high for as long as VDD slews at 3.3 V/ms. After the supervisor releases rst_n,
+the discarded first conversion (0.53 to 1.19 ms at 64 periods) covers the rest of such a
+ramp, so the supply must settle within that time of entering its range.
+
+doc/brownout.md gives the transistor runs behind these rules (`make brownout`, outside CI).
+With the supervisor, no reading was more than 0.013 C off the settled reading after a 1 ms
+ramp, three dips from 3.3 V (10 us to 1.5 V, 10 and 30 us to 0.8 V, 1 us edges) and the
+10 us ramps at the three corners. READY fell in every dip. The counter alone, released at
+once, published four readings 4.8 to 5.3 C high during the 1 ms ramp and none wrong in the
+dips and the 10 us ramps.
 
 ### Quantization
 
@@ -257,14 +283,21 @@ Each plot is made by a make target from a finished run, with its generator in do
 - Noise is an estimate from .noise, not a transient figure. The transient runs are noiseless.
 - The model holds no mismatch and no noise, and it was compared with the transistors only at
   -40 and 125 C at the three corners.
-- The crossed corners and the ends of the VTH range were run outside CI by `make crossings`,
-  before the op-amps' zero resistors were split and before the trim bench read one settled
-  period. Every mismatch sample held 3 C there (worst 2.70 C), but the error budget totals
-  3.89 and 3.38 K there, which stays open in signoff/pending after two recorded attempts.
+- The crossed corners and the ends of the VTH range were run outside CI (doc/crossings.md).
+  The trim, comparator and control runs there were repeated with the present comparator, and
+  every mismatch sample held 3 C (worst 2.60 C). The startup, loop and headroom runs there
+  predate it. The error budget totals 3.89 and 3.38 K at the crossings, which stays open in
+  signoff/pending after two recorded attempts.
 - The supply sensitivity was run at 27 C and typical only, as specified.
-- The comparator linearized at its trip point has a narrow gain peak near 30 MHz at tt and
-  ss_cold (doc/failures.md). The comparator bench sees no chatter, and the cause was not
-  traced further.
+- The earlier comparator, linearized at its trip point, had a narrow gain peak near 30 MHz
+  at tt and ss_cold (doc/failures.md). The present comparator was not linearized, and its
+  bench sees no chatter at either threshold at any corner.
 - The counter's layout from the flow was checked by the router and OpenSTA only, not by the
   kit's DRC and LVS decks.
-- No supply ramp other than 10 us, no power-down sequence and no ESD event was simulated.
+- Supply ramps of 10 us and 1 ms and three dips were simulated at typical, and the 10 us
+  ramps at every corner (doc/brownout.md, with the counter at 8 periods and 1 GHz). No slow
+  power-down, no ramp at the other corners, no dip at the other corners and no ESD event was
+  simulated. The cause of the reading's supply-slew term was not traced.
+- The reading noise estimate, the error budget's measured inputs (budget/measured.toml) and
+  the model's fine sweep were not rerun with the present comparator. Its dead time moved by
+  less than 0.3 ns at every corner.
