@@ -36,30 +36,36 @@ top level and wt_bias, the level at which both op-amp loops are closed.
 
 Every transistor figure below is from the whole sensor with the drawn core simulated from its
 extraction and the other blocks as schematic with estimated wire loads. They were made by
-`.ci/run` in a clean clone of commit 82df8d2 with an empty HOME, which ran `signoff run` on
-signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS. The commits
-after it change only documents, plots and one error message of the logic bench.
+`.ci/run` in a clean clone of commit 313a6e3 with an empty HOME, which ran `signoff run` on
+signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS.
 doc/datasheet.md is the user guide, with min, typical and max of every row from the same
 run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.012 / 0.034 / 0.071 C | | | convert |
-| Trimmed reading error, no mismatch | 3 C | 0.10 C | 0.99 C | 0.78 C | trim |
-| Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.76 C | 1.36 C | 1.44 C | trim |
-| Endpoint-fit nonlinearity | 1 C | 0.156 C | | | linearity |
-| Reading change, 3.0 to 3.6 V | 1 C | 0.0007 C | | | supply |
-| Core settled, mu within 0.1 C, after a 10 us ramp | 100 us | 25.3 us | 25.4 us | 31.3 us | startup |
-| Oscillator settled, period within 2 %, after a 10 us ramp | 100 us | 25.3 us | 25.4 us | 31.3 us | startup |
+| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.011 / 0.034 / 0.116 C | | | convert |
+| Trimmed reading error, no mismatch | 3 C | 0.11 C | 0.98 C | 0.79 C | trim |
+| Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.76 C | 1.36 C | 1.45 C | trim |
+| Endpoint-fit nonlinearity | 1 C | 0.149 C | | | linearity |
+| Reading change, 3.0 to 3.6 V | 1 C | 0.0009 C | | | supply |
+| Core settled, mu within 0.1 C, after a 10 us ramp | 100 us | 25.0 us | 16.6 us | 30.9 us | startup |
+| Oscillator settled, period within 2 %, after a 10 us ramp | 100 us | 25.0 us | 16.6 us | 30.9 us | startup |
 | Phase margin, PTAT loop (also in the wt_core configuration) | 55 deg | 79.6 deg | 84.7 deg | 71.5 deg | loop_ptat |
 | Phase margin, VBE-to-current loop | 55 deg | 75.8 deg | 78.9 deg | 70.7 deg | loop_vbe |
-| Supply current over one period | 150 uA | 63.6 uA | | | current |
-| Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.016 C | 0.027 C | 0.017 C | model |
+| Supply current over one period | 150 uA | 65.5 uA | | | current |
+| Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.014 C | 0.153 C | 0.024 C | model |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
 | Counter routing violations | 0 | 0 | | | flow |
-| Setup / hold slack, slow corner, 5 % derate | 0 ns | 1.084 / 0.367 ns | | | flow |
-| Setup / hold slack, fast corner, 5 % derate | 0 ns | 3.252 / 0.121 ns | | | flow |
+| Setup / hold slack, slow corner, 5 % derate | 0 ns | 0.909 / 0.344 ns | | | flow |
+| Setup / hold slack, fast corner, 5 % derate | 0 ns | 3.189 / 0.118 ns | | | flow |
 | Smallest saturation margin (the project's own row) | 150 mV | 517 mV | 395 mV | 509 mV | headroom |
+| Comparator switching swing, worse of VTH 0.8 and 1.1 V (the project's own row) | 50 mV | 27.8 mV | 26.9 mV | 39.0 mV | comparator |
+
+The supply current of the whole sensor, averaged over a settled period of each trim run,
+ranges from 47.9 uA (ss_cold, -40 C) through 65.5 uA (tt, 27 C) to 93.4 uA (ff_hot, 125 C),
+and from 44.9 to 95.7 uA over the mismatch samples. The comparator alone takes 33.5, 23.8
+and 49.8 uA on average at tt, ss_cold and ff_hot with VTH at 0.8 V (74 uA at ff_hot before its
+first stage got resistor loads).
 
 The model, logic and flow rows are judged once, at tt, because the logic bench and the flow
 have no process corner and print their own slow and fast figures. The mismatch rows in
@@ -67,9 +73,9 @@ detail, from the same run (benches/spread.py on its trim runs):
 
 | Corner | Trimmed error at -40 C, mean / sigma | at 125 C, mean / sigma | Worst sample |
 |---|---|---|---|
-| tt | -0.10 / 0.33 C | +0.24 / 0.34 C | +0.76 C |
-| ss_cold | +0.47 / 0.33 C | -0.85 / 0.33 C | -1.36 C |
-| ff_hot | -0.44 / 0.33 C | +0.91 / 0.35 C | +1.44 C |
+| tt | -0.09 / 0.33 C | +0.24 / 0.34 C | +0.76 C |
+| ss_cold | +0.48 / 0.33 C | -0.85 / 0.33 C | -1.36 C |
+| ff_hot | -0.44 / 0.33 C | +0.92 / 0.34 C | +1.45 C |
 
 Before trim, the reading spreads as follows over all 33 runs of the three corners and their
 samples (same run). The spread is mostly the kit's 10 % IS draw of each npn13G2 instance and
@@ -77,22 +83,22 @@ the process corners, which the 27 C offset trim removes.
 
 | Temperature | Untrimmed error, mean | sigma | worst |
 |---|---|---|---|
-| -40 C | +0.11 C | 3.03 C | -6.10 C |
+| -40 C | +0.12 C | 3.03 C | -6.10 C |
 | 27 C | +0.12 C | 3.32 C | -7.15 C |
 | 125 C | +0.21 C | 3.46 C | -7.84 C |
 
-At typical the period is 12.7 us, with 0.5 uA of PTAT current and 0.7 uA of VBE current
+At typical the period is 12.6 us, with 0.5 uA of PTAT current and 0.7 uA of VBE current
 into 3.6 pF and a 1.0 V threshold. The trimmed error is largest at the slow and fast corners,
 where the kit's IS and rppd shifts move VBE in proportion to absolute temperature, as the
 error budget predicts. doc/crossings.md gives the runs at the crossed corners and the ends of
 the threshold range, where every mismatch sample also holds 3 C. The stretch goal of 1.5 C
-holds at the three corners without mismatch (worst 0.99 C) and is missed at the crossings.
+holds at the three corners without mismatch (worst 0.98 C) and is missed at the crossings.
 
 `make budget` prints the error budget after trim at each corner and crossing, with the
 operating-point ratios and dead times that budget/measured.toml holds from the block benches,
 and the transistor figures beside it. Its totals are 1.57, 2.65 and 2.31 K at tt, ss_cold and
-ff_hot, and 3.89 and 3.38 K at the crossings, where the transistors' worst samples are 2.31
-and 2.70 C. That excess stays open as crossed_corners in signoff/pending, after two attempts
+ff_hot, and 3.89 and 3.38 K at the crossings, where the transistors' worst samples are 2.42
+and 2.60 C (with the present comparator, make crossings). That excess stays open as crossed_corners in signoff/pending, after two attempts
 recorded in doc/crossings.md. The budget's random total agrees with 3 sigma of the mismatch
 samples within 0.2 K at every corner. The counter's locked-phase bound at 200 MHz (0.35 to
 0.44 K) is one of its lines.
@@ -109,7 +115,9 @@ a worst trimmed error of +0.22, -0.99 and +0.77 C at tt, ss_cold and ff_hot, and
 errors against the model's own duty cycle of up to 0.21 C in the windows where the period is
 a whole number of clock cycles. One point took 0.9 to 1.4 s on the model (a 64-period
 conversion) against 55 to 126 s for an 85 us transistor run, on this machine in the same
-runs.
+runs. That sweep was not rerun with the present comparator and counter. The model now re-times
+each phase when its supply changes, and in the CI run named above the model bench took 10 to
+15 s per point at 1 GHz, against 108 to 125 s for each transistor run.
 
 ### Planted faults
 
@@ -131,13 +139,11 @@ gives a wrong reading, and the fault was replaced by the discard armed by reset 
 
 ### CI time
 
-The last `.ci/run`, in a clean clone of commit 2e1ce56 with an empty HOME and nothing else on
-the machine, took 1551 s on 8 cores and gave the same figures as the run above. Its spec
-check of signoff/wavetherm.toml took 1345 s, and the slowest benches were trim (33 runs,
-7944 s in all, longest 337 s), model (3 runs, 584 s, longest 200 s) and startup (3 runs,
-575 s, longest 214 s), as `.ci/run` prints them. The run of 82df8d2 took 1806 s, because a
-fine sweep of the model shared the machine for its first 12 minutes. The trim and model
-transients read one settled period from 45 us and stop at 85 us.
+The `.ci/run` of commit 313a6e3 named under Results, in a clean clone with an empty HOME and
+nothing else on the machine, took 1600 s on 8 cores. The slowest benches were trim (33 runs,
+6736 s in all, longest 259 s), model (3 runs, 614 s, longest 211 s) and startup (3 runs,
+475 s, longest 194 s), as `.ci/run` prints them. The trim and model transients read one
+settled period from 45 us and stop at 85 us.
 
 ## Reading noise
 
@@ -149,7 +155,8 @@ averages each current's noise over its own charge time, turns the comparator's i
 (weighted by its own gain shape) and the reset's kT/C into edge jitter through the ramp
 slope, and combines them into the noise of mu over one 64-period conversion. Flicker noise is
 counted from 1 Hz, the two currents are taken as uncorrelated, and the comparator's slow
-noise, which moves both crossings of a period alike, drops out of mu. `make noise` gave:
+noise, which moves both crossings of a period alike, drops out of mu. `make noise` gave the figures below with the earlier comparator. The noise
+bench was not rerun with the present one, whose first stage has resistor loads.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -176,14 +183,16 @@ as `make signoff` leaves it) is the default for all but two of them.
 
 | PNG | Target | Variable and default | Committed from |
 |---|---|---|---|
-| doc/mu_vs_temperature.png | plot-mu | READOUT_RUN (build/signoff/wavetherm.sim.readout, from `make readout`) and LINEARITY_RUN | build/signoff/wavetherm.sim.readout and the linearity run of the CI run named under Results |
+| doc/mu_vs_temperature.png | plot-mu | READOUT_RUN (build/signoff/wavetherm.sim.readout, from `make readout`) and LINEARITY_RUN | build/signoff/wavetherm.sim.readout and the linearity run of the CI run of commit 82df8d2, with the earlier comparator |
 | doc/trimmed_error.png | plot-trim | TRIM_RUN | the trim runs of that CI run, every corner and sample |
 | doc/startup.png | plot-startup | STARTUP_RUN | the startup runs of that CI run |
 | doc/loop_gain.png | plot-loop | LOOP_RUN | the loop runs of that CI run |
-| doc/fine_sweep.png | plot-sweep | SWEEP_DIR (build/sweep, from `make sweep`) | `make sweep` on commit 82df8d2 |
+| doc/fine_sweep.png | plot-sweep | SWEEP_DIR (build/sweep, from `make sweep`) | `make sweep` on commit 82df8d2, with the earlier comparator and counter |
 
-The CI run's folder was copied to build/signoff/ci_82df8d2 before the plots were drawn with
-`make plots SIGNOFF_RUN=build/signoff/ci_82df8d2`, so the footnotes name that folder.
+The folder of the CI run named under Results was copied to build/signoff/ci_313a6e3 before
+the trim, startup and loop plots were drawn with `make plot-trim plot-startup plot-loop
+SIGNOFF_RUN=build/signoff/ci_313a6e3`, so their footnotes name that folder. The other two
+plots were not redrawn.
 
 For example, after your own `signoff sim` runs:
 

@@ -146,7 +146,7 @@ Each high phase can gain or lose one clock cycle at its edges. When the period i
 whole number of clock cycles, the edges move against the clock from one period to the next
 and the error averages out over the conversion. When the period locks to a whole number of
 cycles N (or a simple fraction of one), every period can carry the same error, and mu can be
-off by up to 1/N. With the default 200 MHz clock this bound is 0.29 C at the typical 12.7 us
+off by up to 1/N. With the default 200 MHz clock this bound is 0.29 C at the typical 12.6 us
 period and 0.45 C at the shortest period of 8.2 us. It grows in inverse proportion to the
 clock.
 
@@ -154,35 +154,39 @@ clock.
 
 Every transistor figure below is from the whole sensor with the drawn core simulated from
 its extraction and the other blocks as schematic with estimated wire loads. All come from
-one run, `.ci/run` in a clean clone of commit 82df8d2 with an empty HOME (run A below),
+one run, `.ci/run` in a clean clone of commit 313a6e3 with an empty HOME (run A below),
 which ran `signoff run` on signoff/wt_core.toml and signoff/wavetherm.toml, and both ended
 SIGNOFF PASS. Min and max are taken over the three corners (and their mismatch samples
 where the row has them). Typical is the tt corner.
 
 | Parameter | Min | Typical | Max | Limit | Source |
 |---|---|---|---|---|---|
-| Untrimmed reading error with the counter, at -40, 27 and 125 C | 0.012 C | 0.034 C | 0.071 C | 3 C | extracted core, tt only |
-| Reading error after the 27 C trim, at -40 and 125 C | 0.10 C | 0.10 C | 0.99 C | 3 C | extracted core |
-| The same, 10 mismatch samples at each corner | 0.14 C | 0.76 C | 1.44 C | 3 C | extracted core |
-| Endpoint-fit nonlinearity of mu, DC sweep in 5 C steps | | 0.156 C | | 1 C | extracted core, tt only |
-| Reading change from 3.0 to 3.6 V at 27 C | | 0.0007 C | | 1 C | extracted core, tt only |
-| PTAT core settled after a 10 us supply ramp | 25.3 us | 25.3 us | 31.3 us | 100 us | extracted core |
-| Oscillator settled after a 10 us supply ramp | 25.3 us | 25.3 us | 31.3 us | 100 us | extracted core |
+| Untrimmed reading error with the counter, at -40, 27 and 125 C | 0.011 C | 0.034 C | 0.116 C | 3 C | extracted core, tt only |
+| Reading error after the 27 C trim, at -40 and 125 C | 0.11 C | 0.11 C | 0.98 C | 3 C | extracted core |
+| The same, 10 mismatch samples at each corner | 0.13 C | 0.76 C | 1.45 C | 3 C | extracted core |
+| Endpoint-fit nonlinearity of mu, DC sweep in 5 C steps | | 0.149 C | | 1 C | extracted core, tt only |
+| Reading change from 3.0 to 3.6 V at 27 C | | 0.0009 C | | 1 C | extracted core, tt only |
+| PTAT core settled after a 10 us supply ramp | 16.6 us | 25.0 us | 30.9 us | 100 us | extracted core |
+| Oscillator settled after a 10 us supply ramp | 16.6 us | 25.0 us | 30.9 us | 100 us | extracted core |
 | Phase margin, PTAT core loop | 71.5 deg | 79.6 deg | 84.7 deg | 55 deg min | extracted core |
 | Phase margin, VBE-to-current loop | 70.7 deg | 75.8 deg | 78.9 deg | 55 deg min | extracted core |
-| Supply current over one period, 3.3 V, 27 C | | 63.6 uA | | 150 uA | extracted core, tt only |
-| Model against transistors, untrimmed reading at -40 and 125 C | 0.016 C | 0.016 C | 0.027 C | 0.5 C | model and extracted core |
+| Supply current over one period, 3.3 V, 27 C | | 65.5 uA | | 150 uA | extracted core, tt only |
+| Supply current over one period, three corners at -40, 27 and 125 C | 47.9 uA | 65.5 uA | 93.4 uA | | extracted core, trim runs |
+| The same, 10 mismatch samples at each corner | 44.9 uA | | 95.7 uA | | extracted core, trim runs |
+| Model against transistors, untrimmed reading at -40 and 125 C | 0.014 C | 0.014 C | 0.153 C | 0.5 C | model and extracted core |
 | Logic bench failures | | 0 | | 0 | model and RTL in Icarus |
 | Unknown counter outputs after reset | | 0 | | 0 | RTL in Icarus |
 | Routing violations of the counter | | 0 | | 0 | stock OpenROAD flow |
-| Setup slack, slow corner (1.08 V, 125 C), 5 % derate | | 1.084 ns | | 0 ns min | stock OpenROAD flow |
-| Hold slack, slow corner, 5 % derate | | 0.367 ns | | 0 ns min | stock OpenROAD flow |
-| Setup slack, fast corner (1.32 V, -40 C), 5 % derate | | 3.252 ns | | 0 ns min | stock OpenROAD flow |
-| Hold slack, fast corner, 5 % derate | | 0.121 ns | | 0 ns min | stock OpenROAD flow |
+| Setup slack, slow corner (1.08 V, 125 C), 5 % derate | | 0.909 ns | | 0 ns min | stock OpenROAD flow |
+| Hold slack, slow corner, 5 % derate | | 0.344 ns | | 0 ns min | stock OpenROAD flow |
+| Setup slack, fast corner (1.32 V, -40 C), 5 % derate | | 3.189 ns | | 0 ns min | stock OpenROAD flow |
+| Hold slack, fast corner, 5 % derate | | 0.118 ns | | 0 ns min | stock OpenROAD flow |
 | Smallest saturation margin of mirror, cascodes and tails | 395 mV | 517 mV | 517 mV | 150 mV min | extracted core |
+| Comparator switching swing, worse of VTH 0.8 and 1.1 V | 26.9 mV | 27.8 mV | 39.0 mV | 50 mV max | schematic comparator, bias from the extracted core |
+| Comparator mean current at VTH 0.8 V | 23.8 uA | 33.5 uA | 49.8 uA | | schematic comparator, bias from the extracted core |
 
 The trimmed error also meets the stretch goal of 1.5 C at the three corners without
-mismatch (worst 0.99 C). The loops' gain margins, read from the same loop runs, are 21 to
+mismatch (worst 0.98 C). The loops' gain margins, read from the same loop runs, are 21 to
 22 dB (PTAT core loop, phase crossing near 2.7 MHz) and 18 to 19 dB (VBE-to-current loop,
 near 4.5 MHz). At ss_cold the PTAT loop's gain comes back to -1.0 dB near 450 kHz, after its
 crossing at 50 kHz, where its phase is far from -180 deg.
@@ -191,8 +195,9 @@ Other figures of run A:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DOUT period at -40 / 27 / 125 C | 14.12 / 12.69 / 12.50 us | 16.96 / 15.22 / 14.92 us | 11.52 / 10.37 / 10.25 us |
-| Untrimmed reading error at -40 / 27 / 125 C, no mismatch | +0.03 / -0.02 / +0.08 C | -0.87 / -1.49 / -2.48 C | +0.59 / +0.90 / +1.67 C |
+| DOUT period at -40 / 27 / 125 C | 14.05 / 12.61 / 12.41 us | 16.90 / 15.14 / 14.82 us | 11.46 / 10.30 / 10.16 us |
+| Untrimmed reading error at -40 / 27 / 125 C, no mismatch | +0.03 / -0.02 / +0.09 C | -0.88 / -1.49 / -2.48 C | +0.59 / +0.89 / +1.68 C |
+| Supply current at -40 / 27 / 125 C, no mismatch | 53.0 / 65.5 / 83.5 uA | 47.9 / 59.2 / 75.5 uA | 59.5 / 73.3 / 93.4 uA |
 | PTAT / VBE charging current at -40 C | 390 / 811 nA | 355 / 742 nA | 433 / 896 nA |
 
 Before trim, the reading of the 33 runs (three corners and their samples) spreads with a
@@ -238,8 +243,9 @@ counter of rtl/ in Icarus (model/wt_model_run.sv).
 The model bench (benches/model.py) makes the parameter file in its own run folder at each
 corner, runs the model with the counter (at 1 GHz, so that quantization stays below 0.1 C),
 runs the whole sensor in transistors at -40 and 125 C, and compares the two untrimmed
-readings with the same A and B. In run A the largest difference was 0.016 C at tt,
-0.027 C at ss_cold and 0.017 C at ff_hot.
+readings with the same A and B. In run A the largest difference was 0.014 C at tt,
+0.153 C at ss_cold and 0.024 C at ff_hot. At ss_cold and 125 C the model's mu is 0.0002 low
+with the present comparator (0.027 C with the earlier one), which was not traced further.
 
 `make sweep` runs the model bench and then the model with the counter at its defaults
 (200 MHz, 64 periods) from -40 to 125 C in 0.1 C steps at each corner, and writes
@@ -264,9 +270,9 @@ Each plot is made by a make target from a finished run, with its generator in do
 
 | Plot | Target | Data |
 |---|---|---|
-| doc/mu_vs_temperature.png | plot-mu | oscillator runs of `make readout` and the DC sweep of run A, tt, extracted core |
+| doc/mu_vs_temperature.png | plot-mu | oscillator runs of `make readout` and the DC sweep of the CI run of commit 82df8d2, with the earlier comparator, tt, extracted core |
 | doc/trimmed_error.png | plot-trim | trim runs of run A, every corner and sample, extracted core |
-| doc/fine_sweep.png | plot-sweep | `make sweep` on commit 82df8d2, model |
+| doc/fine_sweep.png | plot-sweep | `make sweep` on commit 82df8d2, with the earlier comparator and counter, model |
 | doc/startup.png | plot-startup | startup runs of run A after a 10 us ramp, extracted core |
 | doc/loop_gain.png | plot-loop | loop runs of run A, extracted core |
 | doc/wt_core.png | layout-png | the drawn core, from `make layout` |

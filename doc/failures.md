@@ -291,3 +291,18 @@ conversion. The cause was not traced. It behaves like a current of a few nA into
 loops from capacitance on VDD. The counter cannot see it, so the datasheet has the supply
 supervisor hold the counter in reset until VDD is in range, and the discarded first
 conversion covers the rest of the ramp.
+
+## Linearity sweep lost its operating point at -40 C
+With the comparator's new resistor loads on ICMP, the linearity bench's DC sweep from -40 C
+could not find its first operating point (gmin and source stepping failed, then the
+transient fallback stopped with timestep too small, singular at op-amp 1's zero resistor).
+The model bench, which sweeps out from the corner's temperature, still converged. The
+linearity bench now sweeps from 27 C down to -40 C and from 27 C up to 125 C, so only the
+first point is solved from scratch, and the same 5 C points are kept.
+
+## Model agreement grew at ss_cold
+With the present comparator the model agrees with the transistors within 0.15 C at ss_cold
+(0.027 C before), from 125 C, where the model's mu is 0.0002 low. The comparator's delay is
+modelled as linear in the logarithm of the ramp slope between the two slopes that the timing
+run measures, and the new comparator's delay may follow that less closely. This was not
+traced, and the row's 0.5 C still holds.
