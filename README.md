@@ -37,8 +37,8 @@ top level and wt_bias, the level at which both op-amp loops are closed.
 Every transistor figure below is from the whole sensor with the drawn core simulated from its
 extraction and the other blocks as schematic with estimated wire loads. They were made by
 `.ci/run` in a clean clone of commit 313a6e3 with an empty HOME, which ran `signoff run` on
-signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS.
-doc/datasheet.md is the user guide, with min, typical and max of every row from the same
+signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS. The commits
+after it change only documents and plots. doc/datasheet.md is the user guide, with min, typical and max of every row from the same
 run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
