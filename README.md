@@ -360,12 +360,12 @@ reset synchroniser.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 1.084 ns | 3.252 ns |
-| Worst hold slack | 0.367 ns | 0.121 ns |
+| Worst setup slack | 0.909 ns | 3.189 ns |
+| Worst hold slack | 0.344 ns | 0.118 ns |
 
-The router ended with no violation. These figures come from `signoff sim
-signoff/wavetherm.toml flow --corner tt`, in which the flow placed 1,128 standard cells
-(185 of them flops) and took 2.4 minutes.
+The router ended with no violation. These figures come from the flow bench of the CI run of
+commit 313a6e3 named under Results, in which the flow placed 1,210 standard cells of the
+counter with READY, its abort and its bounds.
 
 ## Documents
 
