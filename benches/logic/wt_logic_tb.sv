@@ -553,7 +553,7 @@ module wt_logic_tb;
         if (high_ns >= TIMEOUT_NS || low_ns >= TIMEOUT_NS)
             fail("a phase is over the time-out");
         if (in_bounds && (period_ns < MIN_PERIOD_NS || period_ns > MAX_PERIOD_NS))
-            fail("the period is not in_bounds its bounds");
+            fail("the period is not inside its bounds");
         if (!in_bounds && period_ns >= MIN_PERIOD_NS && period_ns <= MAX_PERIOD_NS)
             fail("the period is not outside its bounds");
         if (!in_bounds) begin
