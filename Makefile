@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all layout-python brownout cosim rtl-test budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters sweep signoff clean
+.PHONY: all layout-python brownout cosim rtl-test budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters model-jitter sweep signoff clean
 
 all: cosim
 
@@ -134,7 +134,15 @@ model-parameters: extracted
 	    cp build/model/$$corner/spec/model_parameters/$$corner/parameters.txt model/parameters/$$corner.txt || exit 1; \
 	done
 
-# model against the transistors, then its fine sweep with the counter at its defaults, at every corner
+# model phase jitter of every corner from the noise estimate, committed in model/parameters
+model-jitter: noise
+	for corner in $(CORNERS); do \
+	    $(PYTHON) model/jitter.py build/signoff/noise_$$corner/spec/noise/$$corner/post.log --corner $$corner \
+	        --out model/parameters/$${corner}_jitter.txt || exit 1; \
+	done
+
+# model against the transistors, then its fine sweep with the counter at its defaults, at every corner,
+# without and with the phase jitter of the noise estimate
 sweep: extracted
 	mkdir -p build/sweep
 	for corner in $(CORNERS); do \
@@ -142,6 +150,10 @@ sweep: extracted
 	    $(PYTHON) model/sweep.py build/sweep/run_$$corner/spec/model/$$corner --out build/sweep/$$corner.csv \
 	        > build/sweep/$$corner.log || { cat build/sweep/$$corner.log; exit 1; }; \
 	    cat build/sweep/$$corner.log; \
+	    $(PYTHON) model/sweep.py build/sweep/run_$$corner/spec/model/$$corner --out build/sweep/$${corner}_jitter.csv \
+	        --jitter model/parameters/$${corner}_jitter.txt > build/sweep/$${corner}_jitter.log \
+	        || { cat build/sweep/$${corner}_jitter.log; exit 1; }; \
+	    cat build/sweep/$${corner}_jitter.log; \
 	done
 
 signoff: cosim extracted

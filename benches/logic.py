@@ -3,22 +3,34 @@ import re
 import subprocess
 import sys
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.measure import duty  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("benches/logic/wt_logic_tb.sv", "model/wt_oscillator.sv", "rtl/wt_convert.sv")
+LOGIC = ("model/wt_oscillator.sv", "rtl/wt_readout_pkg.sv", "rtl/wt_ratio.sv", "rtl/wt_convert.sv",
+         "rtl/wt_thermal.sv", "rtl/wt_digital.sv")
 PARAMETERS = ROOT / "model/parameters/tt.txt"
-CASES = 45
-RUN_SECONDS = 600
+JITTER = ROOT / "model/parameters/tt_jitter.txt"
+READOUT = ROOT / "benches/readout.txt"
+RUN_SECONDS = 900
+
+# Each testbench with its case count
+# The counter's testbench runs the model without jitter, because it judges every mu against the
+# model's duty cycle within one clock cycle a period. The flags' testbench runs it with the noise
+# estimate's jitter.
+TESTBENCHES = {
+    "wt_logic_tb": 45,
+    "wt_flags_tb": 17,
+}
 
 CASE = re.compile(r"case (\w+): (pass|FAIL), (\d+) failures, (\d+) checked, (\d+) dropped")
 SUMMARY = re.compile(r"summary: (\d+) cases, (\d+) failures, (\d+) reset unknowns in (\d+) clock edges")
 
 
-def read_log(text, expected=CASES):
+def read_log(text, expected=TESTBENCHES["wt_logic_tb"]):
     """Case count, failures and reset unknowns of a whole testbench log"""
     failures = {}
     for line in text.splitlines():
@@ -54,12 +66,13 @@ def read_log(text, expected=CASES):
     return {"cases": cases, "failures": total, "reset_unknowns": unknowns}
 
 
-def compile_testbench(folder):
-    """The testbench, counter and model in one vvp file"""
-    vvp = folder / "wt_logic_tb.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "wt_logic_tb", "-o", str(vvp),
-               *(str(ROOT / source) for source in SOURCES)]
-    print(f"compiling wt_logic_tb into {folder}", flush=True)
+def compile_testbench(folder, name):
+    """The testbench, the logic and the model in one vvp file"""
+    vvp = folder / f"{name}.vvp"
+    sources = [f"benches/logic/{name}.sv", *LOGIC]
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", name, "-o", str(vvp),
+               *(str(ROOT / source) for source in sources)]
+    print(f"compiling {name} into {folder}", flush=True)
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=120)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -70,10 +83,20 @@ def compile_testbench(folder):
     return vvp
 
 
-def run_testbench(folder, vvp):
-    """Run vvp, echoing its lines, and return its whole log"""
-    command = ["vvp", "-N", str(vvp), f"+wt_parameters={PARAMETERS}"]
-    print(f"running wt_logic_tb on {PARAMETERS}", flush=True)
+def plusargs(name):
+    """The model's files, and for the flags the readout line and the jitter"""
+    arguments = [f"+wt_parameters={PARAMETERS}"]
+    if name == "wt_flags_tb":
+        slope, intercept = duty.load_readout(READOUT)
+        arguments += [f"+wt_jitter={JITTER}", "+wt_seed=7", f"+readout_slope={slope!r}",
+                      f"+readout_intercept={intercept!r}"]
+    return arguments
+
+
+def run_testbench(folder, vvp, name):
+    """Run vvp, echoing its lines with the testbench's name, and return its whole log"""
+    command = ["vvp", "-N", str(vvp), *plusargs(name)]
+    print(f"running {name} on {PARAMETERS}", flush=True)
     try:
         process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as error:
@@ -92,12 +115,12 @@ def run_testbench(folder, vvp):
     try:
         for line in process.stdout:
             lines.append(line)
-            print(line, end="", flush=True)
+            print(f"{name}: {line}", end="", flush=True)
         status = process.wait()
     finally:
         timer.cancel()
     log = "".join(lines)
-    (folder / "wt_logic_tb.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if overstayed.is_set():
         raise duty.MeasureError(f"vvp stopped after {RUN_SECONDS} s")
     if status != 0:
@@ -111,9 +134,22 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     if not PARAMETERS.is_file():
         raise duty.MeasureError(f"{PARAMETERS} is missing: make model-parameters writes it")
+    if not JITTER.is_file():
+        raise duty.MeasureError(f"{JITTER} is missing: make model-jitter writes it")
 
-    result = read_log(run_testbench(folder, compile_testbench(folder)))
-    for name, value in result.items():
+    # Both testbenches at once, each judged on its own log
+    with ThreadPoolExecutor(max_workers=len(TESTBENCHES)) as pool:
+        runs = {name: pool.submit(lambda n: run_testbench(folder, compile_testbench(folder, n), n), name)
+                for name in TESTBENCHES}
+        logs = {name: run.result() for name, run in runs.items()}
+    totals = {"cases": 0, "failures": 0, "reset_unknowns": 0}
+    for name, expected in TESTBENCHES.items():
+        result = read_log(logs[name], expected)
+        print(f"{name}: {result['cases']} cases, {result['failures']} failures, "
+              f"{result['reset_unknowns']} reset unknowns")
+        for key in totals:
+            totals[key] += result[key]
+    for name, value in totals.items():
         print(f"{name} = {value}")
     return 0
 

@@ -188,21 +188,30 @@ def compile_model(folder, clock_mhz, periods=64):
     return target
 
 
-def run_model(folder, vvp, parameters, temperatures, settle=0, name="model"):
-    """Counter readings of the model, {temperature: (mu, duty, period, seconds)}"""
+def run_model(folder, vvp, parameters, temperatures, settle=0, name="model", extra=(), repeated=False):
+    """Counter readings of the model, {temperature: (mu, duty, period, seconds)}
+
+    extra holds more plusargs, such as the jitter file and its seed. With repeated, a
+    temperature may come more than once and the readings are a list in their order.
+    """
     folder = Path(folder)
     listing = folder / f"{name}_temperatures.txt"
     listing.write_text("".join(f"{t:.4f}\n" for t in temperatures))
     started = time.monotonic()
     done = subprocess.run(["vvp", "-n", str(vvp), f"+wt_parameters={parameters}", f"+wt_temperatures={listing}",
-                           f"+wt_settle={settle}"], capture_output=True, text=True)
+                           f"+wt_settle={settle}", *extra], capture_output=True, text=True)
     elapsed = time.monotonic() - started
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    points = model_timing.read_points(log)
-    if done.returncode != 0 or len(points) != len(temperatures):
-        raise oscillator.BenchError(f"the model run gave {len(points)} of {len(temperatures)} points "
+    listed = model_timing.read_point_list(log)
+    if done.returncode != 0 or len(listed) != len(temperatures):
+        raise oscillator.BenchError(f"the model run gave {len(listed)} of {len(temperatures)} points "
                                     f"(exit {done.returncode}); see {name}.log")
+    if repeated:
+        return listed, elapsed
+    points = dict(listed)
+    if len(points) != len(temperatures):
+        raise oscillator.BenchError(f"the model run repeats a temperature; see {name}.log")
     return points, elapsed
 
 

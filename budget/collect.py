@@ -87,6 +87,12 @@ def trim_figures(corner, folders):
             result.update(mismatch_samples=len(samples), mismatch_mean_c=float(np.mean(ends[wider])),
                           mismatch_sigma_c=sigma[wider], mismatch_3sigma_c=3 * sigma[wider],
                           mismatch_worst_c=float(max((abs(v) for found in ends.values() for v in found))))
+
+            # Two-point figures, from runs of a trim bench that prints them
+            two_point = [figures(log).get("two_point_m40_c") for log in samples]
+            if all(value is not None for value in two_point):
+                result.update(two_point_sigma_c=float(np.std(two_point, ddof=1)) if len(two_point) > 1 else 0.0,
+                              two_point_worst_c=float(max(abs(value) for value in two_point)))
     return result
 
 

@@ -14,6 +14,9 @@ KELVIN = 273.15
 NOMINAL = 27.0
 ENDS = (-40.0, 125.0)
 LIMIT = 3.0
+TWO_POINT = (27.0, 125.0)
+TWO_POINT_LIMIT = 0.5
+TRIM_QUANTIZATION = 0.05   # K, each trim reading after averaging
 
 
 @dataclass(frozen=True)
@@ -156,6 +159,36 @@ def trimmed_error(sensor, shift, slope, intercept, at=ENDS):
     return [reading(t) - offset - t for t in at]
 
 
+def ideal_ratio(celsius, slope, intercept):
+    """X = t_PTAT / t_VBE that the readout line gives at one temperature"""
+    return slope / (celsius - intercept) - 1
+
+
+def two_point_trims(x_low, x_high, slope, intercept, at=TWO_POINT):
+    """x_gain and x_offset that put the measured X of both trim points on the readout line"""
+    ideal_low, ideal_high = (ideal_ratio(t, slope, intercept) for t in at)
+    gain = (ideal_high - ideal_low) / (x_high - x_low)
+    return gain - 1, ideal_low - gain * x_low
+
+
+def two_point_error(sensor, shift, slope, intercept, at=(ENDS[0],), trim_error=(0.0, 0.0)):
+    """Reading error after the ratio-domain trims at 27 and 125 C
+
+    trim_error adds a reading error, in K, to each of the two trim readings, for the weight
+    that their quantization carries to the other temperatures.
+    """
+    def ratio(t, error=0.0):
+        mu = sensor.point(t, shift) + error / slope
+        return 1 / mu - 1
+
+    x_gain, x_offset = two_point_trims(*(ratio(t, e) for t, e in zip(TWO_POINT, trim_error)), slope, intercept)
+    readings = []
+    for t in at:
+        trimmed = 1 / (1 + x_offset + (1 + x_gain) * ratio(t))
+        readings.append(slope * trimmed + intercept - t)
+    return readings
+
+
 def curvature_alpha(npn, passives, design=Design()):
     """alpha at which d2mu/dT2 vanishes at 27 C"""
     def second(alpha):
@@ -253,7 +286,51 @@ def corner_budget(npn, passives, mos, design, corner, slope, intercept, referenc
     random_total = math.sqrt(sum(value ** 2 for value in random.values()))
     total = abs(process) + sum(abs(value) for value in systematic.values()) + random_total
     return {"random": random, "random_total": random_total, "process": process, "systematic": systematic,
-            "total": total, "shortest_period": shortest, "design": design}
+            "total": total, "shortest_period": shortest, "design": design,
+            "two_point": two_point_budget(sensor, sigma, corner_shift, design, slope, intercept, reference, shortest)}
+
+
+def two_point_budget(sensor, sigma, corner_shift, design, slope, intercept, reference, shortest):
+    """Every term at -40 C after the ratio-domain trims at 27 and 125 C, in K
+
+    Each term is the change from the nominal sensor with the typical dead time, as in the
+    offset budget.
+    """
+    at = (ENDS[0],)
+
+    def error(shift, trim_error=(0.0, 0.0)):
+        shift = replace(shift, dead=shift.dead or reference.dead, skew=shift.skew or reference.skew)
+        return two_point_error(sensor, shift, slope, intercept, at, trim_error)[0] - baseline
+
+    baseline = 0.0
+    baseline = error(Shift())
+    random = {
+        "npn13G2 IS mismatch, 2 x 16 units": error(Shift(is_a=-3 * sigma["group"] / math.sqrt(2),
+                                                         is_b=3 * sigma["group"] / math.sqrt(2))),
+        "op-amp 1 offset": error(Shift(offset1=3 * sigma["offset1"])),
+        "op-amp 2 offset": error(Shift(offset2=3 * sigma["offset2"])),
+        "mirror, steering and R2/R1 ratios": error(Shift(gain=3 * sigma["ratio"])),
+    }
+    # Each trim reading's quantization, after averaging, at its worst sign
+    low = error(Shift(), (TRIM_QUANTIZATION, 0.0))
+    high = error(Shift(), (0.0, TRIM_QUANTIZATION))
+    systematic = {
+        "dead time per half, change from typical": error(Shift(dead=design.dead_s)),
+        "curvature left after the two trims": baseline,
+        "finite beta": error(Shift(beta=True)),
+        "series resistance": error(Shift(series=True)),
+        "hot collector leakage": error(Shift(leakage=True)),
+    }
+    counter = {
+        f"trim readings, each within {TRIM_QUANTIZATION} K": abs(low) + abs(high),
+        f"the reading itself, locked at {design.clock_hz / 1e6:.0f} MHz": abs(slope) / (design.clock_hz * shortest),
+    }
+    random_total = math.sqrt(sum(value ** 2 for value in random.values()))
+    process = error(corner_shift)
+    edge_total = abs(process) + sum(abs(value) for value in systematic.values()) + random_total
+    return {"random": random, "random_total": random_total, "process": process, "systematic": systematic,
+            "counter": counter, "edge_total": edge_total, "total": edge_total + sum(counter.values()),
+            "trim_weights": (low / TRIM_QUANTIZATION, high / TRIM_QUANTIZATION)}
 
 
 def budget(npn=None, passives=None, mos=None, design=Design(), measured=None):
@@ -309,6 +386,30 @@ def main(argv=None):
     print(row("  budget", [number(corners[c]["total"]) for c in names]))
     print(row("  run: worst mismatch sample", [number(transistor(c, "mismatch_worst_c")) for c in names]))
     print(row("  verdict against 3 C", ["within" if corners[c]["total"] <= LIMIT else "OVER" for c in names]))
+
+    # Two-point mode
+    two = {c: corners[c]["two_point"] for c in names}
+    print()
+    print(f"error at -40 C after the ratio-domain trims at 27 and 125 C, in K")
+    print(row("", ["tt", "ss_cold", "ff_hot", "ss x-res", "ff x-res"]))
+    print("random, 3 sigma")
+    for name in two["tt"]["random"]:
+        print(row("  " + name, [number(abs(two[c]["random"][name])) for c in names]))
+    print(row("  random total, root sum of squares", [number(two[c]["random_total"]) for c in names]))
+    print(row("  run: worst two-point sample", [number(transistor(c, "two_point_worst_c")) for c in names]))
+    print("process")
+    print(row("  hbt and res corner", [number(abs(two[c]["process"])) for c in names]))
+    print("systematic")
+    for name in two["tt"]["systematic"]:
+        print(row("  " + name, [number(abs(two[c]["systematic"][name])) for c in names]))
+    print(row("  total from DOUT edge times", [number(two[c]["edge_total"]) for c in names]))
+    print(row(f"  verdict against {TWO_POINT_LIMIT} C", ["within" if two[c]["edge_total"] <= TWO_POINT_LIMIT else "OVER" for c in names]))
+    print("counter")
+    for name in two["tt"]["counter"]:
+        print(row("  " + name, [number(two[c]["counter"][name]) for c in names]))
+    weights = two["tt"]["trim_weights"]
+    print(f"  a trim reading's error moves the -40 C reading by {weights[0]:+.2f} (27 C) and {weights[1]:+.2f} (125 C) times itself at tt")
+    print(row("  total with the counter's bounds", [number(two[c]["total"]) for c in names]))
     return 0
 
 

@@ -16,6 +16,8 @@ from benches import model as model_bench  # noqa: E402
 from benches.measure import duty  # noqa: E402
 
 TRANSISTOR_SECONDS = re.compile(r"transistor_seconds_\w+\s*=\s*([0-9.]+)")
+TRIM_POINTS = (27.0, 125.0)
+TRIM_LSB = 2.0 ** -16
 
 
 def temperatures(first, last, step):
@@ -23,13 +25,19 @@ def temperatures(first, last, step):
     return np.round(first + step * np.arange(count), 6)
 
 
-def run_chunks(folder, vvp, parameters, points, workers):
+def jitter_arguments(jitter, seed):
+    """Plusargs for the model's jitter, none without a jitter file"""
+    return () if jitter is None else (f"+wt_jitter={jitter}", f"+wt_seed={seed}")
+
+
+def run_chunks(folder, vvp, parameters, points, workers, jitter=None):
     """Counter readings over the points, split across workers, and the model's seconds in all"""
     chunks = [chunk for chunk in np.array_split(points, workers) if len(chunk)]
 
     def one(index):
         started = time.monotonic()
-        found, _ = model_bench.run_model(folder, vvp, parameters, list(chunks[index]), name=f"sweep_{index}")
+        found, _ = model_bench.run_model(folder, vvp, parameters, list(chunks[index]), name=f"sweep_{index}",
+                                         extra=jitter_arguments(jitter, 1 + index))
         return found, time.monotonic() - started
 
     results = {}
@@ -43,6 +51,46 @@ def run_chunks(folder, vvp, parameters, points, workers):
     return results, seconds
 
 
+def trim_readings(folder, vvp, parameters, conversions, jitter=None):
+    """Mean counter mu at each trim point over the given number of conversions
+
+    The conversion that follows the start of each run is dropped, because its first half ran
+    before the temperature was set.
+    """
+    means = {}
+    for index, temperature in enumerate(TRIM_POINTS):
+        listed, _ = model_bench.run_model(folder, vvp, parameters, [temperature] * (conversions + 1),
+                                          name=f"trim_{index}", extra=jitter_arguments(jitter, 101 + index),
+                                          repeated=True)
+        codes = [point["mu"] for _, point in listed[1:]]
+        means[temperature] = float(np.mean(codes)) / 65536
+        print(f"trim reading at {temperature:g} C: mean mu {means[temperature]:.6f} over {len(codes)} conversions, "
+              f"codes {min(codes)} to {max(codes)}", flush=True)
+    return means
+
+
+def ratio_trims(trim_mu, slope, intercept):
+    """x_gain and x_offset, rounded to their LSB, from the two trim readings"""
+    ratio = {t: 1 / trim_mu[t] - 1 for t in TRIM_POINTS}
+    ideal = {t: slope / (t - intercept) - 1 for t in TRIM_POINTS}
+    low, high = TRIM_POINTS
+    gain = (ideal[high] - ideal[low]) / (ratio[high] - ratio[low])
+    x_gain = round((gain - 1) / TRIM_LSB)
+    x_offset = round((ideal[low] - gain * ratio[low]) / TRIM_LSB)
+    for name, value in (("x_gain", x_gain), ("x_offset", x_offset)):
+        if not -32768 <= value <= 32767:
+            raise duty.MeasureError(f"{name} = {value} LSB is outside the 16-bit range")
+    return x_gain, x_offset
+
+
+def ratio_trimmed(mu_code, x_gain, x_offset):
+    """Trimmed mu code from an untrimmed one, as the counter's arithmetic gives it within one LSB"""
+    if mu_code <= 0:
+        raise duty.MeasureError("a counter reading of zero has no ratio")
+    ratio = 65536.0 / mu_code - 1
+    return min(65535, int(65536.0 / ((1 + x_offset * TRIM_LSB) + (1 + x_gain * TRIM_LSB) * ratio)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the model bench's run folder, with parameters.txt and command.log")
@@ -51,7 +99,12 @@ def main(argv=None):
     parser.add_argument("--clock-mhz", type=int, default=200)
     parser.add_argument("--periods", type=int, default=64)
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jitter", help="the model's phase jitter file; none by default")
+    parser.add_argument("--trim-conversions", type=int, default=16,
+                        help="conversions averaged at each trim point of the two-point mode")
     args = parser.parse_args(argv)
+    if args.jitter is not None and not Path(args.jitter).is_file():
+        raise duty.MeasureError(f"{args.jitter} is missing: make model-jitter writes it")
 
     run = Path(args.run)
     parameters = run / "parameters.txt"
@@ -70,16 +123,23 @@ def main(argv=None):
     if 27.0 not in points:
         raise duty.MeasureError("the sweep must hold 27 C, the trim point")
     print(f"sweeping {len(points)} points with {args.workers} workers, counter at {args.clock_mhz} MHz "
-          f"over {args.periods} periods", flush=True)
-    results, seconds = run_chunks(folder, vvp, parameters, points, args.workers)
+          f"over {args.periods} periods, " + (f"jitter from {args.jitter}" if args.jitter else "no jitter"), flush=True)
+    results, seconds = run_chunks(folder, vvp, parameters, points, args.workers, args.jitter)
+
+    # Trim in the ratio domain at 27 and 125 C, each reading averaged
+    trim_mu = trim_readings(folder, vvp, parameters, args.trim_conversions, args.jitter)
+    x_gain, x_offset = ratio_trims(trim_mu, slope, intercept)
+    two_point = np.array([duty.reading(ratio_trimmed(results[t]["mu"], x_gain, x_offset) / 65536, slope, intercept) - t
+                          for t in points])
 
     # Trim at 27 C, as the host does
     untrimmed = np.array([duty.reading(results[t]["mu"] / 65536, slope, intercept) - t for t in points])
     trimmed = untrimmed - untrimmed[np.flatnonzero(points == 27.0)[0]]
     period = np.array([results[t]["period"] for t in points])
     quantisation = np.array([slope * (results[t]["mu"] / 65536 - results[t]["duty"]) for t in points])
-    lines = ["temperature_c,untrimmed_c,trimmed_c,period_us"]
-    lines += [f"{t:.2f},{u:.5f},{r:.5f},{p * 1e6:.5f}" for t, u, r, p in zip(points, untrimmed, trimmed, period)]
+    lines = ["temperature_c,untrimmed_c,trimmed_c,two_point_c,period_us"]
+    lines += [f"{t:.2f},{u:.5f},{r:.5f},{w:.5f},{p * 1e6:.5f}"
+              for t, u, r, w, p in zip(points, untrimmed, trimmed, two_point, period)]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
 
@@ -88,6 +148,10 @@ def main(argv=None):
     print(f"points = {len(points)}")
     print(f"trimmed_worst_c = {trimmed[worst]:.4f} at {points[worst]:.1f} C")
     print(f"untrimmed_worst_c = {untrimmed[np.argmax(np.abs(untrimmed))]:.4f}")
+    best = np.argmax(np.abs(two_point))
+    print(f"x_gain = {x_gain} LSB, x_offset = {x_offset} LSB, from {args.trim_conversions} conversions at each trim point")
+    print(f"two_point_worst_c = {two_point[best]:.4f} at {points[best]:.1f} C")
+    print(f"two_point_m40_c = {two_point[0]:.4f}")
     print(f"counter_minus_model_worst_c = {quantisation[locked]:.4f} at {points[locked]:.1f} C, "
           f"period {period[locked] * 1e6:.4f} us = {period[locked] * args.clock_mhz * 1e6:.3f} cycles")
     print(f"model_seconds_per_point = {seconds / len(points):.3f}")

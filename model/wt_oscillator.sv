@@ -32,6 +32,13 @@ module wt_oscillator (
     // Latest period, for testbenches
     real ptat_half_s, vbe_half_s, period_s, duty;
 
+    // Phase jitter, RMS, from +wt_jitter=FILE, drawn from the seed in +wt_seed=N
+    // Each phase takes its own draw, so the jitter is white from period to period. The noise
+    // estimate's flicker part is correlated over periods, which this leaves out.
+    real ptat_jitter_s = 0.0;
+    real vbe_jitter_s  = 0.0;
+    int  jitter_seed   = 1;
+
     // Steered currents against temperature
     int  current_rows;
     real current_temperature[ROWS];
@@ -106,7 +113,47 @@ module wt_oscillator (
 
         if (threshold_v <= 0.0 || current_rows < 2 || timing_rows < 2)
             $fatal(1, "wt_oscillator: %s lacks threshold_v, two current rows or two timing rows", path);
+
+        if ($value$plusargs("wt_jitter=%s", path))
+            load_jitter(path);
+        if (!$value$plusargs("wt_seed=%d", jitter_seed))
+            jitter_seed = 1;
     end
+
+    // Read the RMS jitter of each phase, both or neither
+    task automatic load_jitter(input string path);
+        string key, rest;
+        int    file, code;
+        bit    ptat_found, vbe_found;
+
+        ptat_found = 1'b0;
+        vbe_found  = 1'b0;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "wt_oscillator: cannot open %s", path);
+        while (!$feof(file)) begin
+            code = $fscanf(file, " %s", key);
+            if (code != 1)
+                break;
+            if (key == "jitter_ptat_s") begin
+                ptat_found = $fscanf(file, " %f", ptat_jitter_s) == 1;
+            end else if (key == "jitter_vbe_s") begin
+                vbe_found = $fscanf(file, " %f", vbe_jitter_s) == 1;
+            end else begin
+                code = $fgets(rest, file);
+            end
+        end
+        $fclose(file);
+        if (!ptat_found || !vbe_found || ptat_jitter_s < 0.0 || vbe_jitter_s < 0.0)
+            $fatal(1, "wt_oscillator: %s lacks a readable jitter_ptat_s and jitter_vbe_s", path);
+    endtask
+
+    // One Gaussian draw of the phase jitter, in seconds
+    function automatic real jitter_draw(input real rms_s);
+        if (rms_s == 0.0)
+            return 0.0;
+        return rms_s * $dist_normal(jitter_seed, 0, 1000000) * 1e-6;
+    endfunction
 
     // Interpolate a table linearly, extending its end segments
     function automatic real between(input real x, input real x0, input real x1, input real y0, input real y1);
@@ -166,7 +213,8 @@ module wt_oscillator (
 
         slope   = current / capacitance;
         delay   = comparator_delay(slope, sa, da, sb, db);
-        phase_s = reset + capacitance * threshold_v / current + delay;
+        phase_s = reset + capacitance * threshold_v / current + delay
+                  + jitter_draw(vbe_phase ? vbe_jitter_s : ptat_jitter_s);
     endtask
 
     // Phase length at a low supply

@@ -81,15 +81,20 @@ def measure(path, ptat_current, vbe_current, vdd, vddd):
     return row
 
 
-def read_points(log):
-    """{temperature: {mu, duty, period}} from the model run's point lines, failing on an error point"""
-    points = {}
+def read_point_list(log):
+    """[(temperature, {mu, duty, period})] in the order of the model run's point lines, failing on an error point"""
+    points = []
     for match in POINT.finditer(log):
         temperature = float(match.group(1))
         if match.group(2) == "error":
             raise duty.MeasureError(f"the counter flagged an error at {temperature} C")
         if match.group(3) is None:
             raise duty.MeasureError(f"unreadable point line at {temperature} C")
-        points[temperature] = {"mu": int(match.group(2)), "duty": float(match.group(3)),
-                               "period": float(match.group(4))}
+        points.append((temperature, {"mu": int(match.group(2)), "duty": float(match.group(3)),
+                                     "period": float(match.group(4))}))
     return points
+
+
+def read_points(log):
+    """{temperature: {mu, duty, period}} from the model run's point lines, failing on an error point"""
+    return dict(read_point_list(log))

@@ -166,3 +166,42 @@ def test_spread_fails_on_a_failed_run(tmp_path):
         spread.main([str(tmp_path)])
     with pytest.raises(SystemExit):
         spread.main([str(tmp_path / "none")])
+
+
+class LineSensor:
+    """mu from the readout line, with a gain and an offset applied to X"""
+    def __init__(self, slope, intercept, gain=0.0, offset=0.0):
+        self.slope, self.intercept, self.gain, self.offset = slope, intercept, gain, offset
+
+    def point(self, celsius, shift=None):
+        ideal = wb.ideal_ratio(celsius, self.slope, self.intercept)
+        return 1 / (1 + self.offset + (1 + self.gain) * ideal)
+
+
+def test_two_point_removes_a_gain_and_an_offset_of_x():
+    sensor = LineSensor(731.4, -278.1, gain=0.03, offset=-0.02)
+    errors = wb.two_point_error(sensor, None, 731.4, -278.1, at=(-40.0, 60.0, 150.0))
+    assert max(abs(value) for value in errors) < 1e-9
+
+
+def test_two_point_trims_undo_the_distortion():
+    sensor = LineSensor(731.4, -278.1, gain=0.03, offset=-0.02)
+    x_gain, x_offset = wb.two_point_trims(1 / sensor.point(27.0) - 1, 1 / sensor.point(125.0) - 1, 731.4, -278.1)
+    assert 1 + x_gain == pytest.approx(1 / 1.03, rel=1e-9)
+    assert x_offset == pytest.approx(0.02 / 1.03, rel=1e-9)
+
+
+def test_trim_reading_error_weights_at_minus_40():
+    # A low 27 C trim reading pulls -40 C the other way and about 1.3 times as far
+    sensor = LineSensor(731.4, -278.1)
+    low = wb.two_point_error(sensor, None, 731.4, -278.1, trim_error=(0.1, 0.0))[0]
+    high = wb.two_point_error(sensor, None, 731.4, -278.1, trim_error=(0.0, 0.1))[0]
+    assert -0.15 < low < -0.11
+    assert 0.02 < high < 0.06
+
+
+def test_two_point_offset_one_line_near_half_a_kelvin(parts):
+    result = wb.budget()
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        line = result["corners"][corner]["two_point"]["random"]["op-amp 1 offset"]
+        assert 0.3 < abs(line) < 0.7
