@@ -7,9 +7,12 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all layout-python brownout cosim rtl-test budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters sweep signoff clean
+.PHONY: all layout-python brownout cosim rtl-test readout-package budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters sweep signoff clean
 
 all: cosim
+
+# logic sources, the generated readout package first
+RTL := rtl/wt_readout_pkg.sv rtl/wt_convert.sv rtl/wt_thermal.sv rtl/wt_digital.sv
 
 # counter for d_cosim
 build/cosim/wt_convert_cosim.vvp: rtl/wt_convert_cosim.sv rtl/wt_convert.sv
@@ -18,8 +21,12 @@ build/cosim/wt_convert_cosim.vvp: rtl/wt_convert_cosim.sv rtl/wt_convert.sv
 
 cosim: build/cosim/wt_convert_cosim.vvp
 
-rtl-test:
+rtl-test: $(RTL)
 	tests/rtl/run_tb.sh build/rtl
+
+# temperature code constants from benches/readout.txt, into rtl/wt_readout_pkg.sv
+readout-package:
+	$(PYTHON) rtl/readout_package.py
 
 budget:
 	$(PYTHON) budget/wavetherm_budget.py
@@ -37,6 +44,7 @@ typical: cosim extracted
 
 readout: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) readout --corner tt
+	$(PYTHON) rtl/readout_package.py
 
 comparator: extracted
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) comparator --corner $$corner || exit 1; done
@@ -122,8 +130,8 @@ brownout: $(addprefix brownout-,$(BROWNOUT))
 brownout-%: extracted
 	$(SIGNOFF) sim benches/brownout/wavetherm_brownout.toml brownout --corner $* --samples 0 --out build/brownout/$*
 
-# counter through the stock OpenROAD flow, into build/flow
-flow:
+# sensor logic through the stock OpenROAD flow, into build/flow
+flow: $(RTL)
 	$(PYTHON) flow/run.py
 
 # model parameters of every corner, committed in model/parameters

@@ -1,29 +1,58 @@
 #!/usr/bin/env bash
-# Run the conversion counter testbench
+# Run the logic testbenches
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 build=${1:-build/rtl}
 mkdir -p "$build"
 
-echo "compiling wt_convert_tb into $build"
-iverilog -g2012 -Wall -Wno-timescale -s wt_convert_tb -o "$build/wt_convert_tb.vvp" \
-    "$root/tests/rtl/wt_convert_tb.sv" "$root/rtl/wt_convert.sv"
-
-# Take the readout slope for errors in C
+# Take the readout line for errors in C and the code's reference
 slope=$(sed -n 's/^slope *= *//p' "$root/benches/readout.txt")
-if [[ -z $slope ]]; then
-    echo "no slope in benches/readout.txt" >&2
+intercept=$(sed -n 's/^intercept *= *//p' "$root/benches/readout.txt")
+if [[ -z $slope || -z $intercept ]]; then
+    echo "no slope or intercept in benches/readout.txt" >&2
     exit 1
 fi
 
-echo "running wt_convert_tb"
-status=0
-vvp -N "$build/wt_convert_tb.vvp" "+readout_slope=$slope" | tee "$build/wt_convert_tb.log" || status=$?
+# Compile and run one testbench
+# Accept only a clean exit that ends on a summary with no failures.
+run_bench() {
+    local name=$1
+    shift
+    local sources=()
+    local arguments=()
+    for item in "$@"; do
+        if [[ $item == +* ]]; then
+            arguments+=("$item")
+        else
+            sources+=("$root/$item")
+        fi
+    done
 
-# Accept only a clean exit that ends on a summary with no failures
-summary=$(tail -n 1 "$build/wt_convert_tb.log")
-if [[ $status -ne 0 || ! $summary =~ ^[0-9]+\ passed,\ 0\ failed$ ]]; then
-    echo "wt_convert_tb failed (status $status)" >&2
+    echo "compiling $name into $build"
+    if ! iverilog -g2012 -Wall -Wno-timescale -s "$name" -o "$build/$name.vvp" "${sources[@]}"; then
+        echo "$name failed to compile" >&2
+        return 1
+    fi
+
+    echo "running $name"
+    local status=0
+    vvp -N "$build/$name.vvp" "${arguments[@]}" | tee "$build/$name.log" || status=$?
+    local summary
+    summary=$(tail -n 1 "$build/$name.log")
+    if [[ $status -ne 0 || ! $summary =~ ^[0-9]+\ passed,\ 0\ failed$ ]]; then
+        echo "$name failed (status $status)" >&2
+        return 1
+    fi
+}
+
+failures=0
+run_bench wt_convert_tb tests/rtl/wt_convert_tb.sv rtl/wt_convert.sv "+readout_slope=$slope" || failures=$((failures + 1))
+run_bench wt_thermal_tb rtl/wt_readout_pkg.sv tests/rtl/wt_thermal_tb.sv rtl/wt_thermal.sv \
+    "+readout_slope=$slope" "+readout_intercept=$intercept" || failures=$((failures + 1))
+
+if [[ $failures -ne 0 ]]; then
+    echo "$failures of 2 testbenches failed" >&2
     exit 1
 fi
+echo "both testbenches passed"
