@@ -12,9 +12,9 @@ CORNERS := tt ss_cold ff_hot
 all: cosim
 
 # counter for d_cosim
-build/cosim/wt_convert_cosim.vvp: rtl/wt_convert_cosim.sv rtl/wt_convert.sv
+build/cosim/wt_convert_cosim.vvp: rtl/wt_convert_cosim.sv rtl/wt_convert.sv rtl/wt_ratio.sv
 	mkdir -p build/cosim
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -s wt_convert_cosim -o $@ rtl/wt_convert_cosim.sv rtl/wt_convert.sv
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s wt_convert_cosim -o $@ rtl/wt_convert_cosim.sv rtl/wt_convert.sv rtl/wt_ratio.sv
 
 cosim: build/cosim/wt_convert_cosim.vvp
 

@@ -11,7 +11,7 @@ from benches import oscillator  # noqa: E402
 from benches.measure import duty, replay  # noqa: E402
 
 ROOT = oscillator.ROOT
-SOURCES = ("benches/brownout/wt_replay_tb.sv", "rtl/wt_convert.sv")
+SOURCES = ("benches/brownout/wt_replay_tb.sv", "rtl/wt_convert.sv", "rtl/wt_ratio.sv")
 # A short conversion keeps the transistor run short, and a 1 GHz clock keeps its quantization
 # near 0.06 C at a locked 12.7 us period.
 PERIODS = 8

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.measure import duty  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("benches/logic/wt_logic_tb.sv", "model/wt_oscillator.sv", "rtl/wt_convert.sv")
+SOURCES = ("benches/logic/wt_logic_tb.sv", "model/wt_oscillator.sv", "rtl/wt_convert.sv", "rtl/wt_ratio.sv")
 PARAMETERS = ROOT / "model/parameters/tt.txt"
 CASES = 45
 RUN_SECONDS = 600

@@ -16,7 +16,7 @@ ENDS = (-40.0, 125.0)
 TIMING_TEMPERATURES = (-40.0, 0.0, 25.0, 60.0, 90.0, 125.0)
 AGREEMENT_CLOCK_MHZ = 1000
 SOURCES = [oscillator.ROOT / "model/wt_model_run.sv", oscillator.ROOT / "model/wt_oscillator.sv",
-           oscillator.ROOT / "rtl/wt_convert.sv"]
+           oscillator.ROOT / "rtl/wt_convert.sv", oscillator.ROOT / "rtl/wt_ratio.sv"]
 # Upper bound of the ramp capacitance, wire and junctions included, for the timing run's length
 CAPACITANCE_BOUND = 4.5e-12
 

@@ -5,7 +5,7 @@ FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 # Design
 export DESIGN_NAME = wt_convert
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/wt_convert.sv
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/wt_convert.sv $(FLOW_DIR)/../rtl/wt_ratio.sv
 export SDC_FILE = $(FLOW_DIR)/wt_convert.sdc
 export SYNTH_HDL_FRONTEND = slang
 

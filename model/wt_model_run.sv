@@ -19,7 +19,8 @@ module wt_model_run #(
     wt_oscillator oscillator (.enable(enable), .dout(dout), .ready(ready));
 
     wt_convert #(.PERIODS(PERIODS), .CLOCK_MHZ(CLOCK_MHZ)) counter (
-        .clk(clk), .rst_n(rst_n), .dout(dout), .ready(ready), .mu(mu), .valid(valid), .error(error)
+        .clk(clk), .rst_n(rst_n), .dout(dout), .ready(ready), .x_gain(16'sd0), .x_offset(16'sd0), .mu(mu),
+        .valid(valid), .error(error), .boundary()
     );
 
     always #(CLOCK_HALF_NS) clk = ~clk;

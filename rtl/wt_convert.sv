@@ -4,13 +4,16 @@ module wt_convert #(
     parameter int PERIODS   = 64,
     parameter int CLOCK_MHZ = 200
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        dout,
-    input  logic        ready,
-    output logic [15:0] mu,
-    output logic        valid,
-    output logic        error
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               dout,
+    input  logic               ready,
+    input  logic signed [15:0] x_gain,
+    input  logic signed [15:0] x_offset,
+    output logic [15:0]        mu,
+    output logic               valid,
+    output logic               error,
+    output logic               boundary
 );
 
     // Phase and period bounds in clock cycles
@@ -31,7 +34,6 @@ module wt_convert #(
     localparam int PERIOD_WIDTH  = $clog2(PERIODS + 1);
     localparam int LENGTH_WIDTH  = $clog2(MAX_PERIOD_CYCLES + 2);
     localparam int QUIET_WIDTH   = $clog2(PHASE_LIMIT + 1);
-    localparam int QUOTIENT_BITS = 17;
 
     // Synchronise the reset release
     // rst_n still clears every flop at once, but the rest of the counter
@@ -178,13 +180,15 @@ module wt_convert #(
             discard <= 1'b0;
     end
 
-    // Hold finished counts until the divider is free
-    // A newer conversion overwrites an unread pair as a whole, so the divider
-    // never sees counts from two conversions.
+    // Hold finished counts until the arithmetic is free
+    // A newer conversion overwrites an unread pair as a whole, so the
+    // arithmetic never sees counts from two conversions.
     logic                   pending;
     logic [COUNT_WIDTH-1:0] held_high;
     logic [COUNT_WIDTH-1:0] held_total;
     logic                   divider_busy;
+    logic                   divider_done;
+    logic [15:0]            ratio;
 
     wire divider_start = pending && !divider_busy;
 
@@ -202,40 +206,24 @@ module wt_convert #(
         end
     end
 
-    // Divide by shift and subtract
-    // n_high <= n_total, so the quotient of (n_high << 16) / n_total has 17
-    // bits and the first step needs no shift.
-    logic [COUNT_WIDTH:0]     remainder;
-    logic [COUNT_WIDTH-1:0]   divisor;
-    logic [QUOTIENT_BITS-1:0] quotient;
-    logic [4:0]               divider_step;
+    // Trim and divide
+    // The trims are read only in the cycles after boundary, up to and
+    // including the cycle of valid. Their source must change them only on the
+    // clock edge that ends a boundary cycle, so each conversion uses one pair.
+    assign boundary = divider_start;
 
-    wire                       fits          = remainder >= {1'b0, divisor};
-    wire [COUNT_WIDTH:0]       reduced       = fits ? remainder - {1'b0, divisor} : remainder;
-    wire [QUOTIENT_BITS-1:0]   quotient_next = {quotient[QUOTIENT_BITS-2:0], fits};
-    wire                       divider_done  = divider_busy && divider_step == 5'(QUOTIENT_BITS - 1);
-
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            divider_busy <= 1'b0;
-            divider_step <= '0;
-            remainder    <= '0;
-            divisor      <= '0;
-            quotient     <= '0;
-        end else if (divider_start) begin
-            divider_busy <= 1'b1;
-            divider_step <= '0;
-            remainder    <= {1'b0, held_high};
-            divisor      <= held_total;
-            quotient     <= '0;
-        end else if (divider_busy) begin
-            remainder    <= reduced << 1;
-            quotient     <= quotient_next;
-            divider_step <= divider_step + 1'b1;
-            if (divider_done)
-                divider_busy <= 1'b0;
-        end
-    end
+    wt_ratio #(.WIDTH(COUNT_WIDTH)) arithmetic (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .start   (divider_start),
+        .n_high  (held_high),
+        .n_total (held_total),
+        .x_gain  (x_gain),
+        .x_offset(x_offset),
+        .busy    (divider_busy),
+        .done    (divider_done),
+        .ratio   (ratio)
+    );
 
     // Publish mu and flag errors
     // error clears with valid, and only if no fault came after the good
@@ -251,7 +239,7 @@ module wt_convert #(
         end else begin
             valid <= divider_done;
             if (divider_done)
-                mu <= quotient_next[QUOTIENT_BITS-1] ? 16'hFFFF : quotient_next[15:0];
+                mu <= ratio;
 
             if (fault)
                 fault_last <= 1'b1;

@@ -22,13 +22,16 @@ module wt_convert_cosim #(
         .PERIODS  (PERIODS),
         .CLOCK_MHZ(CLOCK_MHZ)
     ) core (
-        .clk  (in[0]),
-        .rst_n(in[1]),
-        .dout (in[2]),
-        .ready(in[3]),
-        .mu   (out[15:0]),
-        .valid(out[16]),
-        .error(out[17])
+        .clk     (in[0]),
+        .rst_n   (in[1]),
+        .dout    (in[2]),
+        .ready   (in[3]),
+        .x_gain  (16'sd0),
+        .x_offset(16'sd0),
+        .mu      (out[15:0]),
+        .valid   (out[16]),
+        .error   (out[17]),
+        .boundary()
     );
 
 endmodule

@@ -17,7 +17,8 @@ module wt_replay_tb #(
     logic        valid, error;
 
     wt_convert #(.PERIODS(PERIODS), .CLOCK_MHZ(CLOCK_MHZ)) counter (
-        .clk(clk), .rst_n(rst_n), .ready(ready), .dout(dout), .mu(mu), .valid(valid), .error(error)
+        .clk(clk), .rst_n(rst_n), .ready(ready), .dout(dout), .x_gain(16'sd0), .x_offset(16'sd0), .mu(mu),
+        .valid(valid), .error(error), .boundary()
     );
 
     always #(CLOCK_HALF_NS) clk = ~clk;

@@ -36,7 +36,8 @@ module wt_logic_tb;
     assign ready = model_ready;
 
     wt_convert #(.PERIODS(PERIODS), .CLOCK_MHZ(CLOCK_MHZ)) counter (
-        .clk(clk), .rst_n(rst_n), .dout(dout), .ready(ready), .mu(mu), .valid(valid), .error(error)
+        .clk(clk), .rst_n(rst_n), .dout(dout), .ready(ready), .x_gain(16'sd0), .x_offset(16'sd0), .mu(mu),
+        .valid(valid), .error(error), .boundary()
     );
 
     always #(CYCLE_NS / 2.0) clk = ~clk;

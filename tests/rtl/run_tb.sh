@@ -8,7 +8,7 @@ mkdir -p "$build"
 
 echo "compiling wt_convert_tb into $build"
 iverilog -g2012 -Wall -Wno-timescale -s wt_convert_tb -o "$build/wt_convert_tb.vvp" \
-    "$root/tests/rtl/wt_convert_tb.sv" "$root/rtl/wt_convert.sv"
+    "$root/tests/rtl/wt_convert_tb.sv" "$root/rtl/wt_convert.sv" "$root/rtl/wt_ratio.sv"
 
 # Take the readout slope for errors in C
 slope=$(sed -n 's/^slope *= *//p' "$root/benches/readout.txt")

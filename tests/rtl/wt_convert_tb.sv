@@ -2,25 +2,70 @@
 
 `timescale 1ns/1ps
 
+// Reference ratio with trims
+// Written in 64-bit integers with a plain division, apart from the RTL's
+// shift-and-subtract, from mu = 65536*n_high / ((1 + x_offset)*n_high +
+// (1 + x_gain)*n_low) with the trims' LSB of 2^-16.
+package ratio_reference;
+
+    localparam longint SCALE = 64'd4294967296;
+
+    function automatic longint expected_ratio(input longint high, input longint total,
+                                              input longint gain, input longint offset);
+        longint denominator;
+        longint quotient;
+        denominator = (65536 + offset) * high + (65536 + gain) * (total - high);
+        quotient    = high * SCALE / denominator;
+        return quotient > 65535 ? 65535 : quotient;
+    endfunction
+
+    // The same quotient before saturation
+    function automatic longint unsaturated_ratio(input longint high, input longint total,
+                                                 input longint gain, input longint offset);
+        return high * SCALE / ((65536 + offset) * high + (65536 + gain) * (total - high));
+    endfunction
+
+    // Plain ratio without trims
+    function automatic longint expected_mu(input longint high, input longint total);
+        longint value;
+        value = (high * 65536) / total;
+        return value > 65535 ? 65535 : value;
+    endfunction
+
+endpackage
+
+
 // Reference counts from the raw dout samples
 // The monitor samples dout at every rising clock edge, as the first
 // synchroniser flop does, and keeps the index and the running count of high
 // samples at each sampled rising edge. A valid mu must equal the one computed
 // from the PERIODS whole periods that end at the last rising edge the counter
-// can have seen (sampled at least four clock edges before valid is seen).
-// With conversions shorter than the divider, LOOKBACK > 1 also accepts the
-// windows that end at earlier rising edges.
-module convert_monitor #(
+// can have seen, sampled at least LATENCY clock edges before valid is seen.
+// With conversions shorter than the arithmetic, LOOKBACK > 1 also accepts
+// the windows that end at earlier rising edges.
+//
+// The trims used are those seen in the cycle after boundary. A change of the
+// trims on any later edge up to the cycle of valid breaks the contract of
+// wt_convert. The monitor counts it in violations and leaves that reading
+// unchecked, because the contract makes no promise for it. Every reading with
+// both trims at zero is also compared with floor(65536*n_high/n_total).
+module convert_monitor
+    import ratio_reference::*;
+#(
     parameter int PERIODS  = 4,
     parameter int LOOKBACK = 1,
-    parameter int DEPTH    = 256
+    parameter int DEPTH    = 256,
+    parameter int LATENCY  = 39
 ) (
-    input logic        clk,
-    input logic        rst_n,
-    input logic        dout,
-    input logic [15:0] mu,
-    input logic        valid,
-    input logic        error
+    input logic               clk,
+    input logic               rst_n,
+    input logic               dout,
+    input logic signed [15:0] x_gain,
+    input logic signed [15:0] x_offset,
+    input logic               boundary,
+    input logic [15:0]        mu,
+    input logic               valid,
+    input logic               error
 );
 
     longint rise_index [DEPTH];
@@ -37,6 +82,17 @@ module convert_monitor #(
     longint last_high;
     longint last_total;
     longint last_expected;
+    int     violations;
+    int     unchecked;
+    int     plain_checked;
+    int     plain_mismatches;
+    longint used_gain;
+    longint used_offset;
+    logic signed [15:0] gain_last;
+    logic signed [15:0] offset_last;
+    bit     after_boundary;
+    bit     running;
+    bit     broken;
 
     initial begin
         rises       = 0;
@@ -50,21 +106,27 @@ module convert_monitor #(
         last_high   = 0;
         last_total  = 0;
         last_expected = -1;
+        violations       = 0;
+        unchecked        = 0;
+        plain_checked    = 0;
+        plain_mismatches = 0;
+        used_gain        = 0;
+        used_offset      = 0;
+        gain_last        = 0;
+        offset_last      = 0;
+        after_boundary   = 1'b0;
+        running          = 1'b0;
+        broken           = 1'b0;
     end
 
-    function automatic longint expected_mu(longint high, longint total);
-        longint value;
-        value = (high * 65536) / total;
-        return value > 65535 ? 65535 : value;
-    endfunction
-
-    always @(posedge clk) begin
+    always @(posedge clk) begin : sample
         longint k;
         longint first;
         longint last;
         longint high;
         longint total;
         bit     matched;
+        bit     plain_matched;
 
         // Check outputs for unknown values once reset has been seen
         // Each output is tested alone, because Icarus 13 reports a
@@ -77,37 +139,77 @@ module convert_monitor #(
                 $display("  %m: unknown output at %0t", $time);
         end
 
+        // Check the trims' contract and take the pair of this conversion
+        if (reset_seen && running && !after_boundary && (x_gain !== gain_last || x_offset !== offset_last)) begin
+            violations = violations + 1;
+            broken     = 1'b1;
+            $display("  %m: trims changed at %0t, inside the arithmetic and not on the edge after boundary",
+                     $time);
+        end
+        if (after_boundary) begin
+            used_gain   = x_gain;
+            used_offset = x_offset;
+        end
+
         // Check every valid mu against the reference window
         if (reset_seen && valid === 1'b1) begin
             valid_count = valid_count + 1;
             k = rises - 1;
-            while (k >= 0 && rise_index[k % DEPTH] > index - 4)
+            while (k >= 0 && rise_index[k % DEPTH] > index - LATENCY)
                 k = k - 1;
             if (k < PERIODS) begin
                 mismatches = mismatches + 1;
                 $display("  %m: valid at %0t without %0d whole periods", $time, PERIODS);
             end else begin
-                matched = 1'b0;
+                matched       = 1'b0;
+                plain_matched = 1'b0;
                 for (longint back = LOOKBACK - 1; back >= 0; back--) begin
                     if (k - back >= PERIODS) begin
                         last  = k - back;
                         first = last - PERIODS;
                         total = rise_index[last % DEPTH] - rise_index[first % DEPTH];
                         high  = rise_ones[last % DEPTH] - rise_ones[first % DEPTH];
-                        if (mu === expected_mu(high, total))
+                        if (mu === expected_ratio(high, total, used_gain, used_offset))
                             matched = 1'b1;
+                        if (mu === expected_mu(high, total))
+                            plain_matched = 1'b1;
                     end
                 end
                 last_total    = total;
                 last_high     = high;
-                last_expected = expected_mu(high, total);
-                if (!matched) begin
+                last_expected = expected_ratio(high, total, used_gain, used_offset);
+                if (broken) begin
+                    unchecked = unchecked + 1;
+                    $display("  %m: mu %0d at %0t not checked, trims changed inside the arithmetic", mu, $time);
+                end else if (!matched) begin
                     mismatches = mismatches + 1;
-                    $display("  %m: mu %0d at %0t, expected %0d (n_high %0d, n_total %0d)",
-                             mu, $time, last_expected, last_high, last_total);
+                    $display("  %m: mu %0d at %0t, expected %0d (n_high %0d, n_total %0d, x_gain %0d, x_offset %0d)",
+                             mu, $time, last_expected, last_high, last_total, used_gain, used_offset);
+                end
+                if (!broken && used_gain == 0 && used_offset == 0) begin
+                    plain_checked = plain_checked + 1;
+                    if (!plain_matched) begin
+                        plain_mismatches = plain_mismatches + 1;
+                        mismatches       = mismatches + 1;
+                        $display("  %m: mu %0d at %0t with zero trims, floor(65536*n_high/n_total) is %0d",
+                                 mu, $time, expected_mu(high, total));
+                    end
                 end
             end
         end
+
+        // Follow the arithmetic from boundary to valid
+        if (rst_n !== 1'b1) begin
+            running = 1'b0;
+        end else if (boundary === 1'b1) begin
+            running = 1'b1;
+            broken  = 1'b0;
+        end else if (valid === 1'b1) begin
+            running = 1'b0;
+        end
+        after_boundary = boundary === 1'b1;
+        gain_last      = x_gain;
+        offset_last    = x_offset;
 
         // Record the sample
         if (dout === 1'b1 && previous === 1'b0) begin
@@ -124,7 +226,83 @@ module convert_monitor #(
 endmodule
 
 
+// wt_ratio on a clock of its own
+// The harness toggles its clock in 1 ps steps, so that thousands of
+// conversions take little simulated time while the counters on clk idle.
+module ratio_harness #(
+    parameter int WIDTH = 19
+);
+
+    logic               clk = 1'b0;
+    logic               reset_n = 1'b1;
+    logic               start = 1'b0;
+    logic [WIDTH-1:0]   n_high = '0;
+    logic [WIDTH-1:0]   n_total = '0;
+    logic signed [15:0] x_gain = '0;
+    logic signed [15:0] x_offset = '0;
+    logic               busy;
+    logic               done;
+    logic [15:0]        ratio;
+
+    wt_ratio #(.WIDTH(WIDTH)) arithmetic (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .start   (start),
+        .n_high  (n_high),
+        .n_total (n_total),
+        .x_gain  (x_gain),
+        .x_offset(x_offset),
+        .busy    (busy),
+        .done    (done),
+        .ratio   (ratio)
+    );
+
+    initial begin
+        #0.001 reset_n = 1'b0;
+        #0.001 reset_n = 1'b1;
+    end
+
+    task automatic tick;
+        #0.001 clk = 1'b1;
+        #0.001 clk = 1'b0;
+    endtask
+
+    // Run one conversion
+    // The trims are inverted in the start cycle and the counts after it, so
+    // a read of either outside its window gives a wrong ratio. result is -1
+    // without done and -2 for an unknown ratio, and cycles counts from the
+    // start cycle to done.
+    task automatic convert(input longint high, input longint total, input longint gain,
+                           input longint offset, output longint result, output int cycles);
+        n_high   = WIDTH'(high);
+        n_total  = WIDTH'(total);
+        x_gain   = ~16'(gain);
+        x_offset = ~16'(offset);
+        start    = 1'b1;
+        tick();
+        start    = 1'b0;
+        n_high   = ~n_high;
+        n_total  = ~n_total;
+        x_gain   = 16'(gain);
+        x_offset = 16'(offset);
+        result   = -1;
+        cycles   = 0;
+        while (result == -1 && cycles < 100) begin
+            cycles = cycles + 1;
+            if (done === 1'b1)
+                result = $isunknown(ratio) ? -2 : longint'(ratio);
+            tick();
+        end
+        if (busy !== 1'b0)
+            result = -1;
+    endtask
+
+endmodule
+
+
 module wt_convert_tb;
+
+    import ratio_reference::*;
 
     localparam realtime CLOCK_PERIOD = 5.0;
 
@@ -151,6 +329,18 @@ module wt_convert_tb;
     localparam int SMALL_LIMIT  = (2 * SMALL_PERIODS + 3) * SMALL_MAX + 100;
     localparam int BOUNDS_LIMIT = (2 * BOUNDS_PERIODS + 3) * BOUNDS_MAX + 100;
 
+    // Largest counts the counter can publish, PERIODS periods of 22 us
+    // The default counter runs 64 periods at 200 MHz, the convert bench's
+    // two at 500 MHz.
+    localparam int DEFAULT_MAX_TOTAL = 64 * 200 * 22;
+    localparam int COSIM_MAX_TOTAL   = 2 * 500 * 22;
+    localparam int DEFAULT_WIDTH     = $clog2(DEFAULT_MAX_TOTAL + 1);
+    localparam int COSIM_WIDTH       = $clog2(COSIM_MAX_TOTAL + 1);
+
+    // Cycles from the start of the arithmetic to its done, 18 of multiply
+    // and 17 of division
+    localparam int RATIO_CYCLES = 35;
+
     logic clk = 1'b0;
     logic dout = 1'b0;
     logic ready = 1'b1;
@@ -158,6 +348,7 @@ module wt_convert_tb;
     logic rst_full = 1'b1;
     logic rst_fast = 1'b1;
     logic rst_bounds = 1'b1;
+    logic rst_trim = 1'b1;
 
     logic [15:0] mu_small, mu_full, mu_fast, mu_bounds;
     logic        valid_small, valid_full, valid_fast, valid_bounds;
@@ -172,91 +363,172 @@ module wt_convert_tb;
         rst_full  = 1'b0;
         rst_fast  = 1'b0;
         rst_bounds = 1'b0;
+        rst_trim  = 1'b0;
     end
 
     wt_convert #(
         .PERIODS  (SMALL_PERIODS),
         .CLOCK_MHZ(SMALL_CLOCK_MHZ)
     ) dut (
-        .clk  (clk),
-        .rst_n(rst_small),
-        .dout (dout),
-        .ready(ready),
-        .mu   (mu_small),
-        .valid(valid_small),
-        .error(error_small)
+        .clk     (clk),
+        .rst_n   (rst_small),
+        .dout    (dout),
+        .ready   (ready),
+        .x_gain  (16'sd0),
+        .x_offset(16'sd0),
+        .mu      (mu_small),
+        .valid   (valid_small),
+        .error   (error_small),
+        .boundary()
     );
 
     convert_monitor #(.PERIODS(SMALL_PERIODS)) check_small (
-        .clk  (clk),
-        .rst_n(rst_small),
-        .dout (dout),
-        .mu   (mu_small),
-        .valid(valid_small),
-        .error(error_small)
+        .clk     (clk),
+        .rst_n   (rst_small),
+        .dout    (dout),
+        .x_gain  (16'sd0),
+        .x_offset(16'sd0),
+        .boundary(1'b0),
+        .mu      (mu_small),
+        .valid   (valid_small),
+        .error   (error_small)
     );
 
     wt_convert dut_full (
-        .clk  (clk),
-        .rst_n(rst_full),
-        .dout (dout),
-        .ready(ready),
-        .mu   (mu_full),
-        .valid(valid_full),
-        .error(error_full)
+        .clk     (clk),
+        .rst_n   (rst_full),
+        .dout    (dout),
+        .ready   (ready),
+        .x_gain  (16'sd0),
+        .x_offset(16'sd0),
+        .mu      (mu_full),
+        .valid   (valid_full),
+        .error   (error_full),
+        .boundary()
     );
 
     convert_monitor #(.PERIODS(FULL_PERIODS)) check_full (
-        .clk  (clk),
-        .rst_n(rst_full),
-        .dout (dout),
-        .mu   (mu_full),
-        .valid(valid_full),
-        .error(error_full)
+        .clk     (clk),
+        .rst_n   (rst_full),
+        .dout    (dout),
+        .x_gain  (16'sd0),
+        .x_offset(16'sd0),
+        .boundary(1'b0),
+        .mu      (mu_full),
+        .valid   (valid_full),
+        .error   (error_full)
     );
 
-    // Conversions shorter than the divider
+    // Conversions shorter than the arithmetic
     wt_convert #(
         .PERIODS  (2),
         .CLOCK_MHZ(FAST_CLOCK_MHZ)
     ) dut_fast (
-        .clk  (clk),
-        .rst_n(rst_fast),
-        .dout (dout),
-        .ready(ready),
-        .mu   (mu_fast),
-        .valid(valid_fast),
-        .error(error_fast)
+        .clk     (clk),
+        .rst_n   (rst_fast),
+        .dout    (dout),
+        .ready   (ready),
+        .x_gain  (16'sd0),
+        .x_offset(16'sd0),
+        .mu      (mu_fast),
+        .valid   (valid_fast),
+        .error   (error_fast),
+        .boundary()
     );
 
     convert_monitor #(.PERIODS(2), .LOOKBACK(8)) check_fast (
-        .clk  (clk),
-        .rst_n(rst_fast),
-        .dout (dout),
-        .mu   (mu_fast),
-        .valid(valid_fast),
-        .error(error_fast)
+        .clk     (clk),
+        .rst_n   (rst_fast),
+        .dout    (dout),
+        .x_gain  (16'sd0),
+        .x_offset(16'sd0),
+        .boundary(1'b0),
+        .mu      (mu_fast),
+        .valid   (valid_fast),
+        .error   (error_fast)
     );
 
     // Default clock with short conversions, for the exact bounds
     wt_convert #(.PERIODS(BOUNDS_PERIODS)) dut_bounds (
-        .clk  (clk),
-        .rst_n(rst_bounds),
-        .dout (dout),
-        .ready(ready),
-        .mu   (mu_bounds),
-        .valid(valid_bounds),
-        .error(error_bounds)
+        .clk     (clk),
+        .rst_n   (rst_bounds),
+        .dout    (dout),
+        .ready   (ready),
+        .x_gain  (16'sd0),
+        .x_offset(16'sd0),
+        .mu      (mu_bounds),
+        .valid   (valid_bounds),
+        .error   (error_bounds),
+        .boundary()
     );
 
     convert_monitor #(.PERIODS(BOUNDS_PERIODS)) check_bounds (
-        .clk  (clk),
-        .rst_n(rst_bounds),
-        .dout (dout),
-        .mu   (mu_bounds),
-        .valid(valid_bounds),
-        .error(error_bounds)
+        .clk     (clk),
+        .rst_n   (rst_bounds),
+        .dout    (dout),
+        .x_gain  (16'sd0),
+        .x_offset(16'sd0),
+        .boundary(1'b0),
+        .mu      (mu_bounds),
+        .valid   (valid_bounds),
+        .error   (error_bounds)
     );
+
+    // Small counter with trims and its source
+    // The source loads the next pair on the clock edge that ends a boundary
+    // cycle, which keeps the contract. A trim_delay of n cycles moves the
+    // load n edges later, into the arithmetic, for the case that breaks it.
+    logic signed [15:0] trim_gain = '0;
+    logic signed [15:0] trim_offset = '0;
+    logic signed [15:0] next_gain = '0;
+    logic signed [15:0] next_offset = '0;
+    bit                 trim_armed = 1'b0;
+    int                 trim_delay = 0;
+    int                 trim_loads = 0;
+    logic [15:0]        mu_trim;
+    logic               valid_trim, error_trim, boundary_trim;
+
+    wt_convert #(
+        .PERIODS  (SMALL_PERIODS),
+        .CLOCK_MHZ(SMALL_CLOCK_MHZ)
+    ) dut_trim (
+        .clk     (clk),
+        .rst_n   (rst_trim),
+        .dout    (dout),
+        .ready   (ready),
+        .x_gain  (trim_gain),
+        .x_offset(trim_offset),
+        .mu      (mu_trim),
+        .valid   (valid_trim),
+        .error   (error_trim),
+        .boundary(boundary_trim)
+    );
+
+    convert_monitor #(.PERIODS(SMALL_PERIODS)) check_trim (
+        .clk     (clk),
+        .rst_n   (rst_trim),
+        .dout    (dout),
+        .x_gain  (trim_gain),
+        .x_offset(trim_offset),
+        .boundary(boundary_trim),
+        .mu      (mu_trim),
+        .valid   (valid_trim),
+        .error   (error_trim)
+    );
+
+    always @(posedge clk)
+        if (trim_armed && boundary_trim === 1'b1) begin
+            trim_armed = 1'b0;
+            repeat (trim_delay) @(posedge clk);
+            #1.0;
+            trim_gain   = next_gain;
+            trim_offset = next_offset;
+            trim_loads  = trim_loads + 1;
+        end
+
+    // Arithmetic alone at the default and the convert bench's widths
+    ratio_harness #(.WIDTH(DEFAULT_WIDTH)) ratio_default ();
+    ratio_harness #(.WIDTH(COSIM_WIDTH)) ratio_cosim ();
 
     // Bank of default counters at several phases
     // Every counter sees the same wave, each started at its own delay after a
@@ -288,13 +560,16 @@ module wt_convert_tb;
         logic        error;
 
         wt_convert counter (
-            .clk  (clk),
-            .rst_n(rst_lock),
-            .dout (lock_dout[phase]),
-            .ready(ready),
-            .mu   (mu),
-            .valid(valid),
-            .error(error)
+            .clk     (clk),
+            .rst_n   (rst_lock),
+            .dout    (lock_dout[phase]),
+            .ready   (ready),
+            .x_gain  (16'sd0),
+            .x_offset(16'sd0),
+            .mu      (mu),
+            .valid   (valid),
+            .error   (error),
+            .boundary()
         );
 
         bit reset_seen = 1'b0;
@@ -409,14 +684,18 @@ module wt_convert_tb;
     int     unknown_start;
     string  case_name;
 
+    int     violation_start;
+    int     expected_violations;
+
     function automatic int all_mismatches;
         return check_small.mismatches + check_full.mismatches + check_fast.mismatches
-               + check_bounds.mismatches;
+               + check_bounds.mismatches + check_trim.mismatches;
     endfunction
 
     function automatic int all_unknowns;
         int total;
-        total = check_small.unknowns + check_full.unknowns + check_fast.unknowns + check_bounds.unknowns;
+        total = check_small.unknowns + check_full.unknowns + check_fast.unknowns + check_bounds.unknowns
+                + check_trim.unknowns;
         for (int phase = 0; phase < LOCK_PHASES; phase++)
             total = total + lock_unknowns[phase];
         return total;
@@ -427,6 +706,8 @@ module wt_convert_tb;
         case_failures  = 0;
         mismatch_start = all_mismatches();
         unknown_start  = all_unknowns();
+        violation_start     = check_trim.violations;
+        expected_violations = 0;
         $display("case: %s", name);
     endtask
 
@@ -446,6 +727,9 @@ module wt_convert_tb;
         unknowns   = all_unknowns() - unknown_start;
         expect_true(mismatches == 0, $sformatf("every valid mu matches the reference (%0d wrong)", mismatches));
         expect_true(unknowns == 0, $sformatf("outputs never unknown (%0d cycles)", unknowns));
+        expect_true(check_trim.violations - violation_start == expected_violations,
+                    $sformatf("%0d trim changes inside the arithmetic, %0d expected",
+                              check_trim.violations - violation_start, expected_violations));
         if (case_failures == 0) begin
             passed = passed + 1;
             $display("  passed: %s", case_name);
@@ -472,6 +756,13 @@ module wt_convert_tb;
         cycles(4);
         #1.0;
         rst_small = 1'b1;
+    endtask
+
+    task automatic reset_trim;
+        rst_trim = 1'b0;
+        cycles(4);
+        #1.0;
+        rst_trim = 1'b1;
     endtask
 
     task automatic reset_bounds;
@@ -522,11 +813,13 @@ module wt_convert_tb;
     localparam int SMALL_SET  = 0;
     localparam int FULL_SET   = 1;
     localparam int BOUNDS_SET = 2;
+    localparam int TRIM_SET   = 3;
 
     function automatic int valid_count(input int set);
         case (set)
             SMALL_SET: return check_small.valid_count;
             FULL_SET:  return check_full.valid_count;
+            TRIM_SET:  return check_trim.valid_count;
             default:   return check_bounds.valid_count;
         endcase
     endfunction
@@ -568,6 +861,133 @@ module wt_convert_tb;
                     $sformatf("%s: mu %0d within %0.0f LSB of ideal %0.1f", what, mu, limit, ideal));
     endtask
 
+    // Arithmetic against the reference
+    // Every mismatch is printed with its inputs. The counts of saturated and
+    // zero results show that both ends were reached.
+    int ratio_vectors;
+    int ratio_mismatches;
+    int ratio_saturated;
+    int ratio_zero;
+
+    task automatic clear_ratio_counts;
+        ratio_vectors    = 0;
+        ratio_mismatches = 0;
+        ratio_saturated  = 0;
+        ratio_zero       = 0;
+    endtask
+
+    task automatic check_ratio(input int width, input longint high, input longint total,
+                               input longint gain, input longint offset);
+        longint result;
+        longint expected;
+        int     latency;
+        if (width == DEFAULT_WIDTH)
+            ratio_default.convert(high, total, gain, offset, result, latency);
+        else
+            ratio_cosim.convert(high, total, gain, offset, result, latency);
+        expected      = expected_ratio(high, total, gain, offset);
+        ratio_vectors = ratio_vectors + 1;
+        if (unsaturated_ratio(high, total, gain, offset) > 65535)
+            ratio_saturated = ratio_saturated + 1;
+        if (expected == 0)
+            ratio_zero = ratio_zero + 1;
+        if (result != expected || latency != RATIO_CYCLES
+            || (gain == 0 && offset == 0 && expected != expected_mu(high, total))) begin
+            ratio_mismatches = ratio_mismatches + 1;
+            $display("  mismatch: width %0d, n_high %0d, n_total %0d, x_gain %0d, x_offset %0d: ratio %0d after %0d cycles, expected %0d after %0d",
+                     width, high, total, gain, offset, result, latency, expected, RATIO_CYCLES);
+        end
+    endtask
+
+    // Corner vectors at one width
+    // Duty runs from 0 to 1 in eighths with its ends and their neighbours.
+    // Each trim runs alone over its range, both run together over the
+    // extremes, and four pairs are spread inside.
+    task automatic ratio_corners(input int width, input longint max_total);
+        longint totals [7];
+        longint singles [7];
+        longint extremes [4];
+        longint spread [4][2];
+        longint gains [35];
+        longint offsets [35];
+        int     count;
+        longint highs [11];
+
+        totals   = '{1, 2, 3, 4401, max_total / 2 + 1, max_total, (64'd1 << width) - 1};
+        singles  = '{-32768, -32767, -20000, -1, 1, 12345, 32767};
+        extremes = '{-32768, -1, 1, 32767};
+        spread   = '{'{-20000, 12345}, '{12345, -20000}, '{-7, 30001}, '{29999, -31111}};
+
+        gains[0]   = 0;
+        offsets[0] = 0;
+        count      = 1;
+        foreach (singles[i]) begin
+            gains[count]       = singles[i];
+            offsets[count]     = 0;
+            gains[count + 1]   = 0;
+            offsets[count + 1] = singles[i];
+            count              = count + 2;
+        end
+        foreach (extremes[i])
+            foreach (extremes[j]) begin
+                gains[count]   = extremes[i];
+                offsets[count] = extremes[j];
+                count          = count + 1;
+            end
+        foreach (spread[i]) begin
+            gains[count]   = spread[i][0];
+            offsets[count] = spread[i][1];
+            count          = count + 1;
+        end
+
+        foreach (totals[t]) begin
+            longint total;
+            total = totals[t];
+            for (int step = 0; step <= 8; step++)
+                highs[step] = total * step / 8;
+            highs[9]  = total > 0 ? total - 1 : 0;
+            highs[10] = total > 1 ? 1 : 0;
+            foreach (highs[h])
+                for (int pair = 0; pair < count; pair++)
+                    check_ratio(width, highs[h], total, gains[pair], offsets[pair]);
+        end
+    endtask
+
+    // Random vectors at one width from a fixed seed
+    // A quarter each of the totals is spread over the published range, over
+    // the whole count width, near the largest published count and small.
+    // One eighth of the trims sit at an end of their range, and one in four
+    // duties at or next to 0 or 1.
+    task automatic ratio_random(input int width, input longint max_total, input int count, inout int seed);
+        for (int vector = 0; vector < count; vector++) begin
+            longint total;
+            longint high;
+            longint trims [2];
+            case ({$random(seed)} % 4)
+                0:       total = 1 + {$random(seed)} % max_total;
+                1:       total = 1 + {$random(seed)} % ((64'd1 << width) - 1);
+                2:       total = max_total - {$random(seed)} % 100;
+                default: total = 1 + {$random(seed)} % 100;
+            endcase
+            case ({$random(seed)} % 8)
+                0:       high = {$random(seed)} % 3;
+                1:       high = total - {$random(seed)} % 3;
+                default: high = {$random(seed)} % (total + 1);
+            endcase
+            if (high > total)
+                high = total;
+            if (high < 0)
+                high = 0;
+            foreach (trims[i])
+                case ({$random(seed)} % 16)
+                    0:       trims[i] = -32768;
+                    1:       trims[i] = 32767;
+                    default: trims[i] = longint'($signed(16'($random(seed))));
+                endcase
+            check_ratio(width, high, total, trims[0], trims[1]);
+        end
+    endtask
+
     // Readout slope for errors in C
     real readout_slope;
     bit  slope_given;
@@ -596,6 +1016,12 @@ module wt_convert_tb;
         realtime release_offsets [7];
         int      lock_sizes [2];
         real     lock_fractions [2];
+        int      seed;
+        int      unchecked_before;
+        longint  previous_gain;
+        longint  previous_offset;
+        int      plain_checked;
+        int      plain_mismatches;
 
         $display("wt_convert testbench, small set PERIODS=%0d, period %0d to %0d cycles, phase time-out %0d",
                  SMALL_PERIODS, SMALL_MIN, SMALL_MAX, SMALL_TIMEOUT);
@@ -800,7 +1226,7 @@ module wt_convert_tb;
         end_case();
 
         // Case 8
-        begin_case("conversions shorter than the divider");
+        begin_case("conversions shorter than the arithmetic");
         rst_full = 1'b0;
         settle_low();
         rst_fast = 1'b1;
@@ -808,7 +1234,10 @@ module wt_convert_tb;
         valid_before = check_fast.valid_count;
         start_wave(6.3, 0.45);
         rises(200);
-        expect_true(check_fast.valid_count - valid_before >= 40,
+
+        // Expect a reading about every RATIO_CYCLES + 1 cycles, less the two
+        // conversions before the first
+        expect_true(check_fast.valid_count - valid_before >= 200 * 6.3 / (RATIO_CYCLES + 1) - 4,
                     $sformatf("%0d valid readings in 200 periods of 6.3 cycles",
                               check_fast.valid_count - valid_before));
         expect_true(error_fast === 1'b0, "error low");
@@ -1122,6 +1551,137 @@ module wt_convert_tb;
             end
         end
         rst_bounds = 1'b0;
+        end_case();
+
+        // Case 16
+        begin_case("arithmetic against the reference at the corners");
+        expect_true(DEFAULT_WIDTH == dut_full.COUNT_WIDTH,
+                    $sformatf("default counter holds %0d-bit counts", DEFAULT_WIDTH));
+        clear_ratio_counts();
+        ratio_corners(DEFAULT_WIDTH, DEFAULT_MAX_TOTAL);
+        ratio_corners(COSIM_WIDTH, COSIM_MAX_TOTAL);
+        $display("  %0d vectors at %0d and %0d bits, %0d saturated, %0d zero",
+                 ratio_vectors, DEFAULT_WIDTH, COSIM_WIDTH, ratio_saturated, ratio_zero);
+        expect_true(ratio_mismatches == 0, $sformatf("every ratio matches the reference (%0d wrong)", ratio_mismatches));
+        expect_true(ratio_saturated > 0 && ratio_zero > 0, "both ends of the ratio reached");
+        end_case();
+
+        // Case 17
+        begin_case("arithmetic against the reference, random vectors");
+        clear_ratio_counts();
+        seed = 1;
+        ratio_random(DEFAULT_WIDTH, DEFAULT_MAX_TOTAL, 3000, seed);
+        ratio_random(COSIM_WIDTH, COSIM_MAX_TOTAL, 3000, seed);
+        $display("  %0d vectors, %0d saturated, %0d zero", ratio_vectors, ratio_saturated, ratio_zero);
+        expect_true(ratio_mismatches == 0, $sformatf("every ratio matches the reference (%0d wrong)", ratio_mismatches));
+        expect_true(ratio_saturated > 0 && ratio_zero > 0, "both ends of the ratio reached");
+        end_case();
+
+        // Case 18
+        begin_case("trims through dout");
+        settle_low();
+        trim_gain   = 12345;
+        trim_offset = -23456;
+        reset_trim();
+        cycles(5);
+        period = 61.73;
+        duty   = 0.4;
+        start_wave(period, duty);
+        wait_valid(TRIM_SET, SMALL_LIMIT, seen);
+        expect_true(seen && error_trim === 1'b0, "valid with error low");
+        expect_true(mu_trim == check_trim.last_expected,
+                    $sformatf("mu %0d, reference %0d for n_high %0d, n_total %0d", mu_trim, check_trim.last_expected,
+                              check_trim.last_high, check_trim.last_total));
+        expect_true(mu_trim != expected_mu(check_trim.last_high, check_trim.last_total),
+                    $sformatf("trims move mu from %0d", expected_mu(check_trim.last_high, check_trim.last_total)));
+
+        // Saturate with duty near 1 and the high half's weight halved
+        settle_low();
+        trim_gain   = 0;
+        trim_offset = -32768;
+        reset_trim();
+        cycles(5);
+        start_wave(period, 0.97);
+        wait_valid(TRIM_SET, SMALL_LIMIT, seen);
+        expect_true(seen && error_trim === 1'b0, "duty 0.97: valid with error low");
+        expect_true(mu_trim == 16'hFFFF
+                    && unsaturated_ratio(check_trim.last_high, check_trim.last_total, 0, -32768) > 65535,
+                    $sformatf("duty 0.97: mu %0d, unsaturated %0d", mu_trim,
+                              unsaturated_ratio(check_trim.last_high, check_trim.last_total, 0, -32768)));
+        end_case();
+
+        // Case 19
+        begin_case("trims loaded on the edge after boundary");
+        settle_low();
+        trim_gain   = 12345;
+        trim_offset = -23456;
+        reset_trim();
+        cycles(5);
+        start_wave(period, duty);
+        wait_valid(TRIM_SET, SMALL_LIMIT, seen);
+        for (int load = 0; load < 3; load++) begin
+            longint old_gain;
+            longint old_offset;
+            int     loads_before;
+            old_gain     = trim_gain;
+            old_offset   = trim_offset;
+            next_gain    = load % 2 == 0 ? -30000 : 12345;
+            next_offset  = load % 2 == 0 ? 20000 : -23456;
+            loads_before = trim_loads;
+            trim_armed   = 1'b1;
+            wait (trim_loads != loads_before);
+            wait_valid(TRIM_SET, SMALL_LIMIT, seen);
+            expect_true(seen, $sformatf("load %0d: valid", load));
+            expect_true(mu_trim == expected_ratio(check_trim.last_high, check_trim.last_total, next_gain, next_offset)
+                        && mu_trim != expected_ratio(check_trim.last_high, check_trim.last_total, old_gain, old_offset),
+                        $sformatf("load %0d: mu %0d from the new pair (%0d, %0d), %0d from the old", load, mu_trim,
+                                  next_gain, next_offset,
+                                  expected_ratio(check_trim.last_high, check_trim.last_total, old_gain, old_offset)));
+        end
+        end_case();
+
+        // Case 20
+        // A change of the trims on any edge after the one that ends boundary,
+        // up to the cycle of valid, is outside the contract. The case loads a
+        // pair eight edges late and checks that the monitor flags that one
+        // change and leaves its reading unchecked, and that the next load
+        // on time gives a right reading again. The late reading is printed.
+        begin_case("trims changed inside the arithmetic");
+        expected_violations = 1;
+        unchecked_before    = check_trim.unchecked;
+        previous_gain       = trim_gain;
+        previous_offset     = trim_offset;
+        next_gain           = -2047;
+        next_offset         = 30001;
+        trim_delay          = 8;
+        trim_armed          = 1'b1;
+        wait (trim_armed == 1'b0);
+        wait_valid(TRIM_SET, SMALL_LIMIT, seen);
+        trim_delay = 0;
+        $display("  late pair: mu %0d, reference %0d for the old pair and %0d for the new",
+                 mu_trim, expected_ratio(check_trim.last_high, check_trim.last_total, previous_gain, previous_offset),
+                 expected_ratio(check_trim.last_high, check_trim.last_total, next_gain, next_offset));
+        expect_true(check_trim.violations - violation_start == 1, "one change flagged");
+        expect_true(check_trim.unchecked - unchecked_before == 1, "its reading left unchecked");
+        next_gain   = 12345;
+        next_offset = -23456;
+        trim_armed  = 1'b1;
+        wait (trim_armed == 1'b0);
+        wait_valid(TRIM_SET, SMALL_LIMIT, seen);
+        expect_true(seen && mu_trim == check_trim.last_expected && check_trim.unchecked - unchecked_before == 1,
+                    $sformatf("next load on time: mu %0d, reference %0d", mu_trim, check_trim.last_expected));
+        stop_wave(1'b0);
+        rst_trim = 1'b0;
+        end_case();
+
+        // Case 21
+        begin_case("zero trims give floor(65536*n_high/n_total)");
+        plain_checked    = check_small.plain_checked + check_full.plain_checked + check_fast.plain_checked
+                           + check_bounds.plain_checked;
+        plain_mismatches = check_small.plain_mismatches + check_full.plain_mismatches
+                           + check_fast.plain_mismatches + check_bounds.plain_mismatches;
+        expect_true(plain_checked >= 50 && plain_mismatches == 0,
+                    $sformatf("%0d readings of cases 1 to 15 compared, %0d differ", plain_checked, plain_mismatches));
         end_case();
 
         // Stop silently on a failure

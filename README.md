@@ -273,7 +273,11 @@ carry no current or charge and they stall ngspice's operating point.
 ## Conversion logic
 
 rtl/wt_convert.sv counts system-clock cycles with DOUT high and in total over PERIODS whole
-periods and divides them into mu = floor(65536*n_high/n_total).
+periods and divides them into mu = floor(65536*n_high/n_total). Two trims of the ratio
+X = n_low/n_high, with an LSB of 2^-16, make it
+mu = floor(65536*n_high / ((1 + x_offset)*n_high + (1 + x_gain)*n_low)), saturated at 65535, and
+with both at zero mu is the plain ratio. rtl/wt_ratio.sv forms the products and the quotient in
+35 clock cycles.
 
 | Parameter | Default | Function |
 |---|---|---|
@@ -286,9 +290,16 @@ periods and divides them into mu = floor(65536*n_high/n_total).
 | rst_n | input | 1 | asynchronous assert, synchronous release |
 | ready | input | 1 | READY of the macro, through a two-flop synchroniser that resets to 0 |
 | dout | input | 1 | DOUT, through a two-flop synchroniser that resets to 1 |
+| x_gain | input | 16, signed | gain trim of X, LSB 2^-16 |
+| x_offset | input | 16, signed | offset trim of X, LSB 2^-16 |
 | mu | output | 16 | reading of the last good conversion |
 | valid | output | 1 | one-cycle pulse when mu updates |
 | error | output | 1 | set by a time-out, a period outside its window or a fall of READY |
+| boundary | output | 1 | one-cycle pulse when the counts of a published conversion are taken into the arithmetic |
+
+The trims are read only in the cycles after boundary, up to and including the cycle of valid.
+You must change them only on the clock edge that ends a boundary cycle, so that each
+conversion uses one pair.
 
 The release of rst_n is synchronised inside the counter by two flops, so the logic leaves
 reset on the second clock edge after rst_n rises and you can release rst_n at any time.
