@@ -12,7 +12,7 @@ CORNERS := tt ss_cold ff_hot
 all: cosim
 
 # logic sources, the generated readout package first
-RTL := rtl/wt_readout_pkg.sv rtl/wt_convert.sv rtl/wt_thermal.sv rtl/wt_digital.sv
+RTL := rtl/wt_readout_pkg.sv rtl/wt_ratio.sv rtl/wt_convert.sv rtl/wt_thermal.sv rtl/wt_digital.sv
 
 # counter for d_cosim
 build/cosim/wt_convert_cosim.vvp: rtl/wt_convert_cosim.sv rtl/wt_convert.sv rtl/wt_ratio.sv

@@ -1,12 +1,13 @@
-# Conversion counter on IHP SG13G2
+# Sensor logic on IHP SG13G2
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 
 # Design
-export DESIGN_NAME = wt_convert
+export DESIGN_NAME = wt_digital
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/wt_convert.sv $(FLOW_DIR)/../rtl/wt_ratio.sv
-export SDC_FILE = $(FLOW_DIR)/wt_convert.sdc
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/wt_readout_pkg.sv $(FLOW_DIR)/../rtl/wt_ratio.sv \
+    $(FLOW_DIR)/../rtl/wt_convert.sv $(FLOW_DIR)/../rtl/wt_thermal.sv $(FLOW_DIR)/../rtl/wt_digital.sv
+export SDC_FILE = $(FLOW_DIR)/wt_digital.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Run

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Conversion counter through the stock OpenROAD flow"""
+"""Sensor logic through the stock OpenROAD flow"""
 import json
 import os
 import re
@@ -13,9 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CONFIG = ROOT / "flow/config.mk"
-SDC = ROOT / "flow/wt_convert.sdc"
+SDC = ROOT / "flow/wt_digital.sdc"
 PLATFORM = "ihp-sg13g2"
-DESIGN = "wt_convert"
+DESIGN = "wt_digital"
 VARIANT = "base"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 FLOW_SECONDS = 900

@@ -48,7 +48,7 @@ run_bench() {
 
 failures=0
 run_bench wt_convert_tb tests/rtl/wt_convert_tb.sv rtl/wt_convert.sv rtl/wt_ratio.sv "+readout_slope=$slope" || failures=$((failures + 1))
-run_bench wt_thermal_tb rtl/wt_readout_pkg.sv tests/rtl/wt_thermal_tb.sv rtl/wt_thermal.sv \
+run_bench wt_thermal_tb rtl/wt_readout_pkg.sv tests/rtl/wt_thermal_tb.sv rtl/wt_thermal.sv rtl/wt_ratio.sv rtl/wt_convert.sv rtl/wt_digital.sv \
     "+readout_slope=$slope" "+readout_intercept=$intercept" || failures=$((failures + 1))
 
 if [[ $failures -ne 0 ]]; then

@@ -112,6 +112,56 @@ module wt_thermal_tb;
         .fault           (watch_fault)
     );
 
+    // Logic top with short conversions
+    localparam int      TOP_PERIODS = 2;
+    localparam realtime TOP_HIGH    = 4001.3;
+    localparam realtime TOP_LOW     = 6001.7;
+    localparam int      TOP_MU      = 26214;
+
+    logic               rst_top = 1'b1;
+    logic               dout = 1'b0;
+    logic               ready = 1'b0;
+    bit                 dout_run = 1'b0;
+    logic [15:0]        top_mu;
+    logic               top_valid, top_error;
+    logic signed [15:0] top_temperature;
+    logic               top_update, top_temp_valid, top_warn, top_shut, top_fault;
+
+    initial #1.0 rst_top = 1'b0;
+
+    wt_digital #(.PERIODS(TOP_PERIODS)) top (
+        .clk        (clk),
+        .rst_n      (rst_top),
+        .dout       (dout),
+        .ready      (ready),
+        .x_gain     (x_gain),
+        .x_offset   (x_offset),
+        .offset     (offset),
+        .warn_set   (warn_set),
+        .warn_clear (warn_clear),
+        .shut_set   (shut_set),
+        .shut_clear (shut_clear),
+        .load       (load),
+        .mu         (top_mu),
+        .valid      (top_valid),
+        .error      (top_error),
+        .temperature(top_temperature),
+        .temp_update(top_update),
+        .temp_valid (top_temp_valid),
+        .warn       (top_warn),
+        .shut       (top_shut),
+        .fault      (top_fault)
+    );
+
+    // Square wave with edges off the clock grid
+    always begin
+        wait (dout_run);
+        dout = 1'b1;
+        #(TOP_HIGH);
+        dout = 1'b0;
+        #(TOP_LOW);
+    end
+
     // Bit-true reference of the code
     // Full product, one floor division, then the offset and saturation.
     function automatic longint floor_divide(input longint numerator, input longint denominator);
@@ -184,7 +234,10 @@ module wt_thermal_tb;
                            || $isunknown(warn) || $isunknown(shut) || $isunknown(fault)
                            || $isunknown(gain_out) || $isunknown(offset_out)
                            || $isunknown(watch_temperature) || $isunknown(watch_update)
-                           || $isunknown(watch_warn) || $isunknown(watch_shut) || $isunknown(watch_fault))) begin
+                           || $isunknown(watch_warn) || $isunknown(watch_shut) || $isunknown(watch_fault)
+                           || $isunknown(top_mu) || $isunknown(top_valid) || $isunknown(top_error)
+                           || $isunknown(top_temperature) || $isunknown(top_update) || $isunknown(top_temp_valid)
+                           || $isunknown(top_warn) || $isunknown(top_shut) || $isunknown(top_fault))) begin
             unknowns = unknowns + 1;
             if (unknowns <= 5)
                 $display("  unknown output at %0t", $time);
@@ -340,6 +393,23 @@ module wt_thermal_tb;
                               warn_expected, shut_expected));
     endtask
 
+    // Wait for the top's next valid and its update
+    // top_edges counts from the edge that raises valid.
+    int top_edges;
+
+    task automatic top_reading(input int limit, output bit seen);
+        seen = 1'b0;
+        for (int i = 0; i < limit && !seen; i++) begin
+            next_edge();
+            seen = top_valid === 1'b1;
+        end
+        top_edges = 0;
+        while (seen && top_update !== 1'b1 && top_edges < 100) begin
+            next_edge();
+            top_edges = top_edges + 1;
+        end
+    endtask
+
     // Every mu at one offset
     task automatic sweep(input int offset_value, input bit check_real);
         int  wrong;
@@ -403,6 +473,9 @@ module wt_thermal_tb;
         real worst;
         logic signed [15:0] gain_before;
         logic signed [15:0] offset_before;
+        int  mu_untrimmed;
+        int  mu_trimmed;
+        bit  early;
 
         @(negedge rst_main);
         cycles(3);
@@ -827,6 +900,74 @@ module wt_thermal_tb;
                               (edges + 1) * CLOCK_PERIOD / 1.0e6));
         read_code(0);
         expect_true(fault === 1'b0 && shut === 1'b0, "next reading clears fault and shut");
+        end_case();
+
+        // Case 16
+        // The counter takes about 2000 cycles a period, so a valid follows
+        // within three conversions of 4000 cycles.
+        begin_case("logic top: counter and thermal block joined");
+        rst_top = 1'b1;
+        cycles(4);
+        #1.0;
+        expect_true(top_mu === 16'd0 && top_valid === 1'b0 && top_error === 1'b0 && top_temperature === 16'sd0
+                    && top_update === 1'b0 && top_temp_valid === 1'b0 && top_warn === 1'b1 && top_shut === 1'b1
+                    && top_fault === 1'b0, "reset values of every output");
+        ready    = 1'b1;
+        dout_run = 1'b1;
+        top_reading(4 * 4100, seen);
+        mu_untrimmed = top_mu;
+        expect_true(seen && top_error === 1'b0, $sformatf("first valid, mu %0d", top_mu));
+        expect_true(top_mu > TOP_MU - 60 && top_mu < TOP_MU + 60,
+                    $sformatf("mu %0d within 60 LSB of the duty cycle's %0d", top_mu, TOP_MU));
+        expect_true(top_edges == UPDATE_EDGES + 1 && top_temperature == reference_code(top_mu, 0)
+                    && top_temp_valid === 1'b1,
+                    $sformatf("update %0d edges after the edge that takes valid, code %0d of that mu", top_edges - 1,
+                              top_temperature));
+        expect_true(top_warn === 1'b1 && top_shut === 1'b1 && top_fault === 1'b0,
+                    "flags high with no thresholds loaded, fault low");
+
+        // Trims, offset and thresholds through a load
+        // x_gain and x_offset of 6554 scale the ratio by 1.1.
+        set_inputs(6554, 6554, 64, -2000, -2064, SHUT_SET, SHUT_CLEAR);
+        next_edge();
+        load = 1'b1;
+        next_edge();
+        load = 1'b0;
+        seen  = 1'b0;
+        early = 1'b0;
+        for (int i = 0; i < 4 * 4100 && !seen; i++) begin
+            next_edge();
+            seen = top.boundary === 1'b1;
+            if (top.thermal.counter_x_gain !== 16'sd0 || top.thermal.counter_x_offset !== 16'sd0)
+                early = 1'b1;
+        end
+        expect_true(seen && !early, "trims held at zero up to and in the boundary cycle");
+        next_edge();
+        expect_true(top.thermal.counter_x_gain === 16'sd6554 && top.thermal.counter_x_offset === 16'sd6554,
+                    "trims reach the counter on the edge after the boundary");
+        top_reading(2 * 4100, seen);
+        mu_trimmed = top_mu;
+        expect_true(seen && mu_trimmed * 1.1 > mu_untrimmed - 70 && mu_trimmed * 1.1 < mu_untrimmed + 70,
+                    $sformatf("trimmed mu %0d is the untrimmed %0d over 1.1", mu_trimmed, mu_untrimmed));
+        expect_true(top_temperature == reference_code(top_mu, 64) && top_warn === 1'b1 && top_shut === 1'b0,
+                    $sformatf("code %0d with offset 64, warn high, shut low", top_temperature));
+
+        // Counter error from a dout stuck low
+        dout_run = 1'b0;
+        seen = 1'b0;
+        for (int i = 0; i < 8000 && !seen; i++) begin
+            next_edge();
+            seen = top_error === 1'b1;
+        end
+        expect_true(seen && top_fault === 1'b0, "dout stuck low: counter error");
+        next_edge();
+        expect_true(top_fault === 1'b1 && top_shut === 1'b1, "fault and shut on the next edge");
+        dout_run = 1'b1;
+        top_reading(4 * 4100, seen);
+        expect_true(seen && top_fault === 1'b0 && top_shut === 1'b0 && top_error === 1'b0,
+                    "first reading after recovery clears fault and error, shut falls");
+        dout_run = 1'b0;
+        ready    = 1'b0;
         end_case();
 
         // Stop silently on a failure

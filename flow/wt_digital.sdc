@@ -1,4 +1,4 @@
-# Conversion counter constraints
+# Sensor logic constraints
 
 set clk_period 5.0
 set io_delay 1.0
@@ -17,8 +17,8 @@ set_input_delay -clock clk -min 0.0 $inputs
 set_output_delay -clock clk -max $io_delay [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# dout and ready feed only the first flop of their synchronisers and rst_n only the clears of the reset
-# synchroniser, so none has a relation to clk
+# dout and ready feed only the first flop of their synchronisers and rst_n only the clears of the two reset
+# synchronisers, so none has a relation to clk
 set_false_path -from [get_ports {dout ready rst_n}]
 
 # Derates
