@@ -41,8 +41,10 @@ endpackage
 // samples at each sampled rising edge. A valid mu must equal the one computed
 // from the PERIODS whole periods that end at the last rising edge the counter
 // can have seen, sampled at least LATENCY clock edges before valid is seen.
-// With conversions shorter than the arithmetic, LOOKBACK > 1 also accepts
-// the windows that end at earlier rising edges.
+// LATENCY is three edges from that sample to the end of boundary, 35 cycles
+// of arithmetic and one edge to valid. With conversions shorter than the
+// arithmetic, LOOKBACK > 1 also accepts the windows that end at earlier
+// rising edges.
 //
 // The trims used are those seen in the cycle after boundary. A change of the
 // trims on any later edge up to the cycle of valid breaks the contract of
