@@ -23,7 +23,7 @@ RUN_SECONDS = 900
 # estimate's jitter.
 TESTBENCHES = {
     "wt_logic_tb": 45,
-    "wt_flags_tb": 17,
+    "wt_flags_tb": 16,
 }
 
 CASE = re.compile(r"case (\w+): (pass|FAIL), (\d+) failures, (\d+) checked, (\d+) dropped")
