@@ -6,7 +6,8 @@ import pytest
 from benches import logic
 from benches.measure.duty import MeasureError
 
-# Logs of whole runs, one with the discard_reset_only fault and one on a counter whose mu had no reset
+# Logs of whole runs: one with the discard_reset_only fault, one on a counter whose mu had no reset,
+# and one of the flags testbench with the no_hysteresis fault
 LOGS = Path(__file__).resolve().parent.parent / "cases/logic"
 
 
@@ -71,3 +72,13 @@ def test_no_clock_edge_checked_raises():
     text = read("mu_without_reset.log").replace("652797 reset unknowns in 48096275", "0 reset unknowns in 0")
     with pytest.raises(MeasureError, match="checked no clock edge"):
         logic.read_log(text)
+
+
+def test_flags_known_failures():
+    result = logic.read_log(read("no_hysteresis_flags.log"), logic.TESTBENCHES["wt_flags_tb"])
+    assert result == {"cases": 16, "failures": 6, "reset_unknowns": 0}
+
+
+def test_flags_log_against_the_counter_count_raises():
+    with pytest.raises(MeasureError, match="16 cases ran, 45 expected"):
+        logic.read_log(read("no_hysteresis_flags.log"))

@@ -46,11 +46,17 @@ run_bench() {
     fi
 }
 
-failures=0
-run_bench wt_convert_tb tests/rtl/wt_convert_tb.sv rtl/wt_convert.sv rtl/wt_ratio.sv "+readout_slope=$slope" || failures=$((failures + 1))
+# Run both at once, each line tagged with its testbench
+run_bench wt_convert_tb tests/rtl/wt_convert_tb.sv rtl/wt_convert.sv rtl/wt_ratio.sv "+readout_slope=$slope" \
+    > >(sed -u 's/^/wt_convert_tb: /') 2>&1 &
+convert=$!
 run_bench wt_thermal_tb rtl/wt_readout_pkg.sv tests/rtl/wt_thermal_tb.sv rtl/wt_thermal.sv rtl/wt_ratio.sv rtl/wt_convert.sv rtl/wt_digital.sv \
-    "+readout_slope=$slope" "+readout_intercept=$intercept" || failures=$((failures + 1))
+    "+readout_slope=$slope" "+readout_intercept=$intercept" > >(sed -u 's/^/wt_thermal_tb: /') 2>&1 &
+thermal=$!
 
+failures=0
+wait "$convert" || failures=$((failures + 1))
+wait "$thermal" || failures=$((failures + 1))
 if [[ $failures -ne 0 ]]; then
     echo "$failures of 2 testbenches failed" >&2
     exit 1
