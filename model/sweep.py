@@ -100,7 +100,7 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=64)
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--jitter", help="the model's phase jitter file; none by default")
-    parser.add_argument("--trim-conversions", type=int, default=16,
+    parser.add_argument("--trim-conversions", type=int, default=8,
                         help="conversions averaged at each trim point of the two-point mode")
     args = parser.parse_args(argv)
     if args.jitter is not None and not Path(args.jitter).is_file():
@@ -152,8 +152,12 @@ def main(argv=None):
     print(f"x_gain = {x_gain} LSB, x_offset = {x_offset} LSB, from {args.trim_conversions} conversions at each trim point")
     print(f"two_point_worst_c = {two_point[best]:.4f} at {points[best]:.1f} C")
     print(f"two_point_m40_c = {two_point[0]:.4f}")
-    print(f"counter_minus_model_worst_c = {quantisation[locked]:.4f} at {points[locked]:.1f} C, "
-          f"period {period[locked] * 1e6:.4f} us = {period[locked] * args.clock_mhz * 1e6:.3f} cycles")
+    # With jitter the model's duty is that of its last period, which is no reference for a conversion
+    if args.jitter:
+        print("counter_minus_model: not printed with jitter, because the model's duty is then one period's")
+    else:
+        print(f"counter_minus_model_worst_c = {quantisation[locked]:.4f} at {points[locked]:.1f} C, "
+              f"period {period[locked] * 1e6:.4f} us = {period[locked] * args.clock_mhz * 1e6:.3f} cycles")
     print(f"model_seconds_per_point = {seconds / len(points):.3f}")
     print(f"transistor_seconds_per_point = {np.mean(transistor):.1f}")
     return 0

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from benches.measure import duty  # noqa: E402
 
 LIMITS = ROOT / "signoff/wavetherm.limits.toml"
+PROJECT = ROOT / "signoff/wavetherm.toml"
 SIGNOFF_RUN = "build/signoff/wavetherm"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -81,6 +82,16 @@ def spec_limit(row):
         if spec["name"] == row:
             return spec["max"]
     raise PlotError(f"{shown(LIMITS)} has no row {row}")
+
+
+def project_limit(row):
+    """The max of one of the project's own rows, which sit in its configuration"""
+    if not PROJECT.is_file():
+        raise PlotError(f"{shown(PROJECT)} is missing")
+    for spec in tomllib.loads(PROJECT.read_text()).get("spec", []):
+        if spec["name"] == row:
+            return spec["max"]
+    raise PlotError(f"{shown(PROJECT)} has no row {row}")
 
 
 def corner_parameter(corner, name):

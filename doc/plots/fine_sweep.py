@@ -1,4 +1,4 @@
-"""Trimmed and untrimmed reading error of the fine temperature sweep at each corner"""
+"""Reading error of the fine temperature sweep at each corner, in each trim mode and untrimmed"""
 import csv
 import sys
 from pathlib import Path
@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 
-HEADER = ["temperature_c", "untrimmed_c", "trimmed_c", "period_us"]
+HEADER = ["temperature_c", "untrimmed_c", "trimmed_c", "two_point_c", "period_us"]
 
 
 def load(folder, corner):
@@ -31,24 +31,28 @@ def load(folder, corner):
     return dict(zip(HEADER, table.T))
 
 
-def draw(sweeps, limit, note, output):
-    fig, axes = common.figure(2)
-    trimmed, untrimmed = axes[:, 0]
+def draw(sweeps, limit, two_point_limit, note, output):
+    fig, axes = common.figure(3)
+    trimmed, two_point, untrimmed = axes[:, 0]
     for corner, sweep in sweeps.items():
         color = common.COLORS.get(corner, "0.3")
         trimmed.plot(sweep["temperature_c"], sweep["trimmed_c"], color=color, lw=1, label=corner)
+        two_point.plot(sweep["temperature_c"], sweep["two_point_c"], color=color, lw=1)
         untrimmed.plot(sweep["temperature_c"], sweep["untrimmed_c"], color=color, lw=1)
-    for level in (-limit, limit):
-        trimmed.axhline(level, color="tab:red", ls="--", lw=1)
-    trimmed.set_ylim(-1.5 * limit, 1.5 * limit)
-    trimmed.set_ylabel("trimmed error (C)")
-    untrimmed.set_ylabel("untrimmed error (C)")
+    for axis, bound in ((trimmed, limit), (two_point, two_point_limit)):
+        for level in (-bound, bound):
+            axis.axhline(level, color="tab:red", ls="--", lw=1)
+        axis.set_ylim(-1.5 * bound, 1.5 * bound)
+    trimmed.set_ylabel("offset trim (C)")
+    two_point.set_ylabel("two-point (C)")
+    untrimmed.set_ylabel("untrimmed (C)")
     untrimmed.set_xlabel("temperature (C)")
     trimmed.legend(loc="lower left", fontsize=8, ncol=3)
-    for axis in (trimmed, untrimmed):
+    for axis in (trimmed, two_point, untrimmed):
         axis.axhline(0, color="0.5", lw=0.8)
         axis.grid(alpha=0.3)
-    common.finish(fig, f"Reading error over temperature (limit ±{limit:g} C after trim)", note, "fine_sweep.py", output)
+    common.finish(fig, f"Reading error over temperature (limits ±{limit:g} C offset trim, ±{two_point_limit:g} C two-point)",
+                  note, "fine_sweep.py", output)
 
 
 def main(argv=None):
@@ -58,7 +62,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     sweeps = {corner: load(args.folder, corner) for corner in args.corners}
     note = f"Sweep: {common.shown(args.folder)}/CORNER.csv from the {args.source}."
-    draw(sweeps, common.spec_limit("reading_trimmed"), note, args.output)
+    draw(sweeps, common.spec_limit("reading_trimmed"), common.project_limit("reading_two_point"), note, args.output)
     return 0
 
 

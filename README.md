@@ -270,39 +270,67 @@ extraction with two edits, made by `make extracted`. Every npn13G2 gets selft=0,
 schematic, and the dummies whose terminals all sit on one net are left out, because they
 carry no current or charge and they stall ngspice's operating point.
 
-## Conversion logic
+## Logic
 
-rtl/wt_convert.sv counts system-clock cycles with DOUT high and in total over PERIODS whole
-periods and divides them into mu = floor(65536*n_high/n_total). Two trims of the ratio
-X = n_low/n_high, with an LSB of 2^-16, make it
-mu = floor(65536*n_high / ((1 + x_offset)*n_high + (1 + x_gain)*n_low)), saturated at 65535, and
-with both at zero mu is the plain ratio. rtl/wt_ratio.sv forms the products and the quotient in
-35 clock cycles.
+rtl/wt_digital.sv is the logic you place in your VDDD domain. It joins the counter,
+rtl/wt_convert.sv, and the temperature block, rtl/wt_thermal.sv, and it is the module that
+the logic bench, the reset test and the stock flow run.
+
+The counter counts system-clock cycles with DOUT high and in total over PERIODS whole periods.
+Two trims of the ratio X = n_low/n_high = t_PTAT/t_VBE, each with an LSB of 2^-16, make it return
+mu = floor(65536*n_high / ((1 + x_offset)*n_high + (1 + x_gain)*n_low)), saturated at 65535.
+With both at zero mu is the plain ratio floor(65536*n_high/n_total), bit for bit.
+rtl/wt_ratio.sv forms the products and the quotient in 35 clock cycles, so valid follows the
+rising edge that ends a conversion by 39 clock edges.
+
+wt_thermal turns each mu into a signed temperature code
+T = A*mu/65536 + B - offset with an LSB of 1/64 C, rounded to the nearest LSB and saturated
+at both ends of 16 bits. A and B come from benches/readout.txt through the generated package
+rtl/wt_readout_pkg.sv (rtl/readout_package.py, `make readout-package`, which `make readout`
+runs after it rewrites the readout file). The code updates 19 clock edges after valid, with a
+one-cycle temp_update.
 
 | Parameter | Default | Function |
 |---|---|---|
 | PERIODS | 64 | whole DOUT periods in one conversion |
-| CLOCK_MHZ | 200 | system clock in MHz, from which the time-out and the period window are set in cycles |
+| CLOCK_MHZ | 200 | system clock in MHz, from which the time-out, the period window and the watchdog are set in cycles |
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | input | 1 | system clock |
-| rst_n | input | 1 | asynchronous assert, synchronous release |
+| rst_n | input | 1 | asynchronous assert, release synchronised inside by two flops |
 | ready | input | 1 | READY of the macro, through a two-flop synchroniser that resets to 0 |
 | dout | input | 1 | DOUT, through a two-flop synchroniser that resets to 1 |
-| x_gain | input | 16, signed | gain trim of X, LSB 2^-16 |
-| x_offset | input | 16, signed | offset trim of X, LSB 2^-16 |
-| mu | output | 16 | reading of the last good conversion |
+| x_gain, x_offset | input | 16, signed | ratio-domain trims, LSB 2^-16 |
+| offset | input | 16, signed | reading offset, LSB 1/64 C |
+| warn_set, warn_clear, shut_set, shut_clear | input | 16, signed | flag thresholds, LSB 1/64 C |
+| load | input | 1 | takes all seven register inputs into shadow registers |
+| mu | output | 16 | trimmed reading of the last good conversion |
 | valid | output | 1 | one-cycle pulse when mu updates |
 | error | output | 1 | set by a time-out, a period outside its window or a fall of READY |
-| boundary | output | 1 | one-cycle pulse when the counts of a published conversion are taken into the arithmetic |
+| temperature | output | 16, signed | code of the last good reading, LSB 1/64 C |
+| temp_update | output | 1 | one-cycle pulse when temperature and the flags update |
+| temp_valid | output | 1 | high from the first reading after reset on |
+| warn, shut | output | 1 | over-temperature flags with hysteresis, high from reset |
+| fault | output | 1 | a counter error after the first reading, or no reading for four conversion times |
 
-The trims are read only in the cycles after boundary, up to and including the cycle of valid.
-You must change them only on the clock edge that ends a boundary cycle, so that each
-conversion uses one pair.
+A load pulse copies the seven register inputs into shadow registers. They become active
+together when the counter next takes a published conversion into its arithmetic (its boundary
+pulse), so no conversion mixes old and new trims, and the code and flags of a reading use
+the values active at its own boundary. A load in the same cycle as a boundary waits for the
+next one. After reset the trims and the offset are zero and every threshold is -32768, so
+both flags stay high until you load thresholds.
 
-The release of rst_n is synchronised inside the counter by two flops, so the logic leaves
-reset on the second clock edge after rst_n rises and you can release rst_n at any time.
+Each channel's flag rises at a reading at or above set and falls at a reading at or below
+clear, so it changes at most once per conversion and the band between the thresholds is its
+hysteresis. A clear at or above set is a programming error, and the channel then has no
+hysteresis: it falls at a reading below set. Both flags reset high, so a reset inside a band
+keeps shut high until a reading at or below clear, and shut holds the regulators off until
+the first reading. After the first valid reading since reset a counter error raises fault
+and shut at once. A watchdog raises them at any time when no reading has come for four
+conversion times at the longest accepted period, 4 x 64 x 22 us = 5.632 ms, so a dead sensor
+shuts the chip down, while a slow power-up with its discarded first conversion never raises
+fault. fault clears at the first reading published after it.
 
 A conversion starts only at a rising edge after a synchronised low, so a reset released
 while DOUT is high never starts mid-phase. Nothing is counted while READY is low. Every
@@ -339,27 +367,54 @@ discarded conversion covers the settling before 45 us. make brownout replays DOU
 into the counter at 1 GHz with PERIODS at 8 for the same reason. These are bench settings
 and differ from the defaults above.
 
-The logic bench (benches/logic.py, `make logic`) runs the counter at its defaults on the
-oscillator model in Icarus, with the typical corner's model parameters in
-model/parameters/tt.txt. Every valid mu must lie within one clock cycle per period plus one
-LSB of the model's duty cycle. The bench steps through six temperatures from -40 to 125 C,
-releases reset at 13 points of a DOUT high phase and its edges, and resets the counter while
-it counts, divides and flags an error. It also holds DOUT high and low and runs the
-oscillator far too fast (VTH missing) and too slow, where error must be set within its limit,
-no reading may follow, and the first whole conversion after recovery must be right. It
-checks each rule of the counter on the model: READY falling mid-conversion and low from
-reset, a phase and a period made too long by a low supply, periods just inside and outside
-both bounds, a 1 ms supply ramp with the counter out of reset and with rst_n held until
-3.0 V, and the three dips of make brownout. The model's supply response comes from the
-typical transistor runs of make brownout, without the slew term that doc/brownout.md
-describes. Any unknown on mu, valid or error at a clock edge from the first reset on counts
-as a reset unknown. The bench runs 45 cases, prints failures and reset_unknowns, which the
-logic_bench and logic_reset rows judge, and takes about 3.5 minutes.
+The logic bench (benches/logic.py, `make logic`) runs two testbenches at once in Icarus on the
+oscillator model with the typical corner's parameters (model/parameters/tt.txt), each at the
+logic's defaults. benches/logic/wt_logic_tb.sv runs the counter with the model noiseless, and
+every valid mu must lie within one clock cycle per period plus one LSB of the model's duty
+cycle. It steps through six temperatures from -40 to 125 C, releases reset at 13 points of a
+DOUT high phase and its edges, and resets the counter while it counts, divides and flags an
+error. It also holds DOUT high and low and runs the oscillator far too fast (VTH missing) and
+too slow, where error must be set within its limit, no reading may follow, and the first
+whole conversion after recovery must be right. It checks each rule of the counter on the
+model: READY falling mid-conversion and low from reset, a phase and a period made too long by
+a low supply, periods just inside and outside both bounds, a 1 ms supply ramp with the
+counter out of reset and with rst_n held until 3.0 V, and the three dips of make brownout.
+The model's supply response comes from the typical transistor runs of make brownout, without
+the slew term that doc/brownout.md describes.
+
+benches/logic/wt_flags_tb.sv runs wt_digital with the model's phase jitter from the noise
+estimate (model/parameters/tt_jitter.txt, seed 7), which gives the reading its noise. A monitor
+judges every reading: the code must follow mu with the active offset within one LSB, each
+flag must follow its rule from its value before the reading with the active thresholds, and no
+flag may move between readings except shut as fault rises. The bench mirrors the shadow and
+active registers itself from load and the counter's boundary. Separately, each reading in
+the cases below is held against the model's temperature within the fit residual (0.1 C), the
+model's agreement (0.02 C), three sigma of the noise (0.06 C) and A/N. Its 16 cases: the reset
+state, a ramp from 92 to 114 C and back through warn (100/96 C) and shut (110/104 C) with one
+edge each way, thresholds written one at a time in both orders, a clear at set and above it,
+trims and thresholds rewritten while shut is high in mid-conversion and just after a boundary,
+a reset inside the band with shut high, DOUT starting 60 and 100 us after reset, DOUT stuck
+before the first reading, DOUT stuck and VTH missing after a reading, periods of 18.6 and
+21.8 us with the discarded conversion after reset, a sensor that never starts, and the
+two-point trim read through the counter on a clock locked to the period at each trim point
+(printed without jitter, judged with it against 0.5 C at -40 C).
+
+Any unknown output at a clock edge from the first reset on counts as a reset unknown in both.
+The bench runs 61 cases and prints failures and reset_unknowns, which the logic_bench and
+logic_reset rows judge. It took 9 minutes, the flags' testbench being the longer.
+
+The counter testbench (tests/rtl/wt_convert_tb.sv, in `make test`) checks the arithmetic of
+rtl/wt_ratio.sv against a 64-bit reference written apart from it: duty 0 to 1, each trim
+alone and both over their full range in both signs, the largest counts the counter can
+publish, quotients that saturate, and 6,000 random vectors, then trimmed readings through
+DOUT. The thermal testbench (tests/rtl/wt_thermal_tb.sv) checks the code for every mu at both
+ends of the offset against a wide-integer reference (at most 0.501 LSB from the readout line),
+every flag rule, the load and boundary, the reset values, the fault and the watchdog.
 
 ### Implementation
 
-flow/run.py takes the counter through the stock OpenROAD-flow-scripts for ihp-sg13g2
-(flow/config.mk and flow/wt_convert.sdc) on 2 cores with a fixed seed, into build/flow or
+flow/run.py takes wt_digital through the stock OpenROAD-flow-scripts for ihp-sg13g2
+(flow/config.mk and flow/wt_digital.sdc) on 2 cores with a fixed seed, into build/flow or
 signoff's run folder. It then times the routed netlist with its extracted SPEF in OpenSTA,
 once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each
 with 5 % derates on cell and net delays. The flow bench of signoff/wavetherm.toml runs it.
@@ -367,16 +422,17 @@ with 5 % derates on cell and net delays. The flow bench of signoff/wavetherm.tom
 The SDC clocks clk at 5 ns, the CLOCK_MHZ default, with 1 ns of input and output delay, a
 sg13g2_buf_4 driver and a 10 fF load. dout, ready and rst_n are false paths, because dout
 and ready feed only the first flop of their synchronisers and rst_n only the clears of the
-reset synchroniser.
+reset synchronisers. The register inputs and load are timed as ordinary synchronous inputs.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 0.909 ns | 3.189 ns |
-| Worst hold slack | 0.344 ns | 0.118 ns |
+| Worst setup slack | 0.388 ns | 2.821 ns |
+| Worst hold slack | 0.360 ns | 0.124 ns |
 
-The router ended with no violation. These figures come from the flow bench of the CI run of
-commit 313a6e3 named under Results, in which the flow placed 1,210 standard cells of the
-counter with READY, its abort and its bounds.
+The router ended with no violation. These figures come from `python3 flow/run.py` on the
+commit that added wt_digital (855dd5f), run by hand, in which the flow placed 4,150 standard
+cells (72,777 um2 of cells in a 150,276 um2 core). The worst setup path is one step of the
+divider in wt_ratio.
 
 ## Documents
 

@@ -2,10 +2,11 @@
 
 wavetherm reads the die temperature of a power-management chip on IHP SG13G2 from -40 to
 125 C. It is an analog macro in sg13_hv devices for a 3.0 to 3.6 V supply, and a small
-synthesisable counter that you place in your digital domain. The macro gives a duty-cycle
-signal, DOUT, whose high share mu rises with temperature. The counter turns mu into a 16-bit
-code, and your firmware turns the code into degrees with two constants and one offset that
-you trim per part at 27 C.
+synthesisable logic block, wt_digital, that you place in your digital domain. The macro gives
+a duty-cycle signal, DOUT, whose high share mu rises with temperature. The logic turns mu into
+a 16-bit code and a signed temperature in 1/64 C, and raises two over-temperature flags with
+hysteresis, warn and shut, that fail safe. You trim each part either at 27 C alone or at 27
+and 125 C.
 
 A relaxation oscillator charges one 3.6 pF cap_cmim from reset to the threshold VTH. In one
 phase the charging current is a PTAT current alpha*dVBE/R1, and in the other it is VBE/R2.
@@ -31,11 +32,13 @@ R2/R1 = 28/10) makes the second derivative of mu vanish at 27 C.
                       | RST, PH, PHB           ^
                       |                  [wt_ramp: 3.6 pF cap_cmim, reset switch]
                       | DOUT, READY (VDDD)
-               clk -> [wt_convert: synchronisers, counter, divider] -> mu[15:0], valid, error
+               clk -> [wt_digital: counter, ratio trims, temperature code, flags]
+                        -> mu, temperature, warn, shut, fault
 
 The analog macro is the subcircuit wavetherm in cells/wavetherm.spice, built from the leaf
 blocks in cells/. The core wt_core (the bipolar array, R1, R2 and both op-amp input pairs)
-is drawn (layout/wt_core.py). The counter is rtl/wt_convert.sv.
+is drawn (layout/wt_core.py). The logic is rtl/wt_digital.sv, which joins the counter
+(rtl/wt_convert.sv with rtl/wt_ratio.sv) and the temperature block (rtl/wt_thermal.sv).
 
 ## Pins
 
@@ -50,7 +53,7 @@ Analog macro (wavetherm):
 | DOUT | output | 0 to VDDD | duty-cycle output, high in the VBE phase, drives 60 fF |
 | READY | output | 0 to VDDD | high while the core runs, pulled low by a weak sink when VDD collapses, drives 60 fF |
 
-Counter (wt_convert):
+Logic (wt_digital):
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -58,14 +61,42 @@ Counter (wt_convert):
 | rst_n | input | 1 | asynchronous assert, release synchronised inside by two flops |
 | ready | input | 1 | READY, through a two-flop synchroniser |
 | dout | input | 1 | DOUT, through a two-flop synchroniser |
-| mu | output | 16 | code of the last good conversion, mu * 65536 |
+| x_gain, x_offset, offset, warn_set, warn_clear, shut_set, shut_clear | input | 16 each, signed | register inputs, see Registers |
+| load | input | 1 | one-cycle strobe that takes the register inputs |
+| mu | output | 16 | trimmed code of the last good conversion, mu * 65536 |
 | valid | output | 1 | one-cycle pulse when mu updates |
 | error | output | 1 | set by a phase time-out, a period outside its window or a fall of READY, cleared by the next published conversion |
+| temperature | output | 16, signed | last good reading, LSB 1/64 C |
+| temp_update | output | 1 | one-cycle pulse when temperature and the flags update, 19 cycles after valid |
+| temp_valid | output | 1 | low from reset until the first reading |
+| warn | output | 1 | throttling flag with hysteresis, high from reset |
+| shut | output | 1 | shutdown flag with hysteresis, high from reset, also raised by fault |
+| fault | output | 1 | a counter error after the first reading, or no reading for 5.632 ms |
 
 | Parameter | Default | Function |
 |---|---|---|
 | PERIODS | 64 | whole DOUT periods in one conversion |
-| CLOCK_MHZ | 200 | your clock in MHz, from which the time-out and the period window are set in cycles |
+| CLOCK_MHZ | 200 | your clock in MHz, from which the time-out, the period window and the watchdog are set in cycles |
+
+## Registers
+
+Drive the seven register inputs from your own registers and pulse load for one clock cycle
+when all of them hold their new values. load copies them into shadow registers, and they
+become active together at the next conversion boundary, the cycle in which the counter takes
+a finished conversion into its arithmetic. The reading of that conversion is the first to use
+them, for its trims, its offset and its flags. A load in the same cycle as a boundary takes
+effect at the boundary after it. Writing the inputs without a load changes nothing.
+
+| Register | LSB | Range | After reset | Function |
+|---|---|---|---|---|
+| x_gain | 2^-16 | -0.5 to +0.5 | 0 | gain of X = t_PTAT / t_VBE, two-point mode |
+| x_offset | 2^-16 | -0.5 to +0.5 | 0 | offset of X, two-point mode |
+| offset | 1/64 C | -512 to +512 C | 0 | reading offset, offset mode |
+| warn_set, warn_clear | 1/64 C | -512 to +512 C | -512 C | warn's set and clear thresholds |
+| shut_set, shut_clear | 1/64 C | -512 to +512 C | -512 C | shut's set and clear thresholds |
+
+With the thresholds at their reset value both flags stay high, so you must load thresholds
+before the regulators can run.
 
 ## Operating conditions
 
@@ -83,24 +114,52 @@ temperature row is also run at -40 and 125 C at each corner.
 
 ## Reading the temperature
 
-The host reads mu when valid pulses and computes
+The logic computes each reading as
 
     T = A * mu / 65536 + B - offset
 
-with A = 731.4465 C and B = -278.0635 C, from six typical transistor runs of the whole
-sensor with the drawn core (benches/readout.txt, made by `make readout`). To trim a part,
-hold it at a known 27 C, read one code mu27, and store
+in 1/64 C, rounded to the nearest LSB and saturated at -512 and +512 C, with A = 731.4465 C
+and B = -278.0635 C from six typical transistor runs of the whole sensor with the drawn core
+(benches/readout.txt, made by `make readout`, and rtl/wt_readout_pkg.sv generated from it).
+mu is the counter's trimmed code
 
-    offset = A * mu27 / 65536 + B - 27
+    mu = floor(65536 * n_high / ((1 + x_offset) * n_high + (1 + x_gain) * n_low))
 
-Every reading after that uses the stored offset. Note that the trim reading carries the
-counter's quantization error (see Quantization), and the stored offset keeps it.
+where n_high and n_low are the clock cycles with DOUT high and low over the conversion. With
+x_gain and x_offset at zero, mu is the plain duty cycle.
+
+You trim each part in one of two modes. In both, average each trim reading over 8
+conversions (about 7 ms at 64 periods), because a period that locks to a whole number of
+clock cycles can put up to A/N (0.29 C at typical) into one conversion, and the oscillator's
+own jitter dithers that error away only over several conversions (see Quantization).
+
+Offset mode, one trim point. Load every trim at zero, hold the part at a known 27 C, average
+8 temperature codes to T27 (in 1/64 C), and load
+
+    offset = T27 - 27 * 64
+
+Two-point mode, in the ratio domain. Load every trim at zero, hold the part at a known 27 C
+and average 8 values of mu (as mu / 65536) to mu27, then do the same at 125 C to mu125.
+Compute the measured and the ideal ratios and the trims
+
+    X27 = 1 / mu27 - 1,               X125 = 1 / mu125 - 1
+    I27 = A / (27 - B) - 1,           I125 = A / (125 - B) - 1
+    gain = (I125 - I27) / (X125 - X27)
+    x_gain = round(65536 * (gain - 1)),   x_offset = round(65536 * (I27 - gain * X27))
+
+and load them with offset at zero. A gain error of dVBE (the npn13G2 IS mismatch, the mirror
+ratio) scales X, and a shift of VBE in proportion to absolute temperature (the kit's IS and
+rppd corners) adds a constant to it, so these two trims remove both. A gain and offset of the
+linear reading would leave the curvature that they carry into mu. Op-amp 1's offset is what
+remains, about +0.5 C per mV at -40 C. Every part of the 33 trim runs needed trims within a
+few hundred LSB, far inside their range.
 
 ## Counter timing
 
 A conversion starts at a rising edge of DOUT after a synchronised low while READY is high,
-counts clock cycles with DOUT high and in total over PERIODS whole periods, and divides them
-in 17 clock cycles into mu = floor(65536 * n_high / n_total). Conversions follow back to back,
+counts clock cycles with DOUT high and in total over PERIODS whole periods, and forms the
+trimmed mu in 35 clock cycles, so valid pulses 39 clock edges after the rising edge that ends
+the conversion. Conversions follow back to back,
 so valid pulses once every PERIODS periods. The first whole conversion after reset, after an
 error and after READY rises is counted but not published.
 
@@ -113,7 +172,7 @@ error and after READY rises is counted but not published.
 | Error after READY falls | 2 clock cycles | | 3 clock cycles |
 | First valid after READY rises or rst_n is released, 64 periods | 1.06 ms | 1.63 ms | 2.40 ms |
 
-The first valid reading comes at most 2 * PERIODS + 1 periods and about 22 clock cycles after
+The first valid reading comes at most 2 * PERIODS + 1 periods and about 40 clock cycles after
 READY rises or rst_n is released: up to one period to the first rising edge, the discarded
 conversion, and the published one. The period window is the datasheet's 8.2 to 18.6 us
 widened by about 20 % each way, which also covers 150 C, where the period is a little longer
@@ -139,6 +198,36 @@ ramp, three dips from 3.3 V (10 us to 1.5 V, 10 and 30 us to 0.8 V, 1 us edges) 
 10 us ramps at the three corners. READY fell in every dip. The counter alone, released at
 once, published four readings 4.8 to 5.3 C high during the 1 ms ramp and none wrong in the
 dips and the 10 us ramps.
+
+## Over-temperature flags
+
+warn and shut each have a set and a clear threshold. A flag rises at a reading at or above
+set and falls at a reading at or below clear, so the band between the two is its hysteresis
+and it changes at most once per conversion, at temp_update. A clear at or above set is a
+programming error. The channel then has no hysteresis, and it falls at a reading below set,
+still only at a reading.
+
+| Figure | Value |
+|---|---|
+| Latency of a flag after a temperature step | one reading (0.53 to 1.19 ms) after the conversion that straddles the step |
+| Flag and code update after valid | 19 clock cycles |
+| Hysteresis | set minus clear, from 1/64 C up |
+| State after reset | warn and shut high, temp_valid and fault low |
+| Watchdog | 4 x PERIODS x 22 us, 5.632 ms at 64 periods (1,126,400 cycles at 200 MHz) |
+
+Both flags reset high, so shut holds your regulators off until the first reading, and a
+reset inside a band keeps shut high until a reading at or below clear. After the first
+reading since reset, a counter error (a stuck DOUT, a missing VTH, a period outside its
+window, READY falling) raises fault and shut at once. Before the first reading a counter
+error raises nothing, so a slow power-up cannot latch fault, but the watchdog raises fault and
+shut at any time when no reading has come for 5.632 ms. That is four conversions at the
+longest accepted period, so the discarded first conversion and a slow start never reach it.
+fault falls at the first reading published after it, and shut then follows its rule at that
+reading.
+
+The logic reads up to +512 C, and the transistors were run up to 150 C at the three corners
+(doc/hot.md). Set shutdown thresholds at or below the highest temperature that doc/hot.md
+shows the sensor reading within the stated error.
 
 ### Quantization
 

@@ -306,3 +306,22 @@ With the present comparator the model agrees with the transistors within 0.15 C 
 modelled as linear in the logarithm of the ramp slope between the two slopes that the timing
 run measures, and the new comparator's delay may follow that less closely. This was not
 traced, and the row's 0.5 C still holds.
+
+## Ratio arithmetic left valid known before the first reset
+The first wt_ratio held its multiply and divide steps in an enumerated state whose default
+branch assigned a state, and Icarus ran that assignment before the first reset, so valid
+became known at power-up. The logic bench's power-up case, which requires every output to be
+unknown until the first reset, caught it. The arithmetic now keeps two plain flags, cleared
+only by the reset.
+
+## The counter's quick-conversion case counted on the old divider
+The counter testbench expected one reading about every 18 clock cycles when a conversion is
+shorter than the arithmetic. With the trims the products and the quotient take 35 cycles,
+so the case now expects one reading about every 36 cycles (it saw 34), and the testbench's
+latency monitor waits the exact 39 edges from the closing rise to valid.
+
+## Model sweep compared a conversion with one jittered period
+With the noise estimate's jitter, model/sweep.py first printed the counter's reading against
+the model's duty cycle, which is that of the model's last period, and reported -0.41 C at tt.
+That is one period's jitter, not the counter's error. The sweep now prints that comparison
+only without jitter, and judges the jittered runs by their reading errors alone.
