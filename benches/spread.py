@@ -60,6 +60,26 @@ def main(argv=None):
             raise SystemExit(f"error: no untrimmed reading at {text}")
         mean, sigma, worst = statistics(values)
         print(f"| {text} | {mean:+.2f} C | {sigma:.2f} C | {worst:+.2f} C | {len(values)} |")
+
+    # Two-point figures, where the runs carry them
+    carrying = ["two_point_m40_c" in run for samples in found.values() for run in samples.values()]
+    if not any(carrying):
+        print()
+        print("no two-point figures in these runs")
+        return 0
+    if not all(carrying):
+        raise SystemExit("error: only some runs carry a two-point figure, so they come from different benches")
+    print()
+    print("| Corner | Two-point error at -40 C, no mismatch | Samples | mean / sigma | Worst sample |")
+    print("|---|---|---|---|---|")
+    for corner, samples in found.items():
+        drawn = [run["two_point_m40_c"] for key, run in samples.items() if key != "nominal"]
+        nominal = samples.get("nominal", {}).get("two_point_m40_c")
+        cells = ["", ""]
+        if drawn:
+            mean, sigma, worst = statistics(drawn)
+            cells = [f"{mean:+.3f} / {sigma:.3f} C", f"{worst:+.3f} C"]
+        print(f"| {corner} | {'' if nominal is None else f'{nominal:+.3f} C'} | {len(drawn)} | " + " | ".join(cells) + " |")
     return 0
 
 

@@ -35,11 +35,14 @@ def probe_unit(netlist):
     raise oscillator.BenchError(f"{netlist} holds no npn13G2 unit in a wt_core subcircuit")
 
 
+def label(temperature):
+    return f"t{temperature:+.0f}".replace("+", "p").replace("-", "m")
+
+
 def body(temperatures, draw, vth=1.0):
     lines = [oscillator.circuit(vth=vth), ".control", "set wr_singlescale"]
     for temperature in temperatures:
-        label = f"t{temperature:+.0f}".replace("+", "p").replace("-", "m")
-        lines += [f"set temp = {temperature}", *oscillator.transient_lines(label), f"print {draw}", "reset"]
+        lines += [f"set temp = {temperature}", *oscillator.transient_lines(label(temperature)), f"print {draw}", "reset"]
     return "\n".join(lines + [".endc"])
 
 
@@ -48,32 +51,38 @@ def draws(log):
     return [float(value) for value in re.findall(r"qnpn13g2\[area\]\s*=\s*(\S+)", log, re.I)]
 
 
+def run_temperatures(folder, header, netlist, temperatures, vth, name):
+    """Run the sensor at each temperature in one ngspice session and return the mismatch draw"""
+    # One session, so that a mismatch sample keeps its draw at every temperature
+    draw = probe_unit(netlist)
+    print(f"mismatch probe {draw}")
+    log = oscillator.run(folder, oscillator.deck(header, netlist, body(temperatures, draw, vth), f"{name} bench"), name)
+
+    found = draws(log)
+    if len(found) != len(temperatures):
+        raise oscillator.BenchError(f"expected {len(temperatures)} mismatch draws in the log, found {len(found)}")
+    if max(found) != min(found):
+        raise oscillator.BenchError(f"the mismatch draw changed between temperatures: {found}")
+    print(f"draw_area = {found[0]:.6f}")
+    return found[0]
+
+
 def main(argv=None):
     args = duty.arguments(__doc__, argv)
     header, netlist = oscillator.environment_files()
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     vth = float(os.environ.get("SIGNOFF_VTH", "1.0"))
     slope, intercept = duty.load_readout(READOUT)
-    # Run all three temperatures in one session so that a mismatch sample keeps its draw
-    draw = probe_unit(netlist)
-    print(f"mismatch probe {draw}")
-    log = oscillator.run(args.folder, oscillator.deck(header, netlist, body(TEMPERATURES, draw, vth), "trim bench"), "trim")
-
-    found = draws(log)
-    if len(found) != len(TEMPERATURES):
-        raise oscillator.BenchError(f"expected {len(TEMPERATURES)} mismatch draws in the log, found {len(found)}")
-    if max(found) != min(found):
-        raise oscillator.BenchError(f"the mismatch draw changed between temperatures: {found}")
-    print(f"draw_area = {found[0]:.6f}")
+    run_temperatures(args.folder, header, netlist, TEMPERATURES, vth, "trim")
 
     mu = {}
     for temperature in TEMPERATURES:
-        label = f"t{temperature:+.0f}".replace("+", "p").replace("-", "m")
-        mu[temperature], period = oscillator.dout_duty(args.folder, label, vddd)
-        print(f"mu_{label} = {mu[temperature]:.6f}")
-        print(f"period_{label}_us = {period * 1e6:.4f}")
-        print(f"untrimmed_{label}_c = {duty.reading(mu[temperature], slope, intercept) - temperature:.4f}")
-        print(f"idd_{label}_ua = {oscillator.supply_current(args.folder, label, vddd) * 1e6:.2f}")
+        name = label(temperature)
+        mu[temperature], period = oscillator.dout_duty(args.folder, name, vddd)
+        print(f"mu_{name} = {mu[temperature]:.6f}")
+        print(f"period_{name}_us = {period * 1e6:.4f}")
+        print(f"untrimmed_{name}_c = {duty.reading(mu[temperature], slope, intercept) - temperature:.4f}")
+        print(f"idd_{name}_ua = {oscillator.supply_current(args.folder, name, vddd) * 1e6:.2f}")
     errors = duty.trimmed_errors(mu, slope, intercept)
     for temperature in (-40.0, 125.0):
         print(f"error_{'m40' if temperature < 0 else '125'}_c = {errors[temperature]:.4f}")
@@ -81,6 +90,14 @@ def main(argv=None):
     if not math.isfinite(worst):
         raise oscillator.BenchError("the trimmed error is not a number")
     print(f"error_c = {abs(worst):.4f}")
+
+    # Two-point trim in the ratio domain, reading offset at zero
+    trims = duty.ratio_trims(mu, slope, intercept)
+    print(f"x_gain_lsb = {trims[0]}")
+    print(f"x_offset_lsb = {trims[1]}")
+    cold = duty.two_point_error(mu[-40.0], -40.0, trims, slope, intercept)
+    print(f"two_point_m40_c = {cold:.4f}")
+    print(f"two_point_c = {abs(cold):.4f}")
     return 0
 
 

@@ -113,6 +113,56 @@ def trimmed_errors(mu_by_temperature, slope, intercept, trim_at=27.0):
     return {temperature: reading(mu, slope, intercept) - offset - temperature for temperature, mu in mu_by_temperature.items()}
 
 
+# Ratio-domain trims, signed 16-bit counts of 2^-16
+TRIM_LSB = 2.0 ** -16
+TRIM_COUNTS = (-32768, 32767)
+
+
+def ratio(mu):
+    """X = t_PTAT/t_VBE = 1/mu - 1"""
+    if not (math.isfinite(mu) and 0.0 < mu < 1.0):
+        raise MeasureError(f"mu of {mu} is not a duty cycle between 0 and 1")
+    return 1.0 / mu - 1.0
+
+
+def ideal_ratio(temperature, slope, intercept):
+    """X that a reading on the readout line would have at temperature"""
+    return ratio((temperature - intercept) / slope)
+
+
+def ratio_trims(mu_by_temperature, slope, intercept, points=(27.0, 125.0)):
+    """x_gain and x_offset counts that put X' = x_offset + (1 + x_gain)*X on the readout line at both points"""
+    missing = [temperature for temperature in points if temperature not in mu_by_temperature]
+    if missing:
+        raise MeasureError(f"no reading at the trim temperature {missing[0]}")
+    measured = [ratio(mu_by_temperature[temperature]) for temperature in points]
+    ideal = [ideal_ratio(temperature, slope, intercept) for temperature in points]
+    if measured[1] == measured[0]:
+        raise MeasureError(f"mu is the same at {points[0]} and {points[1]} C, so no gain can be set")
+    gain = (ideal[1] - ideal[0]) / (measured[1] - measured[0]) - 1.0
+    offset = ideal[0] - (1.0 + gain) * measured[0]
+
+    # Round to the register's LSB
+    counts = []
+    for name, value in (("x_gain", gain), ("x_offset", offset)):
+        count = math.floor(value / TRIM_LSB + 0.5)
+        if not TRIM_COUNTS[0] <= count <= TRIM_COUNTS[1]:
+            raise MeasureError(f"{name} of {value:+.6f} is outside its range of -0.5 to +0.5 - 2^-16")
+        counts.append(count)
+    return tuple(counts)
+
+
+def ratio_trimmed(mu, trims):
+    """mu' that the counter returns with the trim counts (x_gain, x_offset)"""
+    gain, offset = (count * TRIM_LSB for count in trims)
+    return 1.0 / ((1.0 + offset) + (1.0 + gain) * ratio(mu))
+
+
+def two_point_error(mu, temperature, trims, slope, intercept):
+    """Reading error at temperature after the ratio-domain trims, with the reading offset at zero"""
+    return reading(ratio_trimmed(mu, trims), slope, intercept) - temperature
+
+
 def worst(errors):
     """The error of largest magnitude, sign kept"""
     if not errors:

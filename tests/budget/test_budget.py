@@ -166,3 +166,18 @@ def test_spread_fails_on_a_failed_run(tmp_path):
         spread.main([str(tmp_path)])
     with pytest.raises(SystemExit):
         spread.main([str(tmp_path / "none")])
+
+
+def test_spread_of_two_point_runs(capsys):
+    spread.main([str(CASES / "two_point_runs")])
+    text = capsys.readouterr().out
+    # samples at -40 C -0.1, +0.3 and +0.04 after the two-point trim, +0.05 without mismatch
+    drawn = [-0.1, 0.3, 0.04]
+    assert f"| ff_hot | +0.050 C | 3 | {np.mean(drawn):+.3f} / {np.std(drawn, ddof=1):.3f} C | +0.300 C |" in text
+
+
+def test_spread_fails_on_runs_of_two_benches(tmp_path):
+    shutil.copytree(CASES / "two_point_runs", tmp_path / "runs")
+    shutil.copytree(CASES / "trim_runs/ss_cold", tmp_path / "runs/ss_cold")
+    with pytest.raises(SystemExit):
+        spread.main([str(tmp_path / "runs")])
