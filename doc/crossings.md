@@ -10,6 +10,11 @@ were repeated with the present comparator (resistor loads on its first stage, co
 88b3913's cells). The startup, loop and headroom runs are from the earlier run of
 `make crossings`, with the earlier comparator, before each op-amp's zero resistor was split
 into two rppd halves of the same total length (the headroom runs came after that split).
+The two-point rows come from the trim runs with the benches of commit df8d13e, which print
+the two-point trim in the ratio domain beside the offset-trim figures and repeat those
+exactly. They were made by `signoff sim benches/crossings/wavetherm_crossings.toml trim
+--corner CORNER --samples 10` at the process crossings and with `--samples 0` at the ends of
+the threshold range.
 
 | Corner | MOS | Supply | Temperature | rppd | hbt | cap | VTH |
 |---|---|---|---|---|---|---|---|
@@ -29,6 +34,9 @@ other benches.
 | trim | worst mismatch sample | -2.42 C | +2.60 C | 3 C |
 | trim | 10 mismatch samples at -40 C, mean / sigma | +1.04 / 0.33 C | -1.02 / 0.33 C | |
 | trim | 10 mismatch samples at 125 C, mean / sigma | -1.93 / 0.32 C | +2.05 / 0.36 C | |
+| trim | two-point error at -40 C, no mismatch | +0.08 C | +0.10 C | 0.5 C |
+| trim | two-point error, worst mismatch sample | +0.22 C | +0.25 C | 0.5 C |
+| trim | two-point error, 10 mismatch samples at -40 C, mean / sigma | +0.03 / 0.13 C | +0.05 / 0.13 C | |
 | trim | supply current at -40 / 27 / 125 C, no mismatch | 58.5 / 72.3 / 92.4 uA | 47.9 / 59.2 / 75.5 uA | |
 | comparator | dead time (slowest rise plus fall), worse of VTH 0.8 and 1.1 V | 10.05 ns | 8.99 ns | |
 | comparator | switching swing, larger of VTH 0.8 and 1.1 V | 31.3 mV | 30.9 mV | 50 mV |
@@ -43,12 +51,17 @@ at the crossings is the largest seen in any run, as the error budget predicts, b
 kit's IS and rppd shifts move VBE in proportion to absolute temperature and an offset trim
 cannot remove that. The mismatch spread is close to the one at the locked corners.
 
+The two-point trim in the ratio domain removes that shift, which adds a constant to
+X = t_PTAT/t_VBE. After that trim the error at -40 C is at most 0.25 C in every sample at both
+crossings, against 0.23 to 0.24 C at the locked corners in the same kind of run, and the
+samples spread with the same sigma of 0.13 C.
+
 ## Ends of the threshold range
 
-| Corner | Period at -40 / 27 / 125 C | Trimmed error, no mismatch |
-|---|---|---|
-| ss_cold_vth_high (1.1 V) | 18.6 / 16.6 / 16.3 us | 0.95 C |
-| ff_hot_vth_low (0.8 V) | 9.2 / 8.3 / 8.2 us | 0.70 C |
+| Corner | Period at -40 / 27 / 125 C | Trimmed error, no mismatch | Two-point error at -40 C, no mismatch |
+|---|---|---|---|
+| ss_cold_vth_high (1.1 V) | 18.6 / 16.6 / 16.3 us | 0.95 C | +0.08 C |
+| ff_hot_vth_low (0.8 V) | 9.2 / 8.3 / 8.2 us | 0.70 C | +0.11 C |
 
 With the present comparator the comparator bench at these two corners gives a switching
 swing of 26.9 mV and 39.0 mV and a dead time of 11.24 ns and 8.16 ns, and the control
@@ -86,4 +99,5 @@ against 3 sigma of 1.18 C and 1.19 C at the crossings, and within 0.02 K at the 
 corners), and its process term with the trim bench without mismatch (2.22 K against 2.07 C,
 1.84 K against 1.92 C). The excess comes from adding the locked-phase counter bound (0.44 K
 and 0.35 K) and the other systematic terms linearly on top. A third attempt has not been made. Shrinking the random terms further costs area in the
-bipolar array and the op-amp 1 pair, which are drawn now.
+bipolar array and the op-amp 1 pair, which are drawn now. The error budget has no section for
+the two-point trim yet, so it gives no figure to set against the two-point rows above.
