@@ -120,21 +120,18 @@ def main(argv=None):
     folder = Path(tempfile.mkdtemp(prefix="sweep.", dir=Path(args.out).resolve().parent))
     vvp = model_bench.compile_model(folder, args.clock_mhz, args.periods)
     points = temperatures(-40.0, 125.0, args.step)
-    if 27.0 not in points:
-        raise duty.MeasureError("the sweep must hold 27 C, the trim point")
     print(f"sweeping {len(points)} points with {args.workers} workers, counter at {args.clock_mhz} MHz "
           f"over {args.periods} periods, " + (f"jitter from {args.jitter}" if args.jitter else "no jitter"), flush=True)
     results, seconds = run_chunks(folder, vvp, parameters, points, args.workers, args.jitter)
 
-    # Trim in the ratio domain at 27 and 125 C, each reading averaged
+    # Trim as the datasheet tells the host, each trim reading averaged
     trim_mu = trim_readings(folder, vvp, parameters, args.trim_conversions, args.jitter)
+    untrimmed = np.array([duty.reading(results[t]["mu"] / 65536, slope, intercept) - t for t in points])
+    trimmed = untrimmed - (duty.reading(trim_mu[27.0], slope, intercept) - 27.0)
     x_gain, x_offset = ratio_trims(trim_mu, slope, intercept)
     two_point = np.array([duty.reading(ratio_trimmed(results[t]["mu"], x_gain, x_offset) / 65536, slope, intercept) - t
                           for t in points])
 
-    # Trim at 27 C, as the host does
-    untrimmed = np.array([duty.reading(results[t]["mu"] / 65536, slope, intercept) - t for t in points])
-    trimmed = untrimmed - untrimmed[np.flatnonzero(points == 27.0)[0]]
     period = np.array([results[t]["period"] for t in points])
     quantisation = np.array([slope * (results[t]["mu"] / 65536 - results[t]["duty"]) for t in points])
     lines = ["temperature_c,untrimmed_c,trimmed_c,two_point_c,period_us"]
