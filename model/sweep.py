@@ -134,9 +134,11 @@ def main(argv=None):
 
     period = np.array([results[t]["period"] for t in points])
     quantisation = np.array([slope * (results[t]["mu"] / 65536 - results[t]["duty"]) for t in points])
-    lines = ["temperature_c,untrimmed_c,trimmed_c,two_point_c,period_us"]
-    lines += [f"{t:.2f},{u:.5f},{r:.5f},{w:.5f},{p * 1e6:.5f}"
-              for t, u, r, w, p in zip(points, untrimmed, trimmed, two_point, period)]
+    # The model's own duty cycle as a reading, a period's own with jitter
+    model = np.array([duty.reading(results[t]["duty"], slope, intercept) - t for t in points])
+    lines = ["temperature_c,untrimmed_c,trimmed_c,two_point_c,model_c,period_us"]
+    lines += [f"{t:.2f},{u:.5f},{r:.5f},{w:.5f},{m:.5f},{p * 1e6:.5f}"
+              for t, u, r, w, m, p in zip(points, untrimmed, trimmed, two_point, model, period)]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
 

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 
-HEADER = ["temperature_c", "untrimmed_c", "trimmed_c", "two_point_c", "period_us"]
+HEADER = ["temperature_c", "untrimmed_c", "trimmed_c", "two_point_c", "model_c", "period_us"]
 
 
 def load(folder, corner):

@@ -38,11 +38,11 @@ def test_sweep_missing_fails(tmp_path):
 
 @pytest.mark.parametrize("text", [
     "temperature,untrimmed,trimmed,two_point,period\n-40,0,0,0,14\n27,0,0,0,13\n",
-    "temperature_c,untrimmed_c,trimmed_c,period_us\n-40,0,0,14\n27,0,0,13\n",
-    "temperature_c,untrimmed_c,trimmed_c,two_point_c,period_us\n-40,0,0,0,14\n27,zero,0,0,13\n",
-    "temperature_c,untrimmed_c,trimmed_c,two_point_c,period_us\n-40,0,0,0,14\n27,0,0,13\n",
-    "temperature_c,untrimmed_c,trimmed_c,two_point_c,period_us\n27,0,0,0,14\n-40,0,0,0,13\n",
-    "temperature_c,untrimmed_c,trimmed_c,two_point_c,period_us\n-40,0,0,0,14\n",
+    "temperature_c,untrimmed_c,trimmed_c,two_point_c,period_us\n-40,0,0,0,14\n27,0,0,0,13\n",
+    "temperature_c,untrimmed_c,trimmed_c,two_point_c,model_c,period_us\n-40,0,0,0,0,14\n27,zero,0,0,0,13\n",
+    "temperature_c,untrimmed_c,trimmed_c,two_point_c,model_c,period_us\n-40,0,0,0,0,14\n27,0,0,0,13\n",
+    "temperature_c,untrimmed_c,trimmed_c,two_point_c,model_c,period_us\n27,0,0,0,0,14\n-40,0,0,0,0,13\n",
+    "temperature_c,untrimmed_c,trimmed_c,two_point_c,model_c,period_us\n-40,0,0,0,0,14\n",
 ])
 def test_sweep_garbled_fails(tmp_path, text):
     (tmp_path / "tt.csv").write_text(text)

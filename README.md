@@ -46,6 +46,7 @@ run.
 | Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.011 / 0.034 / 0.116 C | | | convert |
 | Trimmed reading error, no mismatch | 3 C | 0.11 C | 0.98 C | 0.79 C | trim |
 | Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.76 C | 1.36 C | 1.45 C | trim |
+| Two-point reading error at -40 C, worst of no mismatch and 10 samples (the project's own row) | 0.5 C | 0.233 C | 0.231 C | 0.239 C | trim |
 | Endpoint-fit nonlinearity | 1 C | 0.149 C | | | linearity |
 | Reading change, 3.0 to 3.6 V | 1 C | 0.0009 C | | | supply |
 | Core settled, mu within 0.1 C, after a 10 us ramp | 100 us | 25.0 us | 16.6 us | 30.9 us | startup |
@@ -55,7 +56,7 @@ run.
 | Supply current over one period | 150 uA | 65.5 uA | | | current |
 | Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.014 C | 0.153 C | 0.024 C | model |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
-| Counter routing violations | 0 | 0 | | | flow |
+| Logic routing violations | 0 | 0 | | | flow |
 | Setup / hold slack, slow corner, 5 % derate | 0 ns | 0.909 / 0.344 ns | | | flow |
 | Setup / hold slack, fast corner, 5 % derate | 0 ns | 3.189 / 0.118 ns | | | flow |
 | Smallest saturation margin (the project's own row) | 150 mV | 517 mV | 395 mV | 509 mV | headroom |
@@ -126,16 +127,21 @@ each phase when its supply changes, and in the CI run named above the model benc
 | tests/faults/small_miller_cap.patch | Miller capacitor of op-amp 2 cut from 4 to 1 pF | phase_margin_vbe |
 | tests/faults/double_ptat_copy.patch | steered PTAT copy given two mirror units in place of one | nonlinearity (6.4 C) |
 | tests/faults/unjoined_npn_column.patch | one npn column of the drawn core left unjoined | LVS of wt_core |
-| tests/faults/discard_reset_only.patch | the discard of the first conversion armed by reset alone, not by an error or READY rising | logic_bench (14 failures) |
+| tests/faults/discard_reset_only.patch | the discard of the first conversion armed by reset alone, not by an error or READY rising | logic_bench (12 failures) |
+| tests/faults/no_hysteresis.patch | each flag falls at its set threshold instead of its clear threshold | logic_bench (6 failures) |
 
 The doubled PTAT copy moves the model too. With it, the model's DC-sweep mu at -40 C rose
 from 0.325 to 0.491 (`signoff sim signoff/wavetherm.toml model_parameters --corner tt` on a
 patched copy), because its currents come from the same mirror.
 
-The logic fault was a DOUT synchroniser reset to 0 until the counter began to discard the
-first conversion after reset. That conversion is never published now, so the slip no longer
-gives a wrong reading, and the fault was replaced by the discard armed by reset alone
-(`python3 benches/logic.py` on a patched copy: 14 failures in 11 of 45 cases).
+The first logic fault was a DOUT synchroniser reset to 0 until the counter began to discard
+the first conversion after reset. That conversion is never published now, so the slip no
+longer gives a wrong reading, and the fault was replaced by the discard armed by reset alone
+(`python3 benches/logic.py` on a patched copy: 12 failures in 11 of the counter testbench's
+45 cases, 14 before the trims lengthened the arithmetic). The missing hysteresis gave 6
+failures in 2 of the flags testbench's 16 cases on a patched copy: the ramp case saw warn and
+shut fall inside their bands, and the reset case saw shut fall at a first reading inside its
+band.
 
 ### CI time
 
@@ -155,19 +161,20 @@ averages each current's noise over its own charge time, turns the comparator's i
 (weighted by its own gain shape) and the reset's kT/C into edge jitter through the ramp
 slope, and combines them into the noise of mu over one 64-period conversion. Flicker noise is
 counted from 1 Hz, the two currents are taken as uncorrelated, and the comparator's slow
-noise, which moves both crossings of a period alike, drops out of mu. `make noise` gave the figures below with the earlier comparator. The noise
-bench was not rerun with the present one, whose first stage has resistor loads.
+noise, which moves both crossings of a period alike, drops out of mu. `make noise` gave the figures below on commit 576a61e, whose circuit is the present one,
+and `make model-jitter` writes each corner's two phase jitters into model/parameters for the
+model.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | PTAT current noise at 1 kHz | 1.02 pA/rtHz | 0.85 pA/rtHz | 1.29 pA/rtHz |
 | VBE current noise at 1 kHz | 0.29 pA/rtHz | 0.25 pA/rtHz | 0.33 pA/rtHz |
-| Comparator input noise over its bandwidth | 296 uV in 43 MHz | 248 uV in 31 MHz | 379 uV in 59 MHz |
+| Comparator input noise over its bandwidth | 266 uV in 41 MHz | 214 uV in 26 MHz | 306 uV in 45 MHz |
 | Reset kT/C on 3.6 pF | 34 uV | 30 uV | 39 uV |
-| RMS jitter of the PTAT phase | 4.0 ns | 5.4 ns | 3.0 ns |
-| RMS jitter of the VBE phase | 1.6 ns | 1.3 ns | 2.4 ns |
-| RMS noise of mu over one conversion | 28 ppm | 25 ppm | 30 ppm |
-| The same as a reading | 0.020 C | 0.018 C | 0.022 C |
+| RMS jitter of the PTAT phase | 3.86 ns | 5.20 ns | 2.81 ns |
+| RMS jitter of the VBE phase | 1.48 ns | 1.14 ns | 2.05 ns |
+| RMS noise of mu over one conversion | 27 ppm | 25 ppm | 29 ppm |
+| The same as a reading | 0.020 C | 0.018 C | 0.021 C |
 
 The PTAT current's own noise sets most of it. doc/failures.md describes a narrow gain peak
 of the comparator near 30 MHz, which the estimate leaves out.
@@ -211,8 +218,8 @@ $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SI
 from `signoff run` is a sign-off. A last line of SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
 
-Run the tests (error budget, measurement scripts, netlist edits, counter testbench and its
-d_cosim build):
+Run the tests (error budget, measurement scripts, netlist edits, the counter and thermal
+testbenches and the counter's d_cosim build):
 
     make test
 
@@ -222,8 +229,9 @@ typical and print its readings at -40, 27 and 125 C:
     make extracted
     make typical
 
-CI runs `.ci/run`, which installs what the checks use, runs `make test`, draws and extracts
-the core, and runs `signoff run` whole on signoff/wt_core.toml and then signoff/wavetherm.toml.
+CI runs `.ci/run`, which installs what the checks use, starts `make test` in the background,
+draws and extracts the core, runs `signoff run` whole on signoff/wt_core.toml and then
+signoff/wavetherm.toml, and then prints the tests' log and fails if they failed.
 
 Other targets:
 
@@ -240,12 +248,15 @@ Other targets:
 | make comparator | comparator delays at both ramp slopes, its bias and its current, at each corner |
 | make control | reset hold, toggles, DOUT skew and phase overlap of the control block, at each corner |
 | make crossings | trim with 10 mismatch samples, start-up, loop, comparator, control and headroom benches at the crossed corners, and trim at both ends of the threshold range, outside CI |
-| make logic | the self-checking counter testbench on the oscillator model at typical, with the reset test, in build/logic |
+| make logic | both self-checking logic testbenches on the oscillator model at typical, with the reset test, in build/logic |
+| make readout-package | rtl/wt_readout_pkg.sv, A and B for the temperature code, from benches/readout.txt |
+| make model-jitter | the noise estimate at each corner and the model's phase jitter files, model/parameters/CORNER_jitter.txt |
+| make hot | the whole sensor at 27, 125, 140 and 150 C at each corner, with both trims, into build/hot, outside CI (doc/hot.md) |
 | make missing-threshold | the whole sensor with VTH at 0 V, its DOUT replayed into the counter, outside CI |
 | make brownout | the whole sensor through a 1 ms ramp, three supply dips and the 10 us ramps, DOUT and READY replayed into the counter, outside CI (run it with -j7), into build/brownout (doc/brownout.md) |
-| make flow | the counter through the stock OpenROAD flow into build/flow, with its routing violations and its slacks at the slow and fast corners |
+| make flow | wt_digital through the stock OpenROAD flow into build/flow, with its routing violations and its slacks at the slow and fast corners |
 | make model-parameters | the model's parameter files of the three corners from block runs, into model/parameters |
-| make sweep | the model bench and then the model's fine sweep at each corner, into build/sweep |
+| make sweep | the model bench and then the model's fine sweep at each corner, without and with jitter, in both trim modes, into build/sweep |
 | make signoff | the sign-off of the whole sensor, as CI runs it |
 
 ## Drawn core

@@ -151,8 +151,9 @@ and load them with offset at zero. A gain error of dVBE (the npn13G2 IS mismatch
 ratio) scales X, and a shift of VBE in proportion to absolute temperature (the kit's IS and
 rppd corners) adds a constant to it, so these two trims remove both. A gain and offset of the
 linear reading would leave the curvature that they carry into mu. Op-amp 1's offset is what
-remains, about +0.5 C per mV at -40 C. Every part of the 33 trim runs needed trims within a
-few hundred LSB, far inside their range.
+remains, about +0.5 C per mV at -40 C. Over the trim runs of the three corners, the two crossed corners and
+their mismatch samples (53 runs), x_gain lay within -2354 to +1657 LSB and x_offset within -1760 to +1787 LSB,
+far inside their range.
 
 ## Counter timing
 
@@ -239,6 +240,14 @@ off by up to 1/N. With the default 200 MHz clock this bound is 0.29 C at the typ
 period and 0.45 C at the shortest period of 8.2 us. It grows in inverse proportion to the
 clock.
 
+The oscillator's own jitter, 1 to 5 ns RMS a phase by the noise estimate (see Reading noise),
+moves the edges against the clock by about a clock cycle in every phase, so the sampling
+phase wanders over a conversion even at a locked period and the error averages out across
+conversions. That is why each trim reading is an average of 8 conversions. The flags
+testbench trims the model, jitter included, at 27 and 125 C with the clock locked to the
+period at each point, averaging 8 conversions, and reads -40 C within 0.07 C (0.09 C with the jitter off,
+printed only).
+
 ## Electrical characteristics
 
 Every transistor figure below is from the whole sensor with the drawn core simulated from
@@ -309,13 +318,15 @@ Flicker noise is counted from 1 Hz, and slower drift is left out.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| RMS jitter of the PTAT phase | 4.0 ns | 5.4 ns | 3.0 ns |
-| RMS jitter of the VBE phase | 1.6 ns | 1.3 ns | 2.4 ns |
-| RMS noise of one conversion, as a reading | 0.020 C | 0.018 C | 0.022 C |
+| RMS jitter of the PTAT phase | 3.86 ns | 5.20 ns | 2.81 ns |
+| RMS jitter of the VBE phase | 1.48 ns | 1.14 ns | 2.05 ns |
+| RMS noise of one conversion, as a reading | 0.020 C | 0.018 C | 0.021 C |
 
-The PTAT current's own noise is the largest part. The estimated jitter is close to one
-period of the 200 MHz clock, which would dither the locked-phase quantization error, but no
-figure in this datasheet takes credit for that.
+These come from `make noise` on commit 576a61e, whose circuit is the present one. The PTAT
+current's own noise is the largest part. The jitter is close to one period of the 200 MHz
+clock, which dithers the locked-phase quantization error. The model takes each phase's jitter
+from this estimate (model/parameters/CORNER_jitter.txt, written by `make model-jitter`), and
+the figures that take credit for the dither say so.
 
 ## Real-number model
 
@@ -326,8 +337,11 @@ block's delay. It reads its parameters from a file given as +wt_parameters=FILE,
 corner in model/parameters/ (made by `make model-parameters` from block runs: a DC sweep of
 the two steered currents over temperature, and a timing run of the steering, ramp,
 comparator and control blocks fed with those currents). Set `temperature_c` in the instance
-to move the die temperature. The model holds no mismatch and no noise. It runs with the
-counter of rtl/ in Icarus (model/wt_model_run.sv).
+to move the die temperature. The model holds no mismatch. With +wt_jitter=FILE it adds to each
+phase a Gaussian draw of that phase's RMS jitter from the noise estimate, seeded by
++wt_seed=N, and without it the model is noiseless. Each draw is independent, so the model's
+noise is white from phase to phase, where the estimate's flicker part is correlated over
+periods. It runs with the counter of rtl/ in Icarus (model/wt_model_run.sv).
 
 The model bench (benches/model.py) makes the parameter file in its own run folder at each
 corner, runs the model with the counter (at 1 GHz, so that quantization stays below 0.1 C),
@@ -376,8 +390,8 @@ Each plot is made by a make target from a finished run, with its generator in do
 ## What was not run
 
 - Noise is an estimate from .noise, not a transient figure. The transient runs are noiseless.
-- The model holds no mismatch and no noise, and it was compared with the transistors only at
-  -40 and 125 C at the three corners.
+- The model holds no mismatch, and it was compared with the transistors only at -40 and
+  125 C at the three corners.
 - The crossed corners and the ends of the VTH range were run outside CI (doc/crossings.md).
   The trim, comparator and control runs there were repeated with the present comparator, and
   every mismatch sample held 3 C (worst 2.60 C). The startup, loop and headroom runs there
@@ -387,12 +401,21 @@ Each plot is made by a make target from a finished run, with its generator in do
 - The earlier comparator, linearized at its trip point, had a narrow gain peak near 30 MHz
   at tt and ss_cold (doc/failures.md). The present comparator was not linearized, and its
   bench sees no chatter at either threshold at any corner.
-- The counter's layout from the flow was checked by the router and OpenSTA only, not by the
+- The logic's layout from the flow was checked by the router and OpenSTA only, not by the
   kit's DRC and LVS decks.
 - Supply ramps of 10 us and 1 ms and three dips were simulated at typical, and the 10 us
   ramps at every corner (doc/brownout.md, with the counter at 8 periods and 1 GHz). No slow
   power-down, no ramp at the other corners, no dip at the other corners and no ESD event was
   simulated. The cause of the reading's supply-slew term was not traced.
-- The reading noise estimate, the error budget's measured inputs (budget/measured.toml) and
-  the model's fine sweep were not rerun with the present comparator. Its dead time moved by
-  less than 0.3 ns at every corner.
+- The error budget's measured inputs (budget/measured.toml) were not rerun with the present
+  comparator, whose dead time moved by less than 0.3 ns at every corner, and they hold no
+  two-point figure, so the budget's two-point section prints no transistor line. The
+  two-point figures of the trim runs are given beside it in this datasheet.
+- The two-point figure is read from DOUT edge times at -40 C only. Between the trim points and
+  above 125 C it comes from the model's fine sweep and from make hot (no mismatch, no crossed
+  corner).
+- The model's jitter is white from phase to phase, while the noise estimate's flicker part is
+  correlated over periods. The dither that the figures with jitter take credit for was not
+  checked against noise of that shape.
+- The over-temperature logic was run on the model in Icarus and through the stock flow, not
+  with the transistors: no transistor run drives wt_digital.
