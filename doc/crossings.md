@@ -99,5 +99,6 @@ against 3 sigma of 1.18 C and 1.19 C at the crossings, and within 0.02 K at the 
 corners), and its process term with the trim bench without mismatch (2.22 K against 2.07 C,
 1.84 K against 1.92 C). The excess comes from adding the locked-phase counter bound (0.44 K
 and 0.35 K) and the other systematic terms linearly on top. A third attempt has not been made. Shrinking the random terms further costs area in the
-bipolar array and the op-amp 1 pair, which are drawn now. The error budget has no section for
-the two-point trim yet, so it gives no figure to set against the two-point rows above.
+bipolar array and the op-amp 1 pair, which are drawn now. The error budget's two-point section
+(`make budget`) gives 0.55 and 0.56 K at the two crossings from DOUT edge times, almost all of
+it op-amp 1's offset at 3 sigma, against worst samples of 0.22 and 0.25 C above.
