@@ -178,6 +178,7 @@ sweep: extracted
 	        || { cat build/sweep/$${corner}_jitter.log; exit 1; }; \
 	    cat build/sweep/$${corner}_jitter.log; \
 	done
+	$(PYTHON) model/counter_term.py build/sweep
 
 signoff: cosim extracted
 	$(SIGNOFF) run $(CONFIG)
