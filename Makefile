@@ -7,11 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-<<<<<<< HEAD
-.PHONY: all layout-python brownout cosim rtl-test readout-package budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters model-jitter sweep signoff clean
-=======
-.PHONY: all layout-python brownout hot cosim rtl-test budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters sweep signoff clean
->>>>>>> h_trim
+.PHONY: all layout-python brownout hot cosim rtl-test readout-package budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters model-jitter sweep signoff clean
 
 all: cosim
 
@@ -134,19 +130,14 @@ brownout: $(addprefix brownout-,$(BROWNOUT))
 brownout-%: extracted
 	$(SIGNOFF) sim benches/brownout/wavetherm_brownout.toml brownout --corner $* --samples 0 --out build/brownout/$*
 
-<<<<<<< HEAD
-# sensor logic through the stock OpenROAD flow, into build/flow
-flow: $(RTL)
-=======
 # whole sensor at 140 and 150 C with both trims taken at 27 and 125 C, outside CI
 hot: $(addprefix hot-,$(CORNERS))
 
 hot-%: extracted
 	$(SIGNOFF) sim benches/hot/wavetherm_hot.toml hot --corner $* --samples 0 --out build/hot/$*
 
-# counter through the stock OpenROAD flow, into build/flow
-flow:
->>>>>>> h_trim
+# sensor logic through the stock OpenROAD flow, into build/flow
+flow: $(RTL)
 	$(PYTHON) flow/run.py
 
 # model parameters of every corner, committed in model/parameters
