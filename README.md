@@ -104,21 +104,30 @@ recorded in doc/crossings.md. The budget's random total agrees with 3 sigma of t
 samples within 0.2 K at every corner. The counter's locked-phase bound at 200 MHz (0.35 to
 0.44 K) is one of its lines.
 
+Its two-point section gives the error at -40 C after the ratio-domain trims at 27 and 125 C.
+From DOUT edge times it totals 0.55 to 0.58 K at the corners and crossings, of which op-amp 1's
+offset at 3 sigma is 0.49 to 0.52 K, above the row's 0.5 C, while the worst of the 50 mismatch
+samples at the corners and crossings is 0.25 C (their sigma, 0.13 C, is under the budget's
+0.17 K). Its counter lines add the trim readings' error at 0.05 K each, weighted by -1.32 and
++0.40 at -40 C, and the reading's own locked-phase bound of 0.35 to 0.44 K, which takes no
+credit for the jitter's dither.
+
 ### Model and fine sweep
 
 model/wt_oscillator.sv models the oscillator in real numbers, from a parameter file per
 corner that block runs make (model/parameters/, `make model-parameters`). The model bench
 (benches/model.py) makes that file afresh in its own run folder, runs the model with the
 counter and the whole sensor in transistors at -40 and 125 C, and prints the larger
-difference of the untrimmed readings. `make sweep` then runs the model with the counter at
-its defaults from -40 to 125 C in 0.1 C steps at each corner. Its run on commit 82df8d2 gave
-a worst trimmed error of +0.22, -0.99 and +0.77 C at tt, ss_cold and ff_hot, and counter
-errors against the model's own duty cycle of up to 0.21 C in the windows where the period is
-a whole number of clock cycles. One point took 0.9 to 1.4 s on the model (a 64-period
-conversion) against 55 to 126 s for an 85 us transistor run, on this machine in the same
-runs. That sweep was not rerun with the present comparator and counter. The model now re-times
-each phase when its supply changes, and in the CI run named above the model bench took 10 to
-15 s per point at 1 GHz, against 108 to 125 s for each transistor run.
+difference of the untrimmed readings. `make sweep` then runs the model with the counter at its defaults from -40 to 125 C in 0.1 C
+steps at each corner, noiseless and with the noise estimate's jitter, trims both modes from
+8 averaged conversions at each trim point, and prints the counter's term against the
+noiseless model (model/counter_term.py). On the model bench runs of `make sweep` with
+model/sweep.py of commit 9cac227, the worst offset-mode error with jitter was -0.12, -0.99 and
++0.77 C at tt, ss_cold and ff_hot, the worst two-point error -0.16, +0.26 and -0.17 C, and the
+counter's term at most 0.08 C with jitter and 0.24 C without it, where the period locks to the
+clock. One point took 0.9 to 1.5 s on the model against 60 to 72 s for a transistor run of the
+model bench. doc/datasheet.md gives the figures per corner and each mode's error with the
+counter's term.
 
 ### Planted faults
 
@@ -194,7 +203,7 @@ as `make signoff` leaves it) is the default for all but two of them.
 | doc/trimmed_error.png | plot-trim | TRIM_RUN | the trim runs of that CI run, every corner and sample |
 | doc/startup.png | plot-startup | STARTUP_RUN | the startup runs of that CI run |
 | doc/loop_gain.png | plot-loop | LOOP_RUN | the loop runs of that CI run |
-| doc/fine_sweep.png | plot-sweep | SWEEP_DIR (build/sweep, from `make sweep`) | `make sweep` on commit 82df8d2, with the earlier comparator and counter |
+| doc/fine_sweep.png | plot-sweep | SWEEP_DIR (build/sweep, from `make sweep`) | the sweeps with jitter of model/sweep.py of commit 9cac227, copied as CORNER.csv into build/sweep8_jitter |
 
 The folder of the CI run named under Results was copied to build/signoff/ci_313a6e3 before
 the trim, startup and loop plots were drawn with `make plot-trim plot-startup plot-loop

@@ -248,6 +248,32 @@ testbench trims the model, jitter included, at 27 and 125 C with the clock locke
 period at each point, averaging 8 conversions, and reads -40 C within 0.07 C (0.09 C with the jitter off,
 printed only).
 
+## Accuracy by trim mode
+
+The transistor figures come from DOUT edge times, which carry no counter quantization. The
+counter's term is the model's: the counter reading, with the oscillator's jitter from the
+noise estimate, against the noiseless model's own duty cycle over the fine sweep from -40 to
+125 C in 0.1 C steps. Each mode's error with the counter adds the two.
+
+| Figure, worst over the corners named | Offset mode | Two-point mode |
+|---|---|---|
+| Transistors, tt, ss_cold and ff_hot, no mismatch and 10 samples each | 1.45 C (at -40 and 125 C) | 0.24 C (at -40 C) |
+| Transistors, the two crossed corners, 10 samples each | 2.60 C | 0.25 C |
+| Counter's term with jitter, one conversion, tt, ss_cold and ff_hot | 0.08 C | 0.08 C |
+| The same without jitter, where the period locks to the clock | 0.24 C | 0.24 C |
+| With the counter, tt, ss_cold and ff_hot | 1.53 C | 0.32 C |
+| With the counter, crossed corners | 2.68 C | 0.33 C |
+| Model and counter with jitter, whole sweep, no mismatch | 0.99 C | 0.26 C |
+
+The trim readings are averaged over 8 conversions, so their own share of the counter's term
+is small. The model's fine sweep shows it: with both trims taken from averaged model readings
+the two-point error stays within 0.26 C over the whole range at every corner. The transistor
+figures are from the trim runs of run A (offset mode) and from the trim runs of the same
+circuits on commit df8d13e (two-point mode, doc/crossings.md for the crossed corners), all
+with the drawn core extracted and the other blocks as schematic. The counter's term and the
+last row are from the model (see Real-number model). The figures add the worst of each part,
+which need not fall at the same temperature.
+
 ## Electrical characteristics
 
 Every transistor figure below is from the whole sensor with the drawn core simulated from
@@ -351,20 +377,28 @@ readings with the same A and B. In run A the largest difference was 0.014 C at t
 with the present comparator (0.027 C with the earlier one), which was not traced further.
 
 `make sweep` runs the model bench and then the model with the counter at its defaults
-(200 MHz, 64 periods) from -40 to 125 C in 0.1 C steps at each corner, and writes
-build/sweep/CORNER.csv (model/sweep.py). Its run on commit 82df8d2 gave:
+(200 MHz, 64 periods) from -40 to 125 C in 0.1 C steps at each corner, once noiseless and
+once with the jitter of the noise estimate, and writes build/sweep/CORNER.csv and
+CORNER_jitter.csv (model/sweep.py). At each corner it also averages 8 conversions at 27 C and
+at 125 C, trims the offset mode from the 27 C average and the two-point mode from both, and
+then model/counter_term.py prints the counter's term. The figures below come from the model
+bench runs of `make sweep` on this machine (circuit of commit 576a61e) followed by
+model/sweep.py of commit 9cac227 on their run folders, run by hand into build/sweep8.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Worst trimmed error over the sweep | +0.22 C at 121.6 C | -0.99 C at 124.2 C | +0.77 C at 125.0 C |
-| Worst counter reading against the model's own duty cycle | +0.17 C at 106.4 C | +0.14 C at -0.7 C | -0.21 C at 14.8 C |
-| Clock cycles per period there | 2478.000 | 3150.001 | 2101.004 |
-| Model time per point (one 64-period conversion) | 0.88 s | 1.43 s | 1.25 s |
-| Transistor time per point (one 85 us run, mean of two) | 78 s | 55 s | 126 s |
+| Offset mode, worst over the sweep, noiseless / with jitter | -0.17 / -0.12 C | -0.96 / -0.99 C | +0.77 / +0.77 C |
+| Two-point mode, worst over the sweep, noiseless / with jitter | -0.22 / -0.16 C | +0.28 / +0.26 C | -0.22 / -0.17 C |
+| Two-point mode at -40 C, noiseless / with jitter | +0.08 / +0.06 C | +0.27 / +0.25 C | +0.09 / +0.06 C |
+| Counter's term, noiseless, worst, and where | -0.14 C at 77.0 C | +0.16 C at 104.9 C | -0.24 C at 16.3 C |
+| Counter's term with jitter, worst / sigma | -0.08 / 0.020 C | -0.07 / 0.019 C | -0.08 / 0.023 C |
+| x_gain / x_offset from the trim readings, with jitter | -51 / +64 LSB | -139 / -666 LSB | -40 / +518 LSB |
+| Model time per point (one 64-period conversion), noiseless / with jitter | 1.27 / 1.20 s | 1.50 / 1.28 s | 0.88 / 1.06 s |
 
-The worst quantization errors sit where the period is a whole number of clock cycles, and
-the narrow spikes in the sweep below are those windows. Both times are from the same run of
-`make sweep` on this machine, whose load changed between corners.
+The machine's load changed between these runs. The noiseless counter's worst errors sit where the period is a whole number of clock cycles
+(2452.995 cycles at 77.0 C at tt), and the narrow spikes of the noiseless sweep are those
+windows. With jitter they are gone. The model's two-point error at ss_cold rises to 0.27 C
+towards -40 C, against 0.08 C in the transistor trim run there, which was not traced further.
 
 ## Plots
 
@@ -375,7 +409,7 @@ Each plot is made by a make target from a finished run, with its generator in do
 |---|---|---|
 | doc/mu_vs_temperature.png | plot-mu | oscillator runs of `make readout` and the DC sweep of the CI run of commit 82df8d2, with the earlier comparator, tt, extracted core |
 | doc/trimmed_error.png | plot-trim | trim runs of run A, every corner and sample, extracted core |
-| doc/fine_sweep.png | plot-sweep | `make sweep` on commit 82df8d2, with the earlier comparator and counter, model |
+| doc/fine_sweep.png | plot-sweep | the sweeps with jitter of build/sweep8 (see Real-number model), drawn with SWEEP_DIR holding them as CORNER.csv, model |
 | doc/startup.png | plot-startup | startup runs of run A after a 10 us ramp, extracted core |
 | doc/loop_gain.png | plot-loop | loop runs of run A, extracted core |
 | doc/wt_core.png | layout-png | the drawn core, from `make layout` |
