@@ -36,10 +36,12 @@ top level and wt_bias, the level at which both op-amp loops are closed.
 
 Every transistor figure below is from the whole sensor with the drawn core simulated from its
 extraction and the other blocks as schematic with estimated wire loads. They were made by
-`.ci/run` in a clean clone of commit 313a6e3 with an empty HOME, which ran `signoff run` on
-signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS. The commits
-after it change only documents and plots. doc/datasheet.md is the user guide, with min, typical and max of every row from the same
-run.
+`.ci/run` in a clean clone of commit 9cac227 with an empty HOME, which ran `signoff run` on
+signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS (wavetherm:
+21 of 21 spec rows, 4 of 4 faults caught). Every analog figure equals that of the earlier CI
+run of commit 313a6e3, whose circuit is the same. The commits after 9cac227 change only
+documents and a plot. doc/datasheet.md is the user guide, with min, typical and max of every
+row from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -57,8 +59,8 @@ run.
 | Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.014 C | 0.153 C | 0.024 C | model |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
 | Logic routing violations | 0 | 0 | | | flow |
-| Setup / hold slack, slow corner, 5 % derate | 0 ns | 0.909 / 0.344 ns | | | flow |
-| Setup / hold slack, fast corner, 5 % derate | 0 ns | 3.189 / 0.118 ns | | | flow |
+| Setup / hold slack, slow corner, 5 % derate | 0 ns | 0.388 / 0.360 ns | | | flow |
+| Setup / hold slack, fast corner, 5 % derate | 0 ns | 2.821 / 0.124 ns | | | flow |
 | Smallest saturation margin (the project's own row) | 150 mV | 517 mV | 395 mV | 509 mV | headroom |
 | Comparator switching swing, worse of VTH 0.8 and 1.1 V (the project's own row) | 50 mV | 27.8 mV | 26.9 mV | 39.0 mV | comparator |
 
@@ -154,11 +156,16 @@ band.
 
 ### CI time
 
-The `.ci/run` of commit 313a6e3 named under Results, in a clean clone with an empty HOME and
-nothing else on the machine, took 1600 s on 8 cores. The slowest benches were trim (33 runs,
-6736 s in all, longest 259 s), model (3 runs, 614 s, longest 211 s) and startup (3 runs,
-475 s, longest 194 s), as `.ci/run` prints them. The trim and model transients read one
-settled period from 45 us and stop at 85 us.
+The `.ci/run` of commit 9cac227 named under Results, in a clean clone with an empty HOME,
+took 2615 s on 8 cores, against 1600 s for that of commit 313a6e3, and so misses the 30-minute
+aim. The slowest benches were trim (33 runs, 8706 s in all, longest 404 s), model (3 runs,
+944 s, longest 332 s) and logic (716 s), as `.ci/run` prints them, and the faults took 565 s
+after the rows, two of them a whole logic bench each. The logic bench's two testbenches and
+`make test`, which now runs beside the sign-off with the counter and thermal testbenches
+(3.5 minutes), take cores that the trim runs used before, so each trim run took longer. For
+the first four minutes the machine also ran the model's fine sweep by hand. Cutting each
+whole-sensor transient's CPU time is the open item review_ci_time in signoff/pending. The
+trim and model transients read one settled period from 45 us and stop at 85 us.
 
 ## Reading noise
 
@@ -205,10 +212,13 @@ as `make signoff` leaves it) is the default for all but two of them.
 | doc/loop_gain.png | plot-loop | LOOP_RUN | the loop runs of that CI run |
 | doc/fine_sweep.png | plot-sweep | SWEEP_DIR (build/sweep, from `make sweep`) | the sweeps with jitter of model/sweep.py of commit 9cac227, copied as CORNER.csv into build/sweep8_jitter |
 
-The folder of the CI run named under Results was copied to build/signoff/ci_313a6e3 before
-the trim, startup and loop plots were drawn with `make plot-trim plot-startup plot-loop
-SIGNOFF_RUN=build/signoff/ci_313a6e3`, so their footnotes name that folder. The other two
-plots were not redrawn.
+The folder of the CI run of commit 313a6e3, whose analog figures the CI run named under
+Results repeats exactly, was copied to build/signoff/ci_313a6e3 before the trim, startup and
+loop plots were drawn with `make plot-trim plot-startup plot-loop
+SIGNOFF_RUN=build/signoff/ci_313a6e3`, so their footnotes name that folder. The fine sweep was
+drawn by doc/plots/fine_sweep.py with --folder build/sweep8_jitter and a --source that names the
+sweep, and mu_vs_temperature.png was not
+redrawn.
 
 For example, after your own `signoff sim` runs:
 
@@ -449,14 +459,16 @@ reset synchronisers. The register inputs and load are timed as ordinary synchron
 | Worst setup slack | 0.388 ns | 2.821 ns |
 | Worst hold slack | 0.360 ns | 0.124 ns |
 
-The router ended with no violation. These figures come from `python3 flow/run.py` on the
-commit that added wt_digital (855dd5f), run by hand, in which the flow placed 4,150 standard
-cells (72,777 um2 of cells in a 150,276 um2 core). The worst setup path is one step of the
-divider in wt_ratio.
+The router ended with no violation. These figures come from the flow bench of the CI run of
+commit 9cac227 named under Results, in which the flow placed 4,150 standard cells in 368 s
+(72,777 um2 of cells in a 150,276 um2 core, from `python3 flow/run.py` on commit 855dd5f with
+the same figures). The worst setup path is one step of the divider in wt_ratio. The counter
+alone took 1,210 cells before the trims.
 
 ## Documents
 
 doc/design_review.rst holds the design review table and the test or run that covers each
-finding. doc/failures.md keeps the design failures met so far with their causes and fixes.
+finding. doc/crossings.md and doc/hot.md record the runs outside CI at the crossed corners
+and at 140 and 150 C, and doc/brownout.md those through supply events. doc/failures.md keeps the design failures met so far with their causes and fixes.
 The reference for the technique is the MSc thesis "Integrating a Temperature Sensor into a
 CMOS Image Sensor" (J. Markenhof, 2015), sections 5.3 to 5.5.

@@ -268,8 +268,8 @@ noise estimate, against the noiseless model's own duty cycle over the fine sweep
 The trim readings are averaged over 8 conversions, so their own share of the counter's term
 is small. The model's fine sweep shows it: with both trims taken from averaged model readings
 the two-point error stays within 0.26 C over the whole range at every corner. The transistor
-figures are from the trim runs of run A (offset mode) and from the trim runs of the same
-circuits on commit df8d13e (two-point mode, doc/crossings.md for the crossed corners), all
+figures are from the trim runs of run A (see Electrical characteristics) at the three
+corners, and from those of `make crossings` at the crossed corners (doc/crossings.md), all
 with the drawn core extracted and the other blocks as schematic. The counter's term and the
 last row are from the model (see Real-number model). The figures add the worst of each part,
 which need not fall at the same temperature.
@@ -278,9 +278,9 @@ which need not fall at the same temperature.
 
 Every transistor figure below is from the whole sensor with the drawn core simulated from
 its extraction and the other blocks as schematic with estimated wire loads. All come from
-one run, `.ci/run` in a clean clone of commit 313a6e3 with an empty HOME (run A below),
+one run, `.ci/run` in a clean clone of commit 9cac227 with an empty HOME (run A below),
 which ran `signoff run` on signoff/wt_core.toml and signoff/wavetherm.toml, and both ended
-SIGNOFF PASS. Min and max are taken over the three corners (and their mismatch samples
+SIGNOFF PASS. Every analog figure equals that of the earlier CI run of commit 313a6e3. Min and max are taken over the three corners (and their mismatch samples
 where the row has them). Typical is the tt corner.
 
 | Parameter | Min | Typical | Max | Limit | Source |
@@ -288,6 +288,7 @@ where the row has them). Typical is the tt corner.
 | Untrimmed reading error with the counter, at -40, 27 and 125 C | 0.011 C | 0.034 C | 0.116 C | 3 C | extracted core, tt only |
 | Reading error after the 27 C trim, at -40 and 125 C | 0.11 C | 0.11 C | 0.98 C | 3 C | extracted core |
 | The same, 10 mismatch samples at each corner | 0.13 C | 0.76 C | 1.45 C | 3 C | extracted core |
+| Two-point error at -40 C, no mismatch and 10 samples at each corner | 0.017 C | 0.233 C | 0.239 C | 0.5 C (the project's row) | extracted core |
 | Endpoint-fit nonlinearity of mu, DC sweep in 5 C steps | | 0.149 C | | 1 C | extracted core, tt only |
 | Reading change from 3.0 to 3.6 V at 27 C | | 0.0009 C | | 1 C | extracted core, tt only |
 | PTAT core settled after a 10 us supply ramp | 16.6 us | 25.0 us | 30.9 us | 100 us | extracted core |
@@ -298,13 +299,13 @@ where the row has them). Typical is the tt corner.
 | Supply current over one period, three corners at -40, 27 and 125 C | 47.9 uA | 65.5 uA | 93.4 uA | | extracted core, trim runs |
 | The same, 10 mismatch samples at each corner | 44.9 uA | | 95.7 uA | | extracted core, trim runs |
 | Model against transistors, untrimmed reading at -40 and 125 C | 0.014 C | 0.014 C | 0.153 C | 0.5 C | model and extracted core |
-| Logic bench failures | | 0 | | 0 | model and RTL in Icarus |
-| Unknown counter outputs after reset | | 0 | | 0 | RTL in Icarus |
-| Routing violations of the counter | | 0 | | 0 | stock OpenROAD flow |
-| Setup slack, slow corner (1.08 V, 125 C), 5 % derate | | 0.909 ns | | 0 ns min | stock OpenROAD flow |
-| Hold slack, slow corner, 5 % derate | | 0.344 ns | | 0 ns min | stock OpenROAD flow |
-| Setup slack, fast corner (1.32 V, -40 C), 5 % derate | | 3.189 ns | | 0 ns min | stock OpenROAD flow |
-| Hold slack, fast corner, 5 % derate | | 0.118 ns | | 0 ns min | stock OpenROAD flow |
+| Logic bench failures, 61 cases | | 0 | | 0 | model and RTL in Icarus |
+| Unknown logic outputs after reset | | 0 | | 0 | RTL in Icarus |
+| Routing violations of wt_digital | | 0 | | 0 | stock OpenROAD flow |
+| Setup slack, slow corner (1.08 V, 125 C), 5 % derate | | 0.388 ns | | 0 ns min | stock OpenROAD flow |
+| Hold slack, slow corner, 5 % derate | | 0.360 ns | | 0 ns min | stock OpenROAD flow |
+| Setup slack, fast corner (1.32 V, -40 C), 5 % derate | | 2.821 ns | | 0 ns min | stock OpenROAD flow |
+| Hold slack, fast corner, 5 % derate | | 0.124 ns | | 0 ns min | stock OpenROAD flow |
 | Smallest saturation margin of mirror, cascodes and tails | 395 mV | 517 mV | 517 mV | 150 mV min | extracted core |
 | Comparator switching swing, worse of VTH 0.8 and 1.1 V | 26.9 mV | 27.8 mV | 39.0 mV | 50 mV max | schematic comparator, bias from the extracted core |
 | Comparator mean current at VTH 0.8 V | 23.8 uA | 33.5 uA | 49.8 uA | | schematic comparator, bias from the extracted core |
