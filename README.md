@@ -431,7 +431,7 @@ two-point trim read through the counter on a clock locked to the period at each 
 
 Any unknown output at a clock edge from the first reset on counts as a reset unknown in both.
 The bench runs 61 cases and prints failures and reset_unknowns, which the logic_bench and
-logic_reset rows judge. It took 9 minutes, the flags' testbench being the longer.
+logic_reset rows judge. It took 9 minutes alone on this machine and 12 minutes (716 s) inside the CI run named under Results, the flags' testbench being the longer.
 
 The counter testbench (tests/rtl/wt_convert_tb.sv, in `make test`) checks the arithmetic of
 rtl/wt_ratio.sv against a 64-bit reference written apart from it: duty 0 to 1, each trim

@@ -245,8 +245,9 @@ moves the edges against the clock by about a clock cycle in every phase, so the 
 phase wanders over a conversion even at a locked period and the error averages out across
 conversions. That is why each trim reading is an average of 8 conversions. The flags
 testbench trims the model, jitter included, at 27 and 125 C with the clock locked to the
-period at each point, averaging 8 conversions, and reads -40 C within 0.07 C (0.09 C with the jitter off,
-printed only).
+period at each point, averaging 8 conversions, and reads -40 C within 0.072 C (0.094 C with the
+jitter off, printed only), in the logic bench of run A (see Electrical characteristics), on the
+model.
 
 ## Accuracy by trim mode
 
