@@ -1,6 +1,7 @@
 wt_comparator delay, switching swing and supply current at both ends of the threshold range
 .include $ROOT/cells/wt_core.spice
-.include $ROOT/cells/wt_opamp.spice
+.include $ROOT/cells/wt_opamp_ptat.spice
+.include $ROOT/cells/wt_opamp_vbe.spice
 .include $ROOT/cells/wt_mirror.spice
 .include $ROOT/cells/wt_startup.spice
 .include $ROOT/cells/wt_comparator.spice

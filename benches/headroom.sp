@@ -1,6 +1,7 @@
 * wavetherm saturation margins of the bias circuit
 .include $ROOT/cells/wt_core.spice
-.include $ROOT/cells/wt_opamp.spice
+.include $ROOT/cells/wt_opamp_ptat.spice
+.include $ROOT/cells/wt_opamp_vbe.spice
 .include $ROOT/cells/wt_mirror.spice
 .include $ROOT/cells/wt_startup.spice
 .include $ROOT/cells/wt_steer.spice
@@ -36,6 +37,7 @@ let units = 1e3
 let vbe_units = 1e3
 let cascodes = 1e3
 let tails = 1e3
+let drivers = 1e3
 let ip_change_pct = -1
 let iv_change_pct = -1
 let low_current = 0
@@ -116,6 +118,12 @@ foreach temperature 999 -40 125
           let tails = margin
         end
       end
+      foreach device xop1.xms xop2.xmg
+        let margin = @n.xbias.{$device}.nsg13_hv_nmos[vds] - @n.xbias.{$device}.nsg13_hv_nmos[vdss]
+        if margin < drivers
+          let drivers = margin
+        end
+      end
 
       * steered current change between the ramp ends, IP in the PTAT half and IV in the other
       if $level < 0.5
@@ -155,16 +163,18 @@ let load2_share = load2_gm / (load2_gm + @n.xbias.xop2.xmlx.nsg13_hv_nmos[gds])
 * pair gm from the node voltages at 1 Hz
 * The pair sits in the drawn core, whose devices are renamed in its extracted netlist. Its
 * drain current is the load diode's, so gm(load)/gm(pair) is v_SG(pair)/v(drain) scaled by
-* the load's gm share of its conductance.
+* the load's gm share of its conductance. Op-amp 2's inputs are crossed, so its load diode
+* sits on D2Y, under the pair device whose gate is R2T.
 ac lin 1 1 1
 let load_gm_ratio = load1_share * real((v(xbias.t1) - v(xbias.a)) / v(xbias.d1x))
-let load_gm_ratio_vbe = load2_share * real((v(xbias.t2) - v(xbias.a)) / v(xbias.d2x))
+let load_gm_ratio_vbe = load2_share * real((v(xbias.t2) - v(xbias.r2t)) / v(xbias.d2y))
 
 * print only what was computed on regulated points
 let margin_units_mv = 1e3 * units
 let margin_vbe_units_mv = 1e3 * vbe_units
 let margin_cascodes_mv = 1e3 * cascodes
 let margin_tails_mv = 1e3 * tails
+let margin_drivers_mv = 1e3 * drivers
 let margin_mv = margin_units_mv
 if margin_vbe_units_mv < margin_mv
   let margin_mv = margin_vbe_units_mv
@@ -175,8 +185,11 @@ end
 if margin_tails_mv < margin_mv
   let margin_mv = margin_tails_mv
 end
-if points = 12 & unregulated = 0 & units < 1e2 & vbe_units < 1e2 & cascodes < 1e2 & tails < 1e2 & ip_change_pct >= 0 & iv_change_pct >= 0 & unit_gm_over_id > 0 & vbe_unit_gm_over_id > 0 & load_gm_ratio > 0 & load_gm_ratio_vbe > 0
-  print margin_mv margin_units_mv margin_vbe_units_mv margin_cascodes_mv margin_tails_mv
+if margin_drivers_mv < margin_mv
+  let margin_mv = margin_drivers_mv
+end
+if points = 12 & unregulated = 0 & units < 1e2 & vbe_units < 1e2 & cascodes < 1e2 & tails < 1e2 & drivers < 1e2 & ip_change_pct >= 0 & iv_change_pct >= 0 & unit_gm_over_id > 0 & vbe_unit_gm_over_id > 0 & load_gm_ratio > 0 & load_gm_ratio_vbe > 0
+  print margin_mv margin_units_mv margin_vbe_units_mv margin_cascodes_mv margin_tails_mv margin_drivers_mv
   print ip_change_pct iv_change_pct
   print unit_gm_over_id vbe_device_gm_over_id vbe_unit_gm_over_id load_gm_ratio load_gm_ratio_vbe
 else

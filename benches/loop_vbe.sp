@@ -1,6 +1,7 @@
 * VBE-to-current loop, opened at op-amp 2's output
 .include $ROOT/cells/wt_core.spice
-.include $ROOT/cells/wt_opamp.spice
+.include $ROOT/cells/wt_opamp_ptat.spice
+.include $ROOT/cells/wt_opamp_vbe.spice
 .include $ROOT/cells/wt_mirror.spice
 .include $ROOT/cells/wt_startup.spice
 .include $ROOT/cells/wt_steer.spice

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.measure import duty  # noqa: E402
 
-LEAVES = ("wt_core", "wt_opamp", "wt_mirror", "wt_startup", "wt_steer", "wt_ramp", "wt_comparator", "wt_control")
+LEAVES = ("wt_core", "wt_opamp_ptat", "wt_opamp_vbe", "wt_mirror", "wt_startup", "wt_steer", "wt_ramp", "wt_comparator", "wt_control")
 # Settled reading from 45 us on: on the extracted core the startup bench settles within 0.1 C
 # by 25.3, 25.4 and 31.3 us at tt, ss_cold and ff_hot after a slower, 10 us ramp. One period is
 # read once it matches the period before it. The stop leaves room for the wait for a rising edge

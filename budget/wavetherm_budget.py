@@ -16,6 +16,7 @@ ENDS = (-40.0, 125.0)
 LIMIT = 3.0
 TWO_POINT = (27.0, 125.0)
 TWO_POINT_LIMIT = 0.5
+SLEW_LIMIT = 0.25
 TRIM_QUANTIZATION = 0.05   # K, each trim reading after averaging
 
 
@@ -30,7 +31,7 @@ class Design:
     k_ptat: float = 1 / 2            # steered PTAT copy over I_B
     k_vbe: float = 1 / 6             # steered VBE copy over I_V
     pair1_area: float = 36 * 36      # um2, op-amp 1 input devices
-    load1_area: float = 16.8 * 70    # um2, op-amp loads (wt_opamp)
+    load1_area: float = 16.8 * 70    # um2, op-amp loads (wt_opamp_ptat, wt_opamp_vbe)
     load_gm_ratio: float = 0.9       # gm of a load over gm of a pair device, operating point at typical
     pair2_area: float = 8 * 10       # um2, op-amp 2 input devices
     mirror_unit_area: float = 4 * 20 # um2, PMOS mirror unit
@@ -42,8 +43,11 @@ class Design:
     vth: float = 1.0                 # V, ramp threshold of the benches
     vth_low: float = 0.8             # V, lowest threshold of the port range
     clock_hz: float = 200e6          # default counter clock
-    opamp_gain_db: float = 80.0      # DC gain of op-amp 1
-    g1_swing: float = 0.6            # V, op-amp 1 output movement over -40 to 125 C
+    opamp1_drift: float = 8e-6       # V, op-amp 1 input error change from 27 to 125 C, DC sweep at ff_hot
+    slew: float = 3e3                # V/s, supply slew inside 3.0 to 3.6 V
+    dy_coupling: float = 30e-15      # F, op-amp 1's DY to G1, XMS gate-drain overlap
+    pair1_gm: float = 6.8e-6         # S, op-amp 1 input device, operating point at typical
+    node_coupling: float = 20e-15    # F, ceiling from RAMP, IP and IV each to VDD
 
     @property
     def alpha(self):
@@ -64,7 +68,10 @@ class Shift:
     series: bool = False        # emitter and base resistance
     beta: bool = False          # finite current gain of the diode-connected units
     leakage: bool = False       # collector-substrate leakage at temperature
-    opamp_gain: float = 0.0     # dB, finite gain of op-amp 1 (0 is ideal)
+    opamp_drift: float = 0.0    # V, op-amp 1 input error change from 27 to 125 C, linear in temperature
+    ramp_current: float = 0.0   # A, added to the ramp in both halves
+    ptat_current: float = 0.0   # A, added to the steered PTAT current
+    vbe_current: float = 0.0    # A, added to the steered VBE current
 
 
 class Sensor:
@@ -117,18 +124,17 @@ class Sensor:
         d = self.design
         r1 = self.r1 * (1 + shift.sheet)
         r2 = r1 * d.r2_segments / d.r1_segments
-        gain_error = 10 ** (-shift.opamp_gain / 20) if shift.opamp_gain else 0.0
         current_b = 1e-6
         for _ in range(60):
             unit_a, unit_b = d.ratio * current_b / d.units, current_b / d.units
             vbe_a = self.vbe(unit_a, celsius, shift.is_a, shift)
             vbe_b = self.vbe(unit_b, celsius, shift.is_b, shift)
-            residual = d.g1_swing * (celsius - NOMINAL) / (ENDS[1] - ENDS[0]) * gain_error
+            residual = shift.opamp_drift * (celsius - NOMINAL) / (ENDS[1] - NOMINAL)
             current_b = (vbe_a - vbe_b + shift.offset1 + residual) / r1
         i_ptat = d.k_ptat * current_b * (1 + shift.gain)
         i_vbe = d.k_vbe * (vbe_a + shift.offset2) / r2 * d.k_ptat / d.k_ptat
         i_vbe *= self.alpha / d.alpha
-        return i_ptat, i_vbe
+        return i_ptat + shift.ptat_current + shift.ramp_current, i_vbe + shift.vbe_current + shift.ramp_current
 
     def period(self, celsius, vth=None, shift=Shift()):
         i_ptat, i_vbe = self.currents(celsius, shift)
@@ -280,7 +286,7 @@ def corner_budget(npn, passives, mos, design, corner, slope, intercept, referenc
         "finite beta": worst(error(Shift(beta=True))),
         "series resistance": worst(error(Shift(series=True))),
         "hot collector leakage": worst(error(Shift(leakage=True))),
-        f"finite op-amp gain, {design.opamp_gain_db:.0f} dB": worst(error(Shift(opamp_gain=design.opamp_gain_db))),
+        f"op-amp 1 systematic error, {design.opamp1_drift * 1e6:.0f} uV at 125 C": worst(error(Shift(opamp_drift=design.opamp1_drift))),
         f"counter, period locked to {design.clock_hz / 1e6:.0f} MHz": abs(slope) / (design.clock_hz * shortest),
     }
     random_total = math.sqrt(sum(value ** 2 for value in random.values()))
@@ -343,6 +349,29 @@ def budget(npn=None, passives=None, mos=None, design=Design(), measured=None):
                                      intercept, reference) for corner in CORNERS}
     return {"alpha_design": design.alpha, "alpha_zero_curvature": curvature_alpha(npn, passives, design),
             "slope": slope, "intercept": intercept, "corners": corners}
+
+
+def slew_budget(npn=None, passives=None, design=Design()):
+    """Reading shift during a supply slew from each coupling path, worst of -40, 27 and 125 C, in K
+
+    The shift is taken against the same sensor without the slew, untrimmed, because a slew comes
+    after the trim.
+    """
+    npn, passives = npn or kit.npn(), passives or kit.passives()
+    sensor = Sensor(npn, passives, design)
+    slope, _ = readout(sensor, np.arange(ENDS[0], ENDS[1] + 0.1, 5.0))
+    injected = design.node_coupling * design.slew
+    paths = {
+        f"op-amp 1 input, {design.dy_coupling * 1e15:.0f} fF from DY to G1":
+            Shift(offset1=design.dy_coupling * design.slew / design.pair1_gm),
+        f"RAMP, {design.node_coupling * 1e15:.0f} fF to VDD": Shift(ramp_current=injected),
+        f"IP, {design.node_coupling * 1e15:.0f} fF to VDD": Shift(ptat_current=injected),
+        f"IV, {design.node_coupling * 1e15:.0f} fF to VDD": Shift(vbe_current=injected),
+    }
+    at = (ENDS[0], NOMINAL, ENDS[1])
+    shifts = {name: max((slope * (sensor.point(t, shift) - sensor.point(t)) for t in at), key=abs)
+              for name, shift in paths.items()}
+    return {"paths": shifts, "total": sum(abs(value) for value in shifts.values())}
 
 
 def row(name, values, width=9):
@@ -410,6 +439,15 @@ def main(argv=None):
     weights = two["tt"]["trim_weights"]
     print(f"  a trim reading's error moves the -40 C reading by {weights[0]:+.2f} (27 C) and {weights[1]:+.2f} (125 C) times itself at tt")
     print(row("  total with the counter's bounds", [number(two[c]["total"]) for c in names]))
+
+    # Supply slew
+    slew = slew_budget()
+    print()
+    print(f"reading shift during a {Design().slew / 1e3:.0f} V/ms supply slew, worst of -40, 27 and 125 C, in K (model, nominal)")
+    for name, value in slew["paths"].items():
+        print(row("  " + name, [f"{value:+.3f}"]))
+    print(row("  total", [f"{slew['total']:.3f}"]))
+    print(row(f"  verdict against {SLEW_LIMIT} C", ["within" if slew["total"] <= SLEW_LIMIT else "OVER"]))
     return 0
 
 

@@ -1,5 +1,5 @@
 * wavetherm top level
-* Benches include the eight leaf blocks before this file. The C entries are estimated wire
+* Benches include the nine leaf blocks before this file. The C entries are estimated wire
 * loads of the nets that run between blocks, not devices. The core's nets A, B and R2T have
 * none, because the drawn core's extraction carries their wiring.
 
@@ -7,16 +7,17 @@
 * ports the same net (G1O with G1, G2O with G2), so a loop bench can open it with a probe.
 .subckt wt_bias VDD VSS G1O G1 G2O G2 IP IV ICMP READY
 XCORE VSS A B R2T T1 D1X D1Y T2 D2X D2Y wt_core
-XOP1 VDD VSS VBP T1 D1X D1Y G1O wt_opamp miller_side=52u zero_length=900u ; 4 pF and 234 kOhm cross near 50 kHz with 70 deg or more
-XOP2 VDD VSS VBP T2 D2X D2Y G2O wt_opamp miller_side=52u zero_length=460u ; 4 pF and 120 kOhm cross near 240 kHz with 70 deg or more
+XOP1 VDD VSS VBP T1 D1X D1Y G1O wt_opamp_ptat ; crosses near 40 kHz
+XOP2 VDD VSS VBP T2 D2Y D2X G2O DRV2 wt_opamp_vbe ; inputs crossed, because its output stage inverts; crosses near 95 kHz
 XMIR VDD VSS G1 G2 VC VBN VBP A B IP IV R2T ICMP wt_mirror
-XSU VDD VSS G1 VC VBN READY wt_startup
+XSU VDD VSS G1 VC VBN READY D1Y DRV2 wt_startup
 
 * wire estimates
-CWG1 G1 VSS 50f
-CWG2 G2 VSS 30f
+* The gate lines and VBP are set from VDD and run beside it, so their wire capacitance is to VDD.
+CWG1 G1 VDD 50f
+CWG2 G2 VDD 30f
 CWVC VC VSS 50f
-CWVBP VBP VSS 40f
+CWVBP VBP VDD 40f
 .ends wt_bias
 
 .subckt wavetherm VDD VSS VDDD VTH DOUT READY

@@ -1,5 +1,5 @@
 * wavetherm start-up and ready
-.subckt wt_startup VDD VSS G1 VC VBN READY
+.subckt wt_startup VDD VSS G1 VC VBN READY DY1 DRV2
 * A weak pull-up holds node S high while the core is off, so the injectors pull G1 and the
 * cascode gate VC down and current flows. Once VBN rises, the 0.5 uA sink wins, S falls, the injector turns off and
 * READY rises. Only the pull-up's trickle remains.
@@ -16,6 +16,13 @@ XMSN2 S VBN VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * carries current.
 XMIN G1 S VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; a few uA, pulls G1 down
 XMIC VC S VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; same, opens the cascodes
+
+* op-amp kicks
+* Each gate line is a diode to VDD that sits off until its op-amp drives current into it, so
+* both op-amps are pushed towards on while S is high. Without the kicks the loops crawl up from
+* a starved bias and settle near 50 us.
+XMK1 DY1 S1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; charges op-amp 1's DY, so XMS pulls G1 down
+XMK2 DRV2 S1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; charges op-amp 2's DRV, so XMG pulls G2 down
 
 * ready, three inverters so READY is high when S is low
 XMI1P S1 S VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong pull-up against the weak pull-down
