@@ -19,7 +19,7 @@ and B trimmed per part at 27 C.
           |               |                          |
      [wt_startup] --> [wt_core: 2 x 16 npn13G2, R1, R2, both input pairs]
           | READY         |  A, B, R2T                |
-          |        [wt_opamp x 2] --> G1, G2 --> [wt_mirror: cascoded copies, bias]
+          |   [wt_opamp_ptat, wt_opamp_vbe] --> G1, G2 --> [wt_mirror: cascoded copies, bias]
           |                                   | I_P, I_V         | ICMP
           |                            [wt_steer: PH selects]    |
           |                                   | RAMP             |
@@ -30,7 +30,9 @@ and B trimmed per part at 27 C.
                clk -> [wt_convert: synchronisers, counter, divider] -> mu[15:0], valid, error
 
 Each block is one hand-written SPICE subcircuit in cells/. cells/wavetherm.spice holds the
-top level and wt_bias, the level at which both op-amp loops are closed.
+top level and wt_bias, the level at which both op-amp loops are closed. Each op-amp drives its
+gate line (G1, G2) as a current into a diode to VDD, so a line follows the supply with no
+input error, and every node set from VSS keeps its capacitance to VSS.
 
 ## Results
 

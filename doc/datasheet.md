@@ -24,7 +24,7 @@ R2/R1 = 28/10) makes the second derivative of mu vanish at 27 C.
           |               |                          |
      [wt_startup] --> [wt_core: 2 x 16 npn13G2, R1, R2, both input pairs]
           | READY         |  A, B, R2T                |
-          |        [wt_opamp x 2] --> G1, G2 --> [wt_mirror: cascoded copies, bias]
+          |   [wt_opamp_ptat, wt_opamp_vbe] --> G1, G2 --> [wt_mirror: cascoded copies, bias]
           |                                   | I_P, I_V         | ICMP
           |                            [wt_steer: PH selects]    |
           |                                   | RAMP             |
@@ -185,20 +185,22 @@ released while DOUT is high never starts a conversion in mid-phase.
 
 ## Power-up and brown-out
 
-READY rises once the core runs (near 1.3 V of VDD on a ramp) and falls when VDD collapses.
-Connect it to the counter's ready input. Hold rst_n low from your chip's supply supervisor
-while VDD is outside 3.0 to 3.6 V. This is required, because while VDD still slews the
-reading moves although READY is high and every period is normal: in a 1 ms ramp to 3.3 V it
-reads 5.3 C high for as long as VDD slews at 3.3 V/ms. After the supervisor releases rst_n,
-the discarded first conversion (0.53 to 1.19 ms at 64 periods) covers the rest of such a
-ramp, so the supply must settle within that time of entering its range.
+READY rises once the core runs (near 1.3 V of VDD on a ramp) and falls when VDD collapses
+(near 1.26 V on the way down). On a power-up ramp it also falls once, for about 1 us, near
+2.2 V at typical, when the start-up hands the bias over to the op-amps. Connect it to the
+counter's ready input. Hold rst_n low from your chip's supply supervisor while VDD is outside
+3.0 to 3.6 V. This is required, because below the range the core can run on with READY high
+and every period normal: a 10 us dip to 1.5 V reads 14.4 C low, and a conversion taken from
+2.14 to 2.47 V on a 1 ms ramp reads 7.6 C high. After the supervisor releases rst_n, the
+discarded first conversion (0.53 to 1.19 ms at 64 periods) covers the rest of such a ramp, so
+the supply must settle within that time of entering its range.
 
 doc/brownout.md gives the transistor runs behind these rules (`make brownout`, outside CI).
-With the supervisor, no reading was more than 0.013 C off the settled reading after a 1 ms
+With the supervisor, no reading was more than 0.014 C off the settled reading after a 1 ms
 ramp, three dips from 3.3 V (10 us to 1.5 V, 10 and 30 us to 0.8 V, 1 us edges) and the
-10 us ramps at the three corners. READY fell in every dip. The counter alone, released at
-once, published four readings 4.8 to 5.3 C high during the 1 ms ramp and none wrong in the
-dips and the 10 us ramps.
+10 us ramps at the three corners. READY fell in both dips to 0.8 V. The counter alone,
+released at once, published three wrong readings: two across the dip to 1.5 V and one from
+below 2.5 V on the 1 ms ramp.
 
 ## Over-temperature flags
 
@@ -442,9 +444,10 @@ Each plot is made by a make target from a finished run, with its generator in do
 - Supply ramps of 10 us and 1 ms and three dips were simulated at typical, and the 10 us
   ramps at every corner (doc/brownout.md, with the counter at 8 periods and 1 GHz). No slow
   power-down, no ramp at the other corners, no dip at the other corners and no ESD event was
-  simulated. The cause of the reading's supply-slew term was not traced.
+  simulated.
 - The error budget's measured inputs (budget/measured.toml) were not rerun with the present
-  comparator, whose dead time moved by less than 0.3 ns at every corner, and they hold no
+  comparator, whose dead time moved by less than 0.3 ns at every corner, nor with the present
+  op-amps, and they hold no
   two-point figure, so the budget's two-point section prints no transistor line. The
   two-point figures of the trim runs are given beside it in this datasheet.
 - The two-point figure is read from DOUT edge times at -40 C only. Between the trim points and

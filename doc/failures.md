@@ -284,13 +284,19 @@ testbench reads the signal name into a 64-bit vector and compares with if, and t
 reader fails on any line it does not know.
 
 ## Reading moves while VDD slews
-In the 1 ms ramp at typical, DOUT's duty cycle reads 0.0073 high (+5.3 C) for as long as VDD
-slews at 3.3 V/ms, from about 2.0 V up to the end of the ramp, with READY high and every
-period near 12.4 us. Once VDD stops, the reading is back within 0.01 C in the next
-conversion. The cause was not traced. It behaves like a current of a few nA into the bias
-loops from capacitance on VDD. The counter cannot see it, so the datasheet has the supply
-supervisor hold the counter in reset until VDD is in range, and the discarded first
-conversion covers the rest of the ramp.
+In the 1 ms ramp at typical, DOUT's duty cycle read 0.0073 high (+5.3 C) for as long as VDD
+slewed at 3.3 V/ms, with READY high and every period near 12.4 us. A linear slew of -3 V/ms
+inside 3.0 to 3.6 V read -5.17 C in every period, and +2 V/ms read +3.25 C. The cause was the
+op-amps' Miller capacitors. Each ran from the first stage's output, which an NMOS mirror sets
+one VGS above VSS, to a gate line that must follow VDD, so a slew drew C*dVDD/dt (12.2 nA at
+3 V/ms) from the first stage, an input error of 1.83 mV in op-amp 1. Returning the capacitor
+to VDD would have left the same current on the same node. Each op-amp now drives its gate
+line as a current into a diode to VDD (wt_opamp_ptat, wt_opamp_vbe), so the line follows VDD
+with no input error, and every node set from VSS keeps its capacitance to VSS. The slew bench
+reads -0.044 and +0.043 C at -3 and +3 V/ms with 0.018 mV of input error, and the rerun of
+make brownout reads 0.031 C during the 1 ms ramp (doc/brownout.md). The datasheet still has
+the supervisor hold the counter in reset until VDD is in range, because below it the core has
+no headroom and READY now stays high in a 10 us dip to 1.5 V.
 
 ## Linearity sweep lost its operating point at -40 C
 With the comparator's new resistor loads on ICMP, the linearity bench's DC sweep from -40 C
@@ -325,3 +331,37 @@ With the noise estimate's jitter, model/sweep.py first printed the counter's rea
 the model's duty cycle, which is that of the model's last period, and reported -0.41 C at tt.
 That is one period's jitter, not the counter's error. The sweep now prints that comparison
 only without jitter, and judges the jittered runs by their reading errors alone.
+
+## A single gain stage lost its phase to the tail current
+The first op-amp 1 of the supply-rejection redesign was its first stage alone, with a
+transconductor ratioed to the loads feeding the G1 diode, compensated by that
+transconductor's gate. Its PTAT loop crossed at 36 kHz with 42 deg at typical. The tail
+current follows G1 through VBN and VBP, and above the mirror pole at DX (near 144 kHz) its
+share on the DY side is no longer cancelled. That path is about 2.7 times the signal path and
+feeds back positively. With an ideal tail current the same loop had 70 deg. Four VBP units now
+feed G1. They follow G1 the other way, stiffen the line by about 1.3 times the diode's gm up
+to the VBP pole, and give 111 deg at 40 kHz. A smaller transconductor gate (40 um long in
+place of 60 um) raised the crossing to 58 kHz but rang on start-up. A low-pass filter on the
+tail's gate, tried next, left the core stuck or drifting for tens of microseconds after the
+start-up released it. Current sinks that take most of the pair current would cut the tail's
+share, but they add as much offset as the loads carry now. These figures come from design
+decks of the bias circuit with its steered currents held, at typical, outside the project.
+
+## Diode gate lines slowed start-up
+Each gate line is now a diode that sits off until its op-amp drives current into it, where
+the landed op-amps' outputs started low and turned the mirrors fully on. Without help the
+bias loops crawled up from a starved bias, and the core settled to 0.1 C near 48 to 58 us
+(design decks, 2 us ramp). The start-up now charges op-amp 1's DY and op-amp 2's second-stage
+output while S is high. Shorting each op-amp's DX to DY during start-up in place of the kicks
+gave 57 us, and stronger kicks gave no gain. The startup bench reads 38.7, 45.0 and 29.5 us at
+tt, ss_cold and ff_hot after a 10 us ramp (25.3, 25.4 and 31.3 us before), inside the 100 us
+rows but slower at tt and ss_cold. The loop's bandwidth, set by the mirror pole at DX, limits
+the last part of the settling. With the trim benches' 2 us ramp every period that starts after
+45 us is within 0.002 C of the final reading at every corner and temperature, so their read
+point stays at 45 us.
+
+## Op-amp 2's transconductor left saturation at ss_cold
+The degenerated transconductor of op-amp 2 first had W/L 2/4 and 250 kOhm. The headroom bench,
+which now also reads both gate-line transconductors, gave -36 mV at ss_cold, because the
+source drop grows with the VBE current in the cold and the kit's high rppd corner. At W/L 8/2
+and 220 kOhm it has 300 mV at ss_cold, and the VBE loop keeps 68 deg at ff_hot.
