@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all layout-python brownout hot cosim rtl-test readout-package budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters model-jitter sweep signoff clean
+.PHONY: all layout-python brownout hot ripple rejection plot-ripple cosim rtl-test readout-package budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters model-jitter sweep signoff clean
 
 all: cosim
 
@@ -68,8 +68,9 @@ TRIM_RUN ?= $(SIGNOFF_RUN)
 STARTUP_RUN ?= $(SIGNOFF_RUN)
 LOOP_RUN ?= $(SIGNOFF_RUN)
 SWEEP_DIR ?= build/sweep
+RIPPLE_DIR ?= build/ripple
 
-plots: plot-mu plot-trim plot-startup plot-loop plot-sweep
+plots: plot-mu plot-trim plot-startup plot-loop plot-sweep plot-ripple
 
 plot-mu:
 	$(PYTHON) doc/plots/mu_vs_temperature.py --readout $(READOUT_RUN) --linearity $(LINEARITY_RUN) doc/mu_vs_temperature.png
@@ -85,6 +86,9 @@ plot-loop:
 
 plot-sweep:
 	$(PYTHON) doc/plots/fine_sweep.py --folder $(SWEEP_DIR) doc/fine_sweep.png
+
+plot-ripple:
+	$(PYTHON) doc/plots/ripple.py --folder $(RIPPLE_DIR) doc/ripple.png
 
 # crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_res_low ff_hot_res_high
@@ -135,6 +139,17 @@ hot: $(addprefix hot-,$(CORNERS))
 
 hot-%: extracted
 	$(SIGNOFF) sim benches/hot/wavetherm_hot.toml hot --corner $* --samples 0 --out build/hot/$*
+
+# both supply slews, the 1 MHz ripple row and the coupling to VDD at typical, into build/signoff/rejection
+rejection: extracted
+	$(SIGNOFF) sim $(CONFIG) slew ripple coupling --corner tt -j 2 --out build/signoff/rejection
+
+# 50 mV of supply ripple over one 64-period conversion at typical, into build/ripple, outside CI
+RIPPLE := tt_10khz tt_100khz tt_1mhz tt_5mhz tt_own_0deg tt_own_90deg tt_own_180deg tt_own_270deg
+ripple: $(addprefix ripple-,$(RIPPLE))
+
+ripple-%: extracted
+	$(SIGNOFF) sim benches/ripple/wavetherm_ripple.toml ripple --corner $* --samples 0 --out build/ripple/$*
 
 # sensor logic through the stock OpenROAD flow, into build/flow
 flow: $(RTL)

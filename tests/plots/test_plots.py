@@ -9,10 +9,12 @@ import pytest
 sys.path.insert(0, str(Path("doc/plots").resolve()))
 import common  # noqa: E402
 import fine_sweep  # noqa: E402
+import ripple  # noqa: E402
 import trimmed_error  # noqa: E402
 
 SWEEP = "tests/cases/plots"
 TRIM_RUNS = "tests/cases/trim_runs"
+RIPPLE_RUNS = "tests/cases/ripple_runs"
 
 
 def trim_run(tmp_path):
@@ -98,3 +100,23 @@ def test_plot_of_a_missing_run_fails_and_draws_nothing(tmp_path):
     assert done.returncode == 1
     assert "missing" in done.stdout
     assert not output.exists()
+
+
+def test_ripple_runs_and_the_worst_phase():
+    own = {"tt_1mhz": False, "tt_own_0deg": True, "tt_own_90deg": True}
+    runs = {name: ripple.load(RIPPLE_RUNS, name) for name in own}
+    assert runs["tt_1mhz"]["shift_signed_c"] == -0.8899
+    rows = ripple.table(runs, own).splitlines()
+    print("\n".join(rows))
+    assert "+2.500 C (worst of four)" in rows[4]
+    assert "worst" not in rows[3] and "worst" not in rows[2]
+    with pytest.raises(common.PlotError, match="missing"):
+        ripple.load(RIPPLE_RUNS, "tt_5mhz")
+
+
+def test_ripple_log_without_a_figure_fails(tmp_path):
+    log = tmp_path / "tt_1mhz" / "spec" / "ripple" / "tt_1mhz" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("ripple_hz = 1e6\nshift_signed_c = -0.9\n")
+    with pytest.raises(common.PlotError):
+        ripple.load(tmp_path, "tt_1mhz")
