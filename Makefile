@@ -149,7 +149,7 @@ RIPPLE := tt_10khz tt_100khz tt_1mhz tt_5mhz tt_own_0deg tt_own_90deg tt_own_180
 ripple: $(addprefix ripple-,$(RIPPLE))
 
 ripple-%: extracted
-	$(SIGNOFF) sim benches/ripple/wavetherm_ripple.toml ripple --corner $* --samples 0 --out build/ripple/$*
+	$(SIGNOFF) sim benches/ripple/wavetherm_ripple.toml ripple_sweep --corner $* --samples 0 --out build/ripple/$*
 
 # sensor logic through the stock OpenROAD flow, into build/flow
 flow: $(RTL)

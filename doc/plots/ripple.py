@@ -20,7 +20,7 @@ def cases():
 
 def load(folder, name):
     """The figures of one run of make ripple"""
-    path = Path(folder) / name / "spec" / "ripple" / name / "command.log"
+    path = Path(folder) / name / "spec" / "ripple_sweep" / name / "command.log"
     if not path.is_file():
         raise common.PlotError(f"{common.shown(path)} is missing: run make ripple first")
     return common.figures(path.read_text(), FIGURES)

@@ -115,7 +115,7 @@ def test_ripple_runs_and_the_worst_phase():
 
 
 def test_ripple_log_without_a_figure_fails(tmp_path):
-    log = tmp_path / "tt_1mhz" / "spec" / "ripple" / "tt_1mhz" / "command.log"
+    log = tmp_path / "tt_1mhz" / "spec" / "ripple_sweep" / "tt_1mhz" / "command.log"
     log.parent.mkdir(parents=True)
     log.write_text("ripple_hz = 1e6\nshift_signed_c = -0.9\n")
     with pytest.raises(common.PlotError):

@@ -41,7 +41,9 @@ signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS 
 21 of 21 spec rows, 4 of 4 faults caught). Every analog figure equals that of the earlier CI
 run of commit 313a6e3, whose circuit is the same. The commits after 9cac227 change only
 documents and a plot. doc/datasheet.md is the user guide, with min, typical and max of every
-row from the same run.
+row from the same run. The project's rows supply_slew and supply_ripple came after that run.
+The present circuit misses both, as Supply rejection below shows, so until the op-amps are
+redesigned `signoff run` on signoff/wavetherm.toml fails on them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -195,6 +197,53 @@ model.
 The PTAT current's own noise sets most of it. doc/failures.md describes a narrow gain peak
 of the comparator near 30 MHz, which the estimate leaves out.
 
+## Supply rejection
+
+Inside 3.0 to 3.6 V the reading still follows the supply. Each op-amp's Miller capacitor runs
+from its ground-referred first stage to its PMOS gate line, so the line can only follow VDD
+through an input error of op-amp 1, which goes straight into dVBE. Three benches measure this
+on the whole sensor, and `make rejection` runs them at typical, 27 C, into
+build/signoff/rejection.
+
+- The slew bench (benches/slew.py) ramps VDD linearly by 0.6 V at 3 V/ms from 100 us on,
+  from 3.6 to 3.0 V or from 3.0 to 3.6 V (parameter slew_v_per_ms, -3 or 3). Each direction is
+  an at-value of the supply_slew row, so the two are separate runs. Every whole DOUT period
+  inside the slew is read from its edge times against the settled periods from 45 us to the
+  slew's start, and op-amp 1's input error, v(xdut.xbias.a) - v(xdut.xbias.b), is averaged
+  over the same periods against its settled value. The slew starts at 100 us so that two
+  settled periods fit before it at ss_cold and -40 C, where a period is about 17.6 us.
+- The ripple bench (benches/ripple.py) puts a sine in series with the 3.3 V source from 100 us
+  on and averages the first whole periods under it against the settled periods before it, as
+  the counter would. ripple_hz, ripple_mv, ripple_periods and ripple_phase_deg set it (1 MHz,
+  50 mV, 10 and 0 for the supply_ripple row). With ripple_own = 1 it takes the frequency from
+  its own settled period, as doc/ripple.md describes for `make ripple`.
+- The coupling bench (benches/coupling.sp, with benches/measure/coupling.py) holds RAMP at half
+  the threshold, both phase lines at their levels and I_P and I_V at their operating points,
+  puts AC 1 on VDD and reads the capacitance from VDD to each node from the imaginary part of
+  its holding source's current at 10 MHz, above the loops, in both phases. The other two nodes
+  are held meanwhile, so each figure is that node's own. The target is 20 fF or less each, and
+  no row judges it.
+
+`make rejection` on commit 6fe6e63 gave the figures below, with the drawn core extracted and
+the other blocks as schematic. The CPU time is that of the run's ngspice, as the bench prints
+it.
+
+| Case | Figure | Limit | Result | CPU |
+|---|---|---|---|---|
+| Slew 3.6 to 3.0 V, -3 V/ms (supply_slew) | worst and mean of 15 periods | 0.25 C | -5.176 and -5.169 C | 235 s |
+| Slew 3.0 to 3.6 V, +3 V/ms (supply_slew) | worst and mean of 15 periods | 0.25 C | +4.834 and +4.829 C | 250 s |
+| Op-amp 1's input error, slew down and up | mean over the slew (worst period) | | +1.831 (+1.882) and -1.762 (-1.768) mV | |
+| 1 MHz ripple, 50 mV (supply_ripple) | average of 10 periods, worst period | 0.25 C | -0.890 C, -2.33 C | 187 s |
+| Capacitance from VDD, PTAT and VBE phase | RAMP | 20 fF | 2.39 and 2.42 fF | |
+| | I_P | 20 fF | 2.63 and 2.68 fF | |
+| | I_V | 20 fF | 8.04 and 8.00 fF | |
+
+The settled input error before the slews was +0.002 mV. The reading moves by about 1.7 C per
+V/ms with the sign of the slew, and op-amp 1's input error during the slews is the 1.8 mV that
+the architecture's section on supply rejection works out for its Miller capacitor, while the
+ramp-side nodes meet their target. The rows add about 670 s of CPU to CI in three runs of up to
+250 s each, which run in parallel.
+
 ## Datasheet plots
 
 The scripts in doc/plots/ draw the datasheet's plots with matplotlib (`pip install
@@ -272,6 +321,8 @@ Other targets:
 | make model-jitter | the noise estimate at each corner and the model's phase jitter files, model/parameters/CORNER_jitter.txt |
 | make hot | the whole sensor at 27, 125, 140 and 150 C at each corner, with both trims, into build/hot, outside CI (doc/hot.md) |
 | make missing-threshold | the whole sensor with VTH at 0 V, its DOUT replayed into the counter, outside CI |
+| make rejection | both supply slews, the 1 MHz ripple row and the coupling to VDD at typical, into build/signoff/rejection |
+| make ripple | 50 mV of supply ripple at 10 kHz to 5 MHz and at the oscillator's own frequency in four phases, one 64-period conversion each, outside CI (run it with -j2), into build/ripple (doc/ripple.md) |
 | make brownout | the whole sensor through a 1 ms ramp, three supply dips and the 10 us ramps, DOUT and READY replayed into the counter, outside CI (run it with -j7), into build/brownout (doc/brownout.md) |
 | make flow | wt_digital through the stock OpenROAD flow into build/flow, with its routing violations and its slacks at the slow and fast corners |
 | make model-parameters | the model's parameter files of the three corners from block runs, into model/parameters |
@@ -469,6 +520,7 @@ alone took 1,210 cells before the trims.
 
 doc/design_review.rst holds the design review table and the test or run that covers each
 finding. doc/crossings.md and doc/hot.md record the runs outside CI at the crossed corners
-and at 140 and 150 C, and doc/brownout.md those through supply events. doc/failures.md keeps the design failures met so far with their causes and fixes.
+and at 140 and 150 C, doc/brownout.md those through supply events, and doc/ripple.md those
+under supply ripple. doc/failures.md keeps the design failures met so far with their causes and fixes.
 The reference for the technique is the MSc thesis "Integrating a Temperature Sensor into a
 CMOS Image Sensor" (J. Markenhof, 2015), sections 5.3 to 5.5.
