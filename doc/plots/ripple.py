@@ -26,13 +26,19 @@ def load(folder, name):
     return common.figures(path.read_text(), FIGURES)
 
 
+def shown_frequency(hertz):
+    if hertz >= 1e6:
+        return f"{hertz / 1e6:.4g} MHz"
+    return f"{hertz / 1e3:.4g} kHz"
+
+
 def table(runs, own):
     """The runs as the rows of a Markdown table, the worst oscillator-frequency phase marked"""
     worst = max((name for name in runs if own[name]), key=lambda name: abs(runs[name]["shift_signed_c"]), default=None)
     lines = ["| Run | Ripple | Phase | Periods | Average shift | Worst single period | CPU |",
              "|---|---|---|---|---|---|---|"]
     for name, run in runs.items():
-        frequency = f"{run['ripple_hz'] / 1e3:.2f} kHz" if own[name] else f"{run['ripple_hz'] / 1e3:g} kHz"
+        frequency = shown_frequency(run["ripple_hz"])
         mark = " (worst of four)" if name == worst else ""
         lines.append(f"| {name} | {frequency} | {run['ripple_phase_deg']:g} deg | {run['periods']:.0f} | "
                      f"{run['shift_signed_c']:+.3f} C{mark} | {run['worst_period_c']:+.2f} C | "
@@ -54,10 +60,10 @@ def draw(runs, own, limit, note, output):
                           fontsize=7)
         if locked:
             axis.plot([], [], "D", color="tab:red", ms=5, label="own frequency, four phases")
-        for level in (-limit, limit):
-            axis.axhline(level, color="tab:red", ls="--", lw=1)
         axis.axhline(0, color="0.5", lw=0.8)
         axis.grid(alpha=0.3, which="both")
+    for level in (-limit, limit):
+        average.axhline(level, color="tab:red", ls="--", lw=1)
     average.set_ylabel("average shift (C)", fontsize=8)
     single.set_ylabel("worst single period (C)", fontsize=8)
     single.set_xlabel("ripple frequency (Hz)")

@@ -42,8 +42,8 @@ signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS 
 run of commit 313a6e3, whose circuit is the same. The commits after 9cac227 change only
 documents and a plot. doc/datasheet.md is the user guide, with min, typical and max of every
 row from the same run. The project's rows supply_slew and supply_ripple came after that run.
-The present circuit misses both, as Supply rejection below shows, so until the op-amps are
-redesigned `signoff run` on signoff/wavetherm.toml fails on them.
+The present circuit misses both, as Supply rejection below shows, and signoff/pending does not
+list them under their row keys, so a sign-off of the present circuit fails on them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -260,6 +260,7 @@ as `make signoff` leaves it) is the default for all but two of them.
 | doc/startup.png | plot-startup | STARTUP_RUN | the startup runs of that CI run |
 | doc/loop_gain.png | plot-loop | LOOP_RUN | the loop runs of that CI run |
 | doc/fine_sweep.png | plot-sweep | SWEEP_DIR (build/sweep, from `make sweep`) | the sweeps with jitter of model/sweep.py of commit 9cac227, copied as CORNER.csv into build/sweep8_jitter |
+| doc/ripple.png | plot-ripple | RIPPLE_DIR (build/ripple, from `make ripple`) | the runs of `make -j2 ripple` on commit 7d971d0 |
 
 The folder of the CI run of commit 313a6e3, whose analog figures the CI run named under
 Results repeats exactly, was copied to build/signoff/ci_313a6e3 before the trim, startup and
