@@ -1,6 +1,7 @@
 * wavetherm capacitance from VDD to RAMP, I_P and I_V
 .include $ROOT/cells/wt_core.spice
-.include $ROOT/cells/wt_opamp.spice
+.include $ROOT/cells/wt_opamp_ptat.spice
+.include $ROOT/cells/wt_opamp_vbe.spice
 .include $ROOT/cells/wt_mirror.spice
 .include $ROOT/cells/wt_startup.spice
 .include $ROOT/cells/wt_steer.spice

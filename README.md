@@ -43,9 +43,7 @@ signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS 
 21 of 21 spec rows, 4 of 4 faults caught). Every analog figure equals that of the earlier CI
 run of commit 313a6e3, whose circuit is the same. The commits after 9cac227 change only
 documents and a plot. doc/datasheet.md is the user guide, with min, typical and max of every
-row from the same run. The project's rows supply_slew and supply_ripple came after that run.
-The present circuit misses both, as Supply rejection below shows, and signoff/pending does not
-list them under their row keys, so a sign-off of the present circuit fails on them.
+row from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -140,6 +138,7 @@ counter's term.
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/small_miller_cap.patch | Miller capacitor of op-amp 2 cut from 4 to 1 pF | phase_margin_vbe |
+| tests/faults/miller_to_gate_line.patch | op-amp 1 compensated by a 4 pF Miller capacitor from DY, set from VSS, to the gate line G1 | supply_slew (-6.61 and +5.39 C) |
 | tests/faults/double_ptat_copy.patch | steered PTAT copy given two mirror units in place of one | nonlinearity (6.4 C) |
 | tests/faults/unjoined_npn_column.patch | one npn column of the drawn core left unjoined | LVS of wt_core |
 | tests/faults/discard_reset_only.patch | the discard of the first conversion armed by reset alone, not by an error or READY rising | logic_bench (12 failures) |
@@ -201,11 +200,19 @@ of the comparator near 30 MHz, which the estimate leaves out.
 
 ## Supply rejection
 
-Inside 3.0 to 3.6 V the reading still follows the supply. Each op-amp's Miller capacitor runs
-from its ground-referred first stage to its PMOS gate line, so the line can only follow VDD
-through an input error of op-amp 1, which goes straight into dVBE. Three benches measure this
-on the whole sensor, and `make rejection` runs them at typical, 27 C, into
-build/signoff/rejection.
+Every PMOS gate line (G1, G2, VBP and the comparator's bias) follows VDD by itself, so that no
+op-amp needs an input error to move it. Op-amp 1 (wt_opamp_ptat) is one gain stage whose
+transconductor, at seven loads' current and the loads' W/L, feeds a diode to VDD that is the
+gate line G1. Its own 6000 um2 gate is the dominant pole, at DY and to VSS. Four VBP units into
+G1 stiffen the line against the tail current, which follows G1 and reaches DY uncancelled above
+the mirror pole. Op-amp 2 (wt_opamp_vbe) keeps its Miller stage between two nodes set from VSS
+and feeds a degenerated replica of six VBE units that is G2. The start-up kicks both op-amps on
+while it injects current. The landed op-amps ran their Miller capacitors from the first stage,
+set from VSS, to the gate lines, so a slew of 3 V/ms drew 12 nA through op-amp 1's first stage
+and moved the reading by about 1.7 C per V/ms (doc/failures.md).
+
+Three benches measure this on the whole sensor, and `make rejection` runs them at typical,
+27 C, into build/signoff/rejection.
 
 - The slew bench (benches/slew.py) ramps VDD linearly by 0.6 V at 3 V/ms from 100 us on,
   from 3.6 to 3.0 V or from 3.0 to 3.6 V (parameter slew_v_per_ms, -3 or 3). Each direction is
@@ -226,25 +233,28 @@ build/signoff/rejection.
   are held meanwhile, so each figure is that node's own. The target is 20 fF or less each, and
   no row judges it.
 
-`make rejection` on commit 6fe6e63 gave the figures below, with the drawn core extracted and
-the other blocks as schematic. The CPU time is that of the run's ngspice, as the bench prints
+The same benches gave the figures below at typical with the drawn core extracted and the other
+blocks as schematic: with the landed op-amps, `make rejection` on commit 6fe6e63, and with the
+present ones, `signoff sim` of each bench on the present cells and benches (commit f5f207f's
+cells with 7d971d0's benches). The CPU time is that of each run's ngspice, as the bench prints
 it.
 
-| Case | Figure | Limit | Result | CPU |
-|---|---|---|---|---|
-| Slew 3.6 to 3.0 V, -3 V/ms (supply_slew) | worst and mean of 15 periods | 0.25 C | -5.176 and -5.169 C | 235 s |
-| Slew 3.0 to 3.6 V, +3 V/ms (supply_slew) | worst and mean of 15 periods | 0.25 C | +4.834 and +4.829 C | 250 s |
-| Op-amp 1's input error, slew down and up | mean over the slew (worst period) | | +1.831 (+1.882) and -1.762 (-1.768) mV | |
-| 1 MHz ripple, 50 mV (supply_ripple) | average of 10 periods, worst period | 0.25 C | -0.890 C, -2.33 C | 187 s |
-| Capacitance from VDD, PTAT and VBE phase | RAMP | 20 fF | 2.39 and 2.42 fF | |
-| | I_P | 20 fF | 2.63 and 2.68 fF | |
-| | I_V | 20 fF | 8.04 and 8.00 fF | |
+| Case | Figure | Limit | Landed op-amps | Present | CPU, present |
+|---|---|---|---|---|---|
+| Slew 3.6 to 3.0 V, -3 V/ms (supply_slew) | worst and mean of 15 periods | 0.25 C | -5.176 and -5.169 C | -0.044 and -0.040 C | 270 s |
+| Slew 3.0 to 3.6 V, +3 V/ms (supply_slew) | worst and mean of 15 periods | 0.25 C | +4.834 and +4.829 C | +0.043 and +0.040 C | 268 s |
+| Op-amp 1's input error, slew down and up | mean over the slew | | +1.831 and -1.762 mV | +0.018 and -0.018 mV | |
+| 1 MHz ripple, 50 mV (supply_ripple) | average of 10 periods, worst period | 0.25 C | -0.890 C, -2.33 C | +0.0003 C, 0.0032 C | 222 s |
+| Capacitance from VDD, worse phase | RAMP / I_P / I_V | 20 fF each | 2.42 / 2.68 / 8.04 fF | 1.81 / 2.91 / 6.74 fF | |
 
-The settled input error before the slews was +0.002 mV. The reading moves by about 1.7 C per
-V/ms with the sign of the slew, and op-amp 1's input error during the slews is the 1.8 mV that
-the architecture's section on supply rejection works out for its Miller capacitor, while the
-ramp-side nodes meet their target. The rows add about 670 s of CPU to CI in three runs of up to
-250 s each, which run in parallel.
+The slew now moves the reading by 0.015 C per V/ms, and op-amp 1's input error during a slew
+is 0.018 mV, which the error budget's supply section puts down to the transconductor's
+gate-drain overlap from DY to G1 (0.049 K at 3 V/ms). The planted fault
+tests/faults/miller_to_gate_line.patch returns op-amp 1 to a Miller capacitor from DY to G1
+with a smaller transconductor. Its PTAT loop stays stable (59.8 deg in a design deck of the loop
+at typical), and the slew bench reads -6.61 and +5.39 C on a patched copy, so supply_slew
+catches it. The rows add about 760 s of CPU to CI
+in three runs of up to 270 s each, which run in parallel.
 
 ## Datasheet plots
 
