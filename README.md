@@ -272,7 +272,7 @@ as `make signoff` leaves it) is the default for all but two of them.
 | doc/startup.png | plot-startup | STARTUP_RUN | the startup runs of that CI run |
 | doc/loop_gain.png | plot-loop | LOOP_RUN | the loop runs of that CI run |
 | doc/fine_sweep.png | plot-sweep | SWEEP_DIR (build/sweep, from `make sweep`) | the sweeps with jitter of model/sweep.py of commit 9cac227, copied as CORNER.csv into build/sweep8_jitter |
-| doc/ripple.png | plot-ripple | RIPPLE_DIR (build/ripple, from `make ripple`) | the runs of `make -j2 ripple` on commit 7d971d0 |
+| doc/ripple.png | plot-ripple | RIPPLE_DIR (build/ripple, from `make ripple`) | the runs of `make -j4 ripple` on the cells of commit f5f207f with the benches of commit 7d971d0 |
 
 The folder of the CI run of commit 313a6e3, whose analog figures the CI run named under
 Results repeats exactly, was copied to build/signoff/ci_313a6e3 before the trim, startup and

@@ -277,6 +277,32 @@ with the drawn core extracted and the other blocks as schematic. The counter's t
 last row are from the model (see Real-number model). The figures add the worst of each part,
 which need not fall at the same temperature.
 
+## Supply rejection
+
+Each gate line of the bias follows VDD by itself, as a diode to VDD that its op-amp feeds with
+a current, so the reading holds through supply slews and ripple inside 3.0 to 3.6 V. A linear
+slew of 3 V/ms moves every period's reading by 0.044 C (0.015 C per V/ms), with the sign of the
+slew. The table gives the runs at typical, 27 C, with the drawn core extracted and the other
+blocks as schematic. The slews and the 1 MHz row are `signoff sim` runs of the slew and ripple
+benches on the cells of commit f5f207f with the benches of commit 7d971d0. The 64-period rows
+are `make ripple` on the same cells and benches (doc/ripple.md).
+
+| Supply event, 50 mV peak for ripple | Periods read | Average shift | Worst single period |
+|---|---|---|---|
+| Slew 3.6 to 3.0 V at -3 V/ms | 15 | -0.040 C | -0.044 C |
+| Slew 3.0 to 3.6 V at +3 V/ms | 15 | +0.040 C | +0.043 C |
+| Ripple 1 MHz | 10 | +0.0003 C | 0.0032 C |
+| Ripple 10 kHz | 64 | +0.000 C | -0.040 C |
+| Ripple 100 kHz | 64 | -0.001 C | -0.080 C |
+| Ripple 1 MHz | 64 | +0.000 C | +0.003 C |
+| Ripple 5 MHz | 64 | -0.002 C | -0.034 C |
+| Ripple at the oscillator's own 79.29 kHz, worst of four phases 90 deg apart (0 deg) | 64 | -0.096 C | -0.096 C |
+Every node of the charging path keeps its capacitance to VDD small: the coupling bench reads
+1.8 fF on RAMP, 2.9 fF on I_P and 6.7 fF on I_V from the schematic's devices and wire
+estimates (20 fF or less is the target). The drawn macro will be checked on its extraction.
+
+![Reading under supply ripple](ripple.png)
+
 ## Electrical characteristics
 
 Every transistor figure below is from the whole sensor with the drawn core simulated from

@@ -38,10 +38,29 @@ the period stays at its settled value.
 
 ## Results
 
-`make -j2 ripple` on commit 7d971d0 gave the figures below, with the drawn core simulated from
-its extraction and the other blocks as schematic with estimated wire loads. The CPU time is
-that of each run's ngspice as the bench prints it, with the first run of the own-frequency
-cases included. The eight runs took 56 minutes, two at a time.
+`make -j4 ripple` on the cells of commit f5f207f, whose op-amps drive each gate line as a
+current into a diode to VDD, with the benches of commit 7d971d0, gave the figures below, with
+the drawn core simulated from its extraction and the other blocks as schematic with estimated
+wire loads. The CPU time is that of each run's ngspice as the bench prints it, with the first
+run of the own-frequency cases included.
+
+| Run | Ripple | Phase | Periods | Average shift | Worst single period | CPU |
+|---|---|---|---|---|---|---|
+| tt_10khz | 10 kHz | 0 deg | 64 | +0.0003 C | -0.040 C | 683 s |
+| tt_100khz | 100 kHz | 0 deg | 64 | -0.0013 C | -0.080 C | 676 s |
+| tt_1mhz | 1 MHz | 0 deg | 64 | +0.0002 C | +0.003 C | 678 s |
+| tt_5mhz | 5 MHz | 0 deg | 64 | -0.0022 C | -0.034 C | 868 s |
+| tt_own_0deg | 79.29 kHz | 0 deg | 64 | -0.096 C (worst of four) | -0.096 C | 839 s |
+| tt_own_90deg | 79.29 kHz | 90 deg | 64 | +0.011 C | +0.013 C | 845 s |
+| tt_own_180deg | 79.29 kHz | 180 deg | 64 | +0.095 C | +0.096 C | 816 s |
+| tt_own_270deg | 79.29 kHz | 270 deg | 64 | -0.009 C | -0.018 C | 829 s |
+
+Every average holds 0.25 C, and so does every single period. At the oscillator's own frequency
+the ripple keeps its phase against DOUT (mean periods 12.609 to 12.616 us against 12.612 us
+settled), and the average follows the phase as cos(phase) would, largest at 0 and 180 deg.
+
+With the landed op-amps, whose Miller capacitors ran from first-stage nodes set from VSS to the
+gate lines, `make -j2 ripple` on commit 7d971d0 gave these figures from the same benches:
 
 | Run | Ripple | Phase | Periods | Average shift | Worst single period | CPU |
 |---|---|---|---|---|---|---|
@@ -54,12 +73,11 @@ cases included. The eight runs took 56 minutes, two at a time.
 | tt_own_180deg | 79.28 kHz | 180 deg | 64 | +9.735 C (worst of four) | +24.11 C | 781 s |
 | tt_own_270deg | 79.28 kHz | 270 deg | 64 | +8.348 C | +8.67 C | 798 s |
 
-On the present circuit only the averages at 10 kHz and 5 MHz hold 0.25 C. At 100 kHz the
-average is just outside, while single periods read up to 17 C off, and at 1 MHz the ripple is
-rectified to -1.0 C (the supply_ripple row's 10 periods give -0.89 C). The settled period was
-12.613 us, so the own frequency was 79.28 kHz, and there the worst of the four phases is
-+9.7 C at 180 degrees. No phase gives a zero average. The mean period under the ripple was
-12.58 to 12.71 us, so the ripple did not keep its phase against DOUT over the conversion.
+There only the averages at 10 kHz and 5 MHz held 0.25 C, the 1 MHz ripple was rectified to
+-1.0 C, and at the oscillator's own frequency the mean period under the ripple moved to 12.58
+to 12.71 us, so the ripple did not keep its phase against DOUT.
+
+The plot shows the present circuit's runs.
 
 ![Reading under supply ripple](ripple.png)
 
