@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all layout-python brownout hot cosim rtl-test readout-package budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters model-jitter sweep signoff clean
+.PHONY: all layout-python brownout hot cosim rtl-test readout-package budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters model-jitter sweep cpu-ratio signoff clean
 
 all: cosim
 
@@ -170,6 +170,10 @@ sweep: extracted
 	    cat build/sweep/$${corner}_jitter.log; \
 	done
 	$(PYTHON) model/counter_term.py build/sweep
+
+# CPU time of the trim bench's deck with the baseline run settings and the present ones, outside CI
+cpu-ratio: extracted
+	$(SIGNOFF) sim benches/cpu_ratio/wavetherm_cpu_ratio.toml cpu_ratio --corner tt --samples 0 --out build/cpu_ratio
 
 signoff: cosim extracted
 	$(SIGNOFF) run $(CONFIG)

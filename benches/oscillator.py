@@ -20,6 +20,16 @@ SETTLE = 45e-6
 STOP = 85e-6
 # The counter's replay needs its discarded conversion and two more whole periods after its release
 COUNTER_STOP = 105e-6
+# Written vectors, the only ones saved
+VECTORS = "v(dout) i(vdd) i(vddd) v(ready)"
+# Largest step, which the ramp phases run at. Steps of 50 to 200 ns moved readings by up to
+# 1.7e-4 C and 400 ns stopped runs with timestep too small.
+MAX_STEP = 20e-9
+# DOUT levels either side of half of VDDD at every corner (1.08 to 1.32 V), for the early end
+DOUT_LOW = 0.2
+DOUT_HIGH = 0.9
+# Rising edges count from this long after SETTLE, to pass over one under way at SETTLE
+EDGE_GUARD = 20e-9
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix.*aborted", re.I | re.M)
 
 
@@ -80,9 +90,29 @@ def run(folder, text, name):
     return log
 
 
-def transient_lines(label, stop=STOP):
-    """Control lines that run one transient and write DOUT, both supply currents and READY as label.txt"""
-    return [f"tran 10n {stop} 0 20n", f"wrdata {label}.txt v(dout) i(vdd) i(vddd) v(ready)"]
+def transient_lines(label, stop=None):
+    """Control lines that run one transient and write DOUT, both supply currents and READY as label.txt
+
+    With stop given, the run goes on to stop. Without it, the run ends once the period that
+    dout_duty reads from SETTLE has closed, or at STOP if DOUT never gets there.
+    """
+    if stop is not None:
+        return [f"save {VECTORS}", f"tran 10n {stop} 0 {MAX_STEP:g}", f"wrdata {label}.txt {VECTORS}"]
+
+    # Halt at every DOUT level change and count the rising edges after SETTLE
+    # A halt on a time puts a breakpoint into the run and moves its time points, and a halt on
+    # a level does not. A resume after the run has ended starts it again, so each one checks
+    # the time first.
+    running = f"time[length(time) - 1] lt {STOP - 1e-9:.6e}"
+    return [f"save {VECTORS}", f"stop when v(dout) gt {DOUT_HIGH}", f"tran 10n {STOP} 0 {MAX_STEP:g}",
+            "let rises = 0",
+            f"while {running}",
+            f"if time[length(time) - 1] gt {SETTLE + EDGE_GUARD:.6e}", "let rises = rises + 1", "end",
+            "if rises gt 1", "break", "end",
+            "delete all", f"stop when v(dout) lt {DOUT_LOW}", "resume",
+            f"if {running}", "delete all", f"stop when v(dout) gt {DOUT_HIGH}", "resume", "end",
+            "end",
+            "delete all", f"wrdata {label}.txt {VECTORS}"]
 
 
 def dout_duty(folder, label, vddd, start=SETTLE):
