@@ -23,7 +23,7 @@ COUNTER_STOP = 105e-6
 # Written vectors, the only ones saved
 VECTORS = "v(dout) i(vdd) i(vddd) v(ready)"
 # Largest step, which the ramp phases run at. Steps of 50 to 200 ns moved readings by up to
-# 1.7e-4 C and 400 ns stopped runs with timestep too small.
+# 1.7e-4 C, enough to move a trim count, and 400 ns stopped runs with timestep too small.
 MAX_STEP = 20e-9
 # DOUT levels either side of half of VDDD at every corner (1.08 to 1.32 V), for the early end
 DOUT_LOW = 0.2

@@ -164,8 +164,26 @@ after the rows, two of them a whole logic bench each. The logic bench's two test
 `make test`, which now runs beside the sign-off with the counter and thermal testbenches
 (3.5 minutes), take cores that the trim runs used before, so each trim run took longer. For
 the first four minutes the machine also ran the model's fine sweep by hand. Cutting each
-whole-sensor transient's CPU time is the open item review_ci_time in signoff/pending. The
-trim and model transients read one settled period from 45 us and stop at 85 us.
+whole-sensor transient's CPU time is the open item review_ci_time in signoff/pending.
+
+The transients that read one settled period (trim, model, supply, readout and hot) now end as
+soon as the first whole period after 45 us has closed, and run on to 85 us only when DOUT does
+not get there. Every whole-sensor transient saves only the vectors that it writes. Every figure
+of the trim runs at tt, ss_cold and ff_hot with 3 mismatch samples each, and of the convert,
+supply and model runs at tt, came out exactly as on commit db3cbfe (the model bench's run
+times aside). The simulator options, the 20 ns largest step and the 45 us settle are
+unchanged. Looser tolerances (chgtol, reltol, trtol, abstol) or a 400 ns step stopped runs with
+timestep too small. Steps of 50 to 200 ns moved readings by up to 1.7e-4 C, and at 50 ns that
+was enough to move x_gain by one count at ss_cold and the two-point error there from 0.0845 to
+0.0869 C. At ff_hot the reading at -40 C still moves by 5e-4 C between the periods that start
+near 42 and 54 us. Most time points fall in the few nanoseconds around each DOUT edge, where
+the comparator's output and the control's request, reset and flop switch at 20 to 35 V/ns in
+steps of 2 to 10 ps, while the ramp phases run at the largest step.
+
+To measure the gain, run `make cpu-ratio`. It writes the trim bench's deck at tt, runs it with
+the settings of commit db3cbfe and then with the present ones, checks that mu agrees within
+1e-6 at each temperature, and prints the CPU seconds of both runs and their ratio. No CI run
+has been made with these settings yet.
 
 ## Reading noise
 
