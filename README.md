@@ -182,8 +182,9 @@ steps of 2 to 10 ps, while the ramp phases run at the largest step.
 
 To measure the gain, run `make cpu-ratio`. It writes the trim bench's deck at tt, runs it with
 the settings of commit db3cbfe and then with the present ones, checks that mu agrees within
-1e-6 at each temperature, and prints the CPU seconds of both runs and their ratio. No CI run
-has been made with these settings yet.
+1e-6 at each temperature, and prints the CPU seconds of both runs and their ratio. On commit
+8526fed it gave cpu_before_s = 214.7, cpu_after_s = 167.3 and cpu_ratio = 1.28, with mu the
+same to 6 digits at -40, 27 and 125 C. No CI run has been made with these settings yet.
 
 ## Reading noise
 
