@@ -16,6 +16,8 @@ PARAMETERS = ROOT / "model/parameters/tt.txt"
 JITTER = ROOT / "model/parameters/tt_jitter.txt"
 READOUT = ROOT / "benches/readout.txt"
 RUN_SECONDS = 900
+# Processes per testbench, each running the power-up case and its share of the others
+SHARDS = 3
 
 # Each testbench with its case count
 # The counter's testbench runs the model without jitter, because it judges every mu against the
@@ -31,7 +33,10 @@ SUMMARY = re.compile(r"summary: (\d+) cases, (\d+) failures, (\d+) reset unknown
 
 
 def read_log(text, expected=TESTBENCHES["wt_logic_tb"]):
-    """Case count, failures and reset unknowns of a whole testbench log"""
+    """Case count, failures and reset unknowns of a whole testbench log
+
+    expected=None leaves the case count to the caller, as for one shard of a testbench.
+    """
     failures = {}
     for line in text.splitlines():
         if not line.startswith("case "):
@@ -59,11 +64,33 @@ def read_log(text, expected=TESTBENCHES["wt_logic_tb"]):
     if cases != len(failures) or total != sum(failures.values()):
         raise duty.MeasureError(f"the summary gives {cases} cases and {total} failures, the case lines "
                                 f"{len(failures)} and {sum(failures.values())}")
-    if cases != expected:
+    if expected is not None and cases != expected:
         raise duty.MeasureError(f"{cases} cases ran, {expected} expected")
     if edges == 0:
         raise duty.MeasureError("the reset monitor checked no clock edge")
     return {"cases": cases, "failures": total, "reset_unknowns": unknowns}
+
+
+def case_names(text):
+    """Names of the cases that a testbench log reports"""
+    return [match.group(1) for match in (CASE.fullmatch(line) for line in text.splitlines()) if match]
+
+
+def merge_shards(texts, expected):
+    """One testbench's figures from its shards' logs, each case counted once
+
+    Every shard runs the power-up case under a name of its own, so the shards hold one case per
+    shard beyond the first more than the testbench has.
+    """
+    results = [read_log(text, None) for text in texts]
+    names = [name for text in texts for name in case_names(text)]
+    if len(names) != len(set(names)):
+        raise duty.MeasureError("a case ran in more than one shard")
+    cases = sum(result["cases"] for result in results)
+    if cases != expected + len(results) - 1:
+        raise duty.MeasureError(f"{cases} cases ran in {len(results)} shards, {expected + len(results) - 1} expected")
+    return {"cases": cases - (len(results) - 1), "failures": sum(result["failures"] for result in results),
+            "reset_unknowns": sum(result["reset_unknowns"] for result in results)}
 
 
 def compile_testbench(folder, name):
@@ -93,10 +120,11 @@ def plusargs(name):
     return arguments
 
 
-def run_testbench(folder, vvp, name):
-    """Run vvp, echoing its lines with the testbench's name, and return its whole log"""
-    command = ["vvp", "-N", str(vvp), *plusargs(name)]
-    print(f"running {name} on {PARAMETERS}", flush=True)
+def run_testbench(folder, vvp, name, shard=0, shards=1):
+    """Run vvp on one shard, echoing its lines with the testbench's name, and return its whole log"""
+    command = ["vvp", "-N", str(vvp), *plusargs(name), f"+shard={shard}", f"+shards={shards}"]
+    label = name if shards == 1 else f"{name}.{shard}"
+    print(f"running {label} on {PARAMETERS}", flush=True)
     try:
         process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as error:
@@ -115,12 +143,12 @@ def run_testbench(folder, vvp, name):
     try:
         for line in process.stdout:
             lines.append(line)
-            print(f"{name}: {line}", end="", flush=True)
+            print(f"{label}: {line}", end="", flush=True)
         status = process.wait()
     finally:
         timer.cancel()
     log = "".join(lines)
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{label}.log").write_text(log)
     if overstayed.is_set():
         raise duty.MeasureError(f"vvp stopped after {RUN_SECONDS} s")
     if status != 0:
@@ -137,14 +165,15 @@ def main(argv=None):
     if not JITTER.is_file():
         raise duty.MeasureError(f"{JITTER} is missing: make model-jitter writes it")
 
-    # Both testbenches at once, each judged on its own log
-    with ThreadPoolExecutor(max_workers=len(TESTBENCHES)) as pool:
-        runs = {name: pool.submit(lambda n: run_testbench(folder, compile_testbench(folder, n), n), name)
-                for name in TESTBENCHES}
-        logs = {name: run.result() for name, run in runs.items()}
+    # Every shard of both testbenches at once, each testbench judged on its shards' logs
+    vvps = {name: compile_testbench(folder, name) for name in TESTBENCHES}
+    jobs = [(name, shard) for name in TESTBENCHES for shard in range(SHARDS)]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        runs = {job: pool.submit(run_testbench, folder, vvps[job[0]], job[0], job[1], SHARDS) for job in jobs}
+        logs = {job: run.result() for job, run in runs.items()}
     totals = {"cases": 0, "failures": 0, "reset_unknowns": 0}
     for name, expected in TESTBENCHES.items():
-        result = read_log(logs[name], expected)
+        result = merge_shards([logs[(name, shard)] for shard in range(SHARDS)], expected)
         print(f"{name}: {result['cases']} cases, {result['failures']} failures, "
               f"{result['reset_unknowns']} reset unknowns")
         for key in totals:

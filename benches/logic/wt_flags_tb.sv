@@ -69,6 +69,23 @@ module wt_flags_tb;
     int    case_failures, checked, dropped;
     real   nominal_threshold, slope_c, intercept_c;
 
+    // Shards
+    // Each process runs the power-up case and the case groups whose number falls to its shard,
+    // so that the cases can run in parallel. The groups are chosen for about equal run times.
+    int shard = 0;
+    int shards = 1;
+
+    function automatic bit in_shard(input int group);
+        in_shard = group % shards == shard;
+    endfunction
+
+    task automatic read_shard;
+        void'($value$plusargs("shard=%d", shard));
+        void'($value$plusargs("shards=%d", shards));
+        if (shards < 1 || shard < 0 || shard >= shards)
+            $fatal(1, "shard %0d of %0d does not exist", shard, shards);
+    endtask
+
     task automatic start_case(input string name);
         case_name     = name;
         case_failures = 0;
@@ -748,7 +765,11 @@ module wt_flags_tb;
             $fatal(1, "wt_flags_tb: give +readout_slope and +readout_intercept");
 
         // Power-up: flags high and no reading until the first conversion
-        start_case("reset_state");
+        read_shard();
+        if (shard == 0)
+            start_case("reset_state");
+        else
+            start_case($sformatf("reset_state_shard%0d", shard));
         #12.3;
         nominal_threshold = oscillator.threshold_v;
         rst_n = 1'b0;
@@ -763,21 +784,21 @@ module wt_flags_tb;
             fail("a flag fell with the thresholds at their reset values");
         end_case();
 
-        ramp_case();
-        write_order_case();
-        inverted_case("clear_at_set", 27.0);
-        inverted_case("clear_above_set", 29.0);
-        rewrite_case();
-        reset_in_band_case();
-        late_start_case(60000.0);
-        late_start_case(100000.0);
-        stuck_before_reading_case();
-        fault_after_reading_case("stuck_after_reading", 1'b1);
-        fault_after_reading_case("threshold_missing_after_reading", 1'b0);
-        slow_period_case(18.6);
-        slow_period_case(21.8);
-        watchdog_case();
-        two_point_case();
+        if (in_shard(0)) ramp_case();
+        if (in_shard(1)) write_order_case();
+        if (in_shard(1)) inverted_case("clear_at_set", 27.0);
+        if (in_shard(1)) inverted_case("clear_above_set", 29.0);
+        if (in_shard(1)) rewrite_case();
+        if (in_shard(1)) reset_in_band_case();
+        if (in_shard(0)) late_start_case(60000.0);
+        if (in_shard(0)) late_start_case(100000.0);
+        if (in_shard(0)) stuck_before_reading_case();
+        if (in_shard(0)) fault_after_reading_case("stuck_after_reading", 1'b1);
+        if (in_shard(0)) fault_after_reading_case("threshold_missing_after_reading", 1'b0);
+        if (in_shard(1)) slow_period_case(18.6);
+        if (in_shard(1)) slow_period_case(21.8);
+        if (in_shard(2)) watchdog_case();
+        if (in_shard(2)) two_point_case();
 
         $display("summary: %0d cases, %0d failures, %0d reset unknowns in %0d clock edges", cases, failures,
                  reset_unknowns, edges_checked);

@@ -49,6 +49,23 @@ module wt_logic_tb;
     int    case_failures, checked, dropped;
     real   nominal_threshold;
 
+    // Shards
+    // Each process runs the power-up case and the case groups whose number falls to its shard,
+    // so that the cases can run in parallel.
+    int shard = 0;
+    int shards = 1;
+
+    function automatic bit in_shard(input int group);
+        in_shard = group % shards == shard;
+    endfunction
+
+    task automatic read_shard;
+        void'($value$plusargs("shard=%d", shard));
+        void'($value$plusargs("shards=%d", shards));
+        if (shards < 1 || shard < 0 || shard >= shards)
+            $fatal(1, "shard %0d of %0d does not exist", shard, shards);
+    endtask
+
     task automatic start_case(input string name);
         case_name     = name;
         case_failures = 0;
@@ -662,7 +679,11 @@ module wt_logic_tb;
         int k;
 
         // Power-up: flops unknown until the first reset
-        start_case("reset_power_up");
+        read_shard();
+        if (shard == 0)
+            start_case("reset_power_up");
+        else
+            start_case($sformatf("reset_power_up_shard%0d", shard));
         #12.3;
         nominal_threshold = oscillator.threshold_v;
         if (!($isunknown(mu) && $isunknown(valid) && $isunknown(error)))
@@ -677,100 +698,109 @@ module wt_logic_tb;
         end_case();
 
         // Temperatures
-        temperature_case(-40.0);
-        temperature_case(125.0);
-        temperature_case(-10.0);
-        temperature_case(90.0);
-        temperature_case(60.0);
-        temperature_case(27.0);
+        // They stay in one shard, which they leave at 27 C as the later cases expect.
+        if (in_shard(0)) temperature_case(-40.0);
+        if (in_shard(0)) temperature_case(125.0);
+        if (in_shard(0)) temperature_case(-10.0);
+        if (in_shard(0)) temperature_case(90.0);
+        if (in_shard(0)) temperature_case(60.0);
+        if (in_shard(0)) temperature_case(27.0);
 
         // Reset released across a high phase and near both edges
-        reset_point("reset_high_early", 0.1, 0.0, 0);
-        reset_point("reset_high_middle", 0.5, 0.0, 0);
-        reset_point("reset_high_late", 0.9, 0.0, 0);
+        if (in_shard(6)) reset_point("reset_high_early", 0.1, 0.0, 0);
+        if (in_shard(7)) reset_point("reset_high_middle", 0.5, 0.0, 0);
+        if (in_shard(8)) reset_point("reset_high_late", 0.9, 0.0, 0);
         for (k = -2; k <= 2; k++)
-            reset_point(offset_name("reset_rise", k), k < 0 ? 1.0 : 0.0, k < 0 ? 1.0 : 0.0, k);
+            if (in_shard(9 + k + 2)) reset_point(offset_name("reset_rise", k), k < 0 ? 1.0 : 0.0, k < 0 ? 1.0 : 0.0, k);
         for (k = -2; k <= 2; k++)
-            reset_point(offset_name("reset_fall", k), 1.0, 0.0, k);
+            if (in_shard(14 + k + 2)) reset_point(offset_name("reset_fall", k), 1.0, 0.0, k);
 
         // DOUT stuck
-        stuck_case("stuck_high_release_high", 1'b1, 1'b1);
-        stuck_case("stuck_high_release_low", 1'b1, 1'b0);
-        stuck_case("stuck_low_release_low", 1'b0, 1'b0);
-        stuck_case("stuck_low_release_high", 1'b0, 1'b1);
+        if (in_shard(19)) stuck_case("stuck_high_release_high", 1'b1, 1'b1);
+        if (in_shard(20)) stuck_case("stuck_high_release_low", 1'b1, 1'b0);
+        if (in_shard(21)) stuck_case("stuck_low_release_low", 1'b0, 1'b0);
+        if (in_shard(22)) stuck_case("stuck_low_release_high", 1'b0, 1'b1);
 
         // Oscillator too fast (threshold missing) and too slow
-        threshold_case("too_fast_threshold_missing", 1.0e-6, TIMEOUT_NS + 2.0 * MIN_PERIOD_NS,
+        if (in_shard(23)) threshold_case("too_fast_threshold_missing", 1.0e-6, TIMEOUT_NS + 2.0 * MIN_PERIOD_NS,
                        SHORTEST_NS + 2.0 * TIMEOUT_NS);
-        threshold_case("too_slow_threshold_high", 4.0, TIMEOUT_NS + MAX_PERIOD_NS, LONGEST_NS + 2.0 * TIMEOUT_NS);
+        if (in_shard(24)) threshold_case("too_slow_threshold_high", 4.0, TIMEOUT_NS + MAX_PERIOD_NS, LONGEST_NS + 2.0 * TIMEOUT_NS);
 
         // Reset in mid-run
-        start_case("reset_while_counting");
-        align();
-        #300000.0;
-        assert_reset();
-        #2000.0 rst_n = 1'b1;
-        check_first("first conversion");
-        $display("  unknown outputs so far: %0d", reset_unknowns);
-        end_case();
+        if (in_shard(25)) begin
+            start_case("reset_while_counting");
+            align();
+            #300000.0;
+            assert_reset();
+            #2000.0 rst_n = 1'b1;
+            check_first("first conversion");
+            $display("  unknown outputs so far: %0d", reset_unknowns);
+            end_case();
+        end
 
-        start_case("reset_while_dividing");
-        align();
-        @(posedge counter.divider_busy);
-        #(4.0 * CYCLE_NS);
-        assert_reset();
-        #2000.0 rst_n = 1'b1;
-        check_first("first conversion");
-        $display("  unknown outputs so far: %0d", reset_unknowns);
-        end_case();
+        if (in_shard(26)) begin
+            start_case("reset_while_dividing");
+            align();
+            @(posedge counter.divider_busy);
+            #(4.0 * CYCLE_NS);
+            assert_reset();
+            #2000.0 rst_n = 1'b1;
+            check_first("first conversion");
+            $display("  unknown outputs so far: %0d", reset_unknowns);
+            end_case();
+        end
 
-        start_case("reset_during_error");
-        align();
-        @(negedge model_dout);
-        #1000.0 force dout = 1'b0;
-        #(TIMEOUT_NS + 1000.0);
-        if (error !== 1'b1)
-            fail("no error with dout stuck low");
-        assert_reset();
-        #1.0;
-        if (error !== 1'b0)
-            fail($sformatf("error is %b in reset", error));
-        @(negedge model_dout);
-        #1000.0 release dout;
-        #1000.0 rst_n = 1'b1;
-        check_first("first conversion");
-        $display("  unknown outputs so far: %0d", reset_unknowns);
-        end_case();
+        if (in_shard(27)) begin
+            start_case("reset_during_error");
+            align();
+            @(negedge model_dout);
+            #1000.0 force dout = 1'b0;
+            #(TIMEOUT_NS + 1000.0);
+            if (error !== 1'b1)
+                fail("no error with dout stuck low");
+            assert_reset();
+            #1.0;
+            if (error !== 1'b0)
+                fail($sformatf("error is %b in reset", error));
+            @(negedge model_dout);
+            #1000.0 release dout;
+            #1000.0 rst_n = 1'b1;
+            check_first("first conversion");
+            $display("  unknown outputs so far: %0d", reset_unknowns);
+            end_case();
+        end
 
-        start_case("reset_short_pulse");
-        align();
-        #200000.0;
-        assert_reset();
-        #(CYCLE_NS * 0.25) rst_n = 1'b1;
-        check_first("first conversion");
-        $display("  unknown outputs so far: %0d", reset_unknowns);
-        end_case();
+        if (in_shard(28)) begin
+            start_case("reset_short_pulse");
+            align();
+            #200000.0;
+            assert_reset();
+            #(CYCLE_NS * 0.25) rst_n = 1'b1;
+            check_first("first conversion");
+            $display("  unknown outputs so far: %0d", reset_unknowns);
+            end_case();
+        end
 
         // READY and the supply
-        ready_fall_case();
-        ready_low_from_reset_case();
-        supply_off_from_reset_case();
-        supply_level_case("phase_timeout_supply_1v65", 1.65, 1'b1);
-        supply_level_case("period_long_supply_1v75", 1.75, 1'b0);
+        if (in_shard(29)) ready_fall_case();
+        if (in_shard(30)) ready_low_from_reset_case();
+        if (in_shard(31)) supply_off_from_reset_case();
+        if (in_shard(32)) supply_level_case("phase_timeout_supply_1v65", 1.65, 1'b1);
+        if (in_shard(33)) supply_level_case("period_long_supply_1v75", 1.75, 1'b0);
 
         // Period bounds
-        period_case("period_short_outside", 0.50, 1'b0);
-        period_case("period_short_inside", 0.55, 1'b1);
-        period_case("period_long_inside", 1.70, 1'b1);
-        period_case("period_long_outside", 1.78, 1'b0);
+        if (in_shard(34)) period_case("period_short_outside", 0.50, 1'b0);
+        if (in_shard(35)) period_case("period_short_inside", 0.55, 1'b1);
+        if (in_shard(36)) period_case("period_long_inside", 1.70, 1'b1);
+        if (in_shard(37)) period_case("period_long_outside", 1.78, 1'b0);
 
         // Power-up and dips
-        ramp_case("supply_ramp_1ms", 1'b0);
-        ramp_case("supply_ramp_1ms_reset_to_3v0", 1'b1);
-        dip_case("dip_1v5_10us", 1.5, 10000.0, 1'b0);
-        dip_case("dip_0v8_10us", 0.8, 10000.0, 1'b0);
-        dip_case("dip_0v8_30us", 0.8, 30000.0, 1'b0);
-        dip_case("dip_1v5_10us_reset_below_3v0", 1.5, 10000.0, 1'b1);
+        if (in_shard(38)) ramp_case("supply_ramp_1ms", 1'b0);
+        if (in_shard(39)) ramp_case("supply_ramp_1ms_reset_to_3v0", 1'b1);
+        if (in_shard(40)) dip_case("dip_1v5_10us", 1.5, 10000.0, 1'b0);
+        if (in_shard(41)) dip_case("dip_0v8_10us", 0.8, 10000.0, 1'b0);
+        if (in_shard(42)) dip_case("dip_0v8_30us", 0.8, 30000.0, 1'b0);
+        if (in_shard(43)) dip_case("dip_1v5_10us_reset_below_3v0", 1.5, 10000.0, 1'b1);
 
         $display("summary: %0d cases, %0d failures, %0d reset unknowns in %0d clock edges", cases, failures,
                  reset_unknowns, edges_checked);

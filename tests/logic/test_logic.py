@@ -82,3 +82,28 @@ def test_flags_known_failures():
 def test_flags_log_against_the_counter_count_raises():
     with pytest.raises(MeasureError, match="16 cases ran, 45 expected"):
         logic.read_log(read("no_hysteresis_flags.log"))
+
+
+def shard_log(cases, failures=0):
+    """A shard's log with the named cases, the first of them failing as given"""
+    lines = [f"case {name}: {'FAIL' if failures and index == 0 else 'pass'}, "
+             f"{failures if index == 0 else 0} failures, 3 checked, 0 dropped" for index, name in enumerate(cases)]
+    lines.append(f"summary: {len(cases)} cases, {failures} failures, 0 reset unknowns in 100 clock edges")
+    return "\n".join(lines) + "\n"
+
+
+def test_shards_merge_with_the_power_up_case_once():
+    texts = [shard_log(["reset_power_up", "a", "b"], failures=2), shard_log(["reset_power_up_shard1", "c"])]
+    assert logic.merge_shards(texts, 4) == {"cases": 4, "failures": 2, "reset_unknowns": 0}
+
+
+def test_a_case_in_two_shards_fails():
+    texts = [shard_log(["reset_power_up", "a"]), shard_log(["reset_power_up_shard1", "a"])]
+    with pytest.raises(MeasureError, match="more than one shard"):
+        logic.merge_shards(texts, 3)
+
+
+def test_a_missing_case_fails():
+    texts = [shard_log(["reset_power_up", "a"]), shard_log(["reset_power_up_shard1"])]
+    with pytest.raises(MeasureError, match="expected"):
+        logic.merge_shards(texts, 3)
