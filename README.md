@@ -38,37 +38,38 @@ input error, and every node set from VSS keeps its capacitance to VSS.
 
 Every transistor figure below is from the whole sensor with the drawn core simulated from its
 extraction and the other blocks as schematic with estimated wire loads. They were made by
-`.ci/run` in a clean clone of commit 9cac227 with an empty HOME, which ran `signoff run` on
+`.ci/run` in a clean clone of commit e768c10 with an empty HOME, which ran `signoff run` on
 signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS (wavetherm:
-21 of 21 spec rows, 4 of 4 faults caught). Every analog figure equals that of the earlier CI
-run of commit 313a6e3, whose circuit is the same. The commits after 9cac227 change only
-documents and a plot. doc/datasheet.md is the user guide, with min, typical and max of every
-row from the same run.
+23 of 23 spec rows, 5 of 5 faults caught). The later commits split the logic bench into shards
+and change documents, and leave every analog figure as it was. doc/datasheet.md is the user
+guide, with min, typical and max of every row from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.011 / 0.034 / 0.116 C | | | convert |
-| Trimmed reading error, no mismatch | 3 C | 0.11 C | 0.98 C | 0.79 C | trim |
-| Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.76 C | 1.36 C | 1.45 C | trim |
-| Two-point reading error at -40 C, worst of no mismatch and 10 samples (the project's own row) | 0.5 C | 0.233 C | 0.231 C | 0.239 C | trim |
-| Endpoint-fit nonlinearity | 1 C | 0.149 C | | | linearity |
-| Reading change, 3.0 to 3.6 V | 1 C | 0.0009 C | | | supply |
-| Core settled, mu within 0.1 C, after a 10 us ramp | 100 us | 25.0 us | 16.6 us | 30.9 us | startup |
-| Oscillator settled, period within 2 %, after a 10 us ramp | 100 us | 25.0 us | 16.6 us | 30.9 us | startup |
-| Phase margin, PTAT loop (also in the wt_core configuration) | 55 deg | 79.6 deg | 84.7 deg | 71.5 deg | loop_ptat |
-| Phase margin, VBE-to-current loop | 55 deg | 75.8 deg | 78.9 deg | 70.7 deg | loop_vbe |
-| Supply current over one period | 150 uA | 65.5 uA | | | current |
-| Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.014 C | 0.153 C | 0.024 C | model |
+| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.000 / 0.034 / 0.094 C | | | convert |
+| Trimmed reading error, no mismatch | 3 C | 0.12 C | 0.98 C | 0.80 C | trim |
+| Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.60 C | 1.27 C | 1.18 C | trim |
+| Two-point reading error at -40 C, worst of no mismatch and 10 samples (the project's own row) | 0.5 C | 0.271 C | 0.274 C | 0.277 C | trim |
+| Endpoint-fit nonlinearity | 1 C | 0.153 C | | | linearity |
+| Reading change, 3.0 to 3.6 V | 1 C | 0.0011 C | | | supply |
+| Core settled, mu within 0.1 C, after a 10 us ramp | 100 us | 38.7 us | 45.0 us | 29.5 us | startup |
+| Oscillator settled, period within 2 %, after a 10 us ramp | 100 us | 38.7 us | 45.0 us | 29.5 us | startup |
+| Phase margin, PTAT loop (also in the wt_core configuration) | 55 deg | 111.2 deg | 111.0 deg | 111.2 deg | loop_ptat |
+| Phase margin, VBE-to-current loop | 55 deg | 73.1 deg | 75.8 deg | 68.3 deg | loop_vbe |
+| Supply current over one period | 150 uA | 72.7 uA | | | current |
+| Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.013 C | 0.005 C | 0.021 C | model |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
 | Logic routing violations | 0 | 0 | | | flow |
 | Setup / hold slack, slow corner, 5 % derate | 0 ns | 0.388 / 0.360 ns | | | flow |
 | Setup / hold slack, fast corner, 5 % derate | 0 ns | 2.821 / 0.124 ns | | | flow |
-| Smallest saturation margin (the project's own row) | 150 mV | 517 mV | 395 mV | 509 mV | headroom |
+| Reading during a 3 V/ms supply slew, worse of down and up (the project's own row) | 0.25 C | 0.044 C | | | slew |
+| Reading under 50 mV of 1 MHz supply ripple, 10 periods (the project's own row) | 0.25 C | 0.0003 C | | | ripple |
+| Smallest saturation margin, with the gate-line transconductors (the project's own row) | 150 mV | 517 mV | 300 mV | 509 mV | headroom |
 | Comparator switching swing, worse of VTH 0.8 and 1.1 V (the project's own row) | 50 mV | 27.8 mV | 26.9 mV | 39.0 mV | comparator |
 
 The supply current of the whole sensor, averaged over a settled period of each trim run,
-ranges from 47.9 uA (ss_cold, -40 C) through 65.5 uA (tt, 27 C) to 93.4 uA (ff_hot, 125 C),
-and from 44.9 to 95.7 uA over the mismatch samples. The comparator alone takes 33.5, 23.8
+ranges from 54.5 uA (ss_cold, -40 C) through 72.7 uA (tt, 27 C) to 101.5 uA (ff_hot, 125 C),
+7 to 8 uA more than with the landed op-amps, mostly op-amp 1's diode and bias feed. The comparator alone takes 33.5, 23.8
 and 49.8 uA on average at tt, ss_cold and ff_hot with VTH at 0.8 V (74 uA at ff_hot before its
 first stage got resistor loads).
 
@@ -78,9 +79,9 @@ detail, from the same run (benches/spread.py on its trim runs):
 
 | Corner | Trimmed error at -40 C, mean / sigma | at 125 C, mean / sigma | Worst sample |
 |---|---|---|---|
-| tt | -0.09 / 0.33 C | +0.24 / 0.34 C | +0.76 C |
-| ss_cold | +0.48 / 0.33 C | -0.85 / 0.33 C | -1.36 C |
-| ff_hot | -0.44 / 0.33 C | +0.92 / 0.34 C | +1.45 C |
+| tt | -0.05 / 0.39 C | +0.18 / 0.26 C | -0.60 C |
+| ss_cold | +0.52 / 0.39 C | -0.91 / 0.26 C | -1.27 C |
+| ff_hot | -0.40 / 0.39 C | +0.87 / 0.27 C | +1.18 C |
 
 Before trim, the reading spreads as follows over all 33 runs of the three corners and their
 samples (same run). The spread is mostly the kit's 10 % IS draw of each npn13G2 instance and
@@ -88,16 +89,17 @@ the process corners, which the 27 C offset trim removes.
 
 | Temperature | Untrimmed error, mean | sigma | worst |
 |---|---|---|---|
-| -40 C | +0.12 C | 3.03 C | -6.10 C |
-| 27 C | +0.12 C | 3.32 C | -7.15 C |
-| 125 C | +0.21 C | 3.46 C | -7.84 C |
+| -40 C | +0.35 C | 3.19 C | -7.17 C |
+| 27 C | +0.32 C | 3.57 C | -8.32 C |
+| 125 C | +0.36 C | 3.75 C | -9.04 C |
 
 At typical the period is 12.6 us, with 0.5 uA of PTAT current and 0.7 uA of VBE current
 into 3.6 pF and a 1.0 V threshold. The trimmed error is largest at the slow and fast corners,
 where the kit's IS and rppd shifts move VBE in proportion to absolute temperature, as the
 error budget predicts. doc/crossings.md gives the runs at the crossed corners and the ends of
 the threshold range, where every mismatch sample also holds 3 C. The stretch goal of 1.5 C
-holds at the three corners without mismatch (worst 0.98 C) and is missed at the crossings.
+holds at the three corners without mismatch (worst 0.98 C) and was missed at the crossings,
+whose runs predate the present op-amps.
 
 `make budget` prints the error budget after trim at each corner and crossing, with the
 operating-point ratios and dead times that budget/measured.toml holds from the block benches,
@@ -159,21 +161,24 @@ band.
 
 ### CI time
 
-The `.ci/run` of commit 9cac227 named under Results, in a clean clone with an empty HOME,
-took 2615 s on 8 cores, against 1600 s for that of commit 313a6e3, and so misses the 30-minute
-aim. The slowest benches were trim (33 runs, 8706 s in all, longest 404 s), model (3 runs,
-944 s, longest 332 s) and logic (716 s), as `.ci/run` prints them, and the faults took 565 s
-after the rows, two of them a whole logic bench each. The logic bench's two testbenches and
-`make test`, which now runs beside the sign-off with the counter and thermal testbenches
-(3.5 minutes), take cores that the trim runs used before, so each trim run took longer. For
-the first four minutes the machine also ran the model's fine sweep by hand. Cutting each
-whole-sensor transient's CPU time is the open item review_ci_time in signoff/pending.
+The `.ci/run` of commit e768c10 named under Results, in a clean clone with an empty HOME,
+took 2208 s on 8 cores (2615 s for commit 9cac227 before it), with the rows in 1610 s and the
+faults in 592 s. The slowest benches were trim (33 runs, 6422 s in all against 8706 s before,
+longest 229 s) and model (3 runs, 683 s, longest 231 s), as `.ci/run` prints them. The rows are
+started in the order of the locked limits, so the logic bench (about 12 minutes) started once
+the trim runs were done and was the last row to end, and the faults phase waited on its two
+logic faults, each a whole logic bench. The logic bench now runs each testbench in three shards
+at once (benches/logic.py), each shard with the power-up case and about a third of the others,
+the temperature cases together in one. By hand beside that CI run's faults it took 3 minutes
+54 s, with 61 cases and no failure. The drawn core's sign-off now runs beside the whole
+sensor's. The slew, ripple and Miller-to-gate-line fault runs add about 1300 s of CPU in runs
+of up to 300 s.
 
 The transients that read one settled period (trim, model, supply, readout and hot) now end as
 soon as the first whole period after 45 us has closed, and run on to 85 us only when DOUT does
 not get there. Every whole-sensor transient saves only the vectors that it writes. Every figure
 of the trim runs at tt, ss_cold and ff_hot with 3 mismatch samples each, and of the convert,
-supply and model runs at tt, came out exactly as on commit db3cbfe (the model bench's run
+supply and model runs at tt, on the landed op-amps came out exactly as on commit db3cbfe (the model bench's run
 times aside). The simulator options, the 20 ns largest step and the 45 us settle are
 unchanged. Looser tolerances (chgtol, reltol, trtol, abstol) or a 400 ns step stopped runs with
 timestep too small. Steps of 50 to 200 ns moved readings by up to 1.7e-4 C, and at 50 ns that
@@ -187,7 +192,7 @@ To measure the gain, run `make cpu-ratio`. It writes the trim bench's deck at tt
 the settings of commit db3cbfe and then with the present ones, checks that mu agrees within
 1e-6 at each temperature, and prints the CPU seconds of both runs and their ratio. On commit
 8526fed it gave cpu_before_s = 214.7, cpu_after_s = 167.3 and cpu_ratio = 1.28, with mu the
-same to 6 digits at -40, 27 and 125 C. No CI run has been made with these settings yet.
+same to 6 digits at -40, 27 and 125 C, on the landed op-amps.
 
 ## Reading noise
 

@@ -247,9 +247,11 @@ moves the edges against the clock by about a clock cycle in every phase, so the 
 phase wanders over a conversion even at a locked period and the error averages out across
 conversions. That is why each trim reading is an average of 8 conversions. The flags
 testbench trims the model, jitter included, at 27 and 125 C with the clock locked to the
-period at each point, averaging 8 conversions, and reads -40 C within 0.072 C (0.094 C with the
-jitter off, printed only), in the logic bench of run A (see Electrical characteristics), on the
-model.
+period at each point, averaging 8 conversions, and reads -40 C within 0.203 C, on the model,
+in the logic bench with its shards (`python3 benches/logic.py` by hand on the present tree).
+The jitter's draws depend on what the testbench ran before, so the figure moves with the
+shards: run in one process after every other case it read within 0.072 C (0.094 C with the
+jitter off, printed only).
 
 ## Accuracy by trim mode
 
@@ -307,27 +309,28 @@ estimates (20 fF or less is the target). The drawn macro will be checked on its 
 
 Every transistor figure below is from the whole sensor with the drawn core simulated from
 its extraction and the other blocks as schematic with estimated wire loads. All come from
-one run, `.ci/run` in a clean clone of commit 9cac227 with an empty HOME (run A below),
+one run, `.ci/run` in a clean clone of commit e768c10 with an empty HOME (run A below),
 which ran `signoff run` on signoff/wt_core.toml and signoff/wavetherm.toml, and both ended
-SIGNOFF PASS. Every analog figure equals that of the earlier CI run of commit 313a6e3. Min and max are taken over the three corners (and their mismatch samples
+SIGNOFF PASS. The op-amps are those that drive each gate line as a current into a diode to
+VDD. Min and max are taken over the three corners (and their mismatch samples
 where the row has them). Typical is the tt corner.
 
 | Parameter | Min | Typical | Max | Limit | Source |
 |---|---|---|---|---|---|
-| Untrimmed reading error with the counter, at -40, 27 and 125 C | 0.011 C | 0.034 C | 0.116 C | 3 C | extracted core, tt only |
-| Reading error after the 27 C trim, at -40 and 125 C | 0.11 C | 0.11 C | 0.98 C | 3 C | extracted core |
-| The same, 10 mismatch samples at each corner | 0.13 C | 0.76 C | 1.45 C | 3 C | extracted core |
-| Two-point error at -40 C, no mismatch and 10 samples at each corner | 0.017 C | 0.233 C | 0.239 C | 0.5 C (the project's row) | extracted core |
-| Endpoint-fit nonlinearity of mu, DC sweep in 5 C steps | | 0.149 C | | 1 C | extracted core, tt only |
-| Reading change from 3.0 to 3.6 V at 27 C | | 0.0009 C | | 1 C | extracted core, tt only |
-| PTAT core settled after a 10 us supply ramp | 16.6 us | 25.0 us | 30.9 us | 100 us | extracted core |
-| Oscillator settled after a 10 us supply ramp | 16.6 us | 25.0 us | 30.9 us | 100 us | extracted core |
-| Phase margin, PTAT core loop | 71.5 deg | 79.6 deg | 84.7 deg | 55 deg min | extracted core |
-| Phase margin, VBE-to-current loop | 70.7 deg | 75.8 deg | 78.9 deg | 55 deg min | extracted core |
-| Supply current over one period, 3.3 V, 27 C | | 65.5 uA | | 150 uA | extracted core, tt only |
-| Supply current over one period, three corners at -40, 27 and 125 C | 47.9 uA | 65.5 uA | 93.4 uA | | extracted core, trim runs |
-| The same, 10 mismatch samples at each corner | 44.9 uA | | 95.7 uA | | extracted core, trim runs |
-| Model against transistors, untrimmed reading at -40 and 125 C | 0.014 C | 0.014 C | 0.153 C | 0.5 C | model and extracted core |
+| Untrimmed reading error with the counter, at -40, 27 and 125 C | 0.0004 C | 0.034 C | 0.094 C | 3 C | extracted core, tt only |
+| Reading error after the 27 C trim, at -40 and 125 C | 0.12 C | 0.12 C | 0.98 C | 3 C | extracted core |
+| The same, 10 mismatch samples at each corner | 0.14 C | 0.60 C | 1.27 C | 3 C | extracted core |
+| Two-point error at -40 C, no mismatch and 10 samples at each corner | 0.002 C | 0.271 C | 0.277 C | 0.5 C (the project's row) | extracted core |
+| Endpoint-fit nonlinearity of mu, DC sweep in 5 C steps | | 0.153 C | | 1 C | extracted core, tt only |
+| Reading change from 3.0 to 3.6 V at 27 C | | 0.0011 C | | 1 C | extracted core, tt only |
+| PTAT core settled after a 10 us supply ramp | 29.5 us | 38.7 us | 45.0 us | 100 us | extracted core |
+| Oscillator settled after a 10 us supply ramp | 29.5 us | 38.7 us | 45.0 us | 100 us | extracted core |
+| Phase margin, PTAT core loop | 111.0 deg | 111.2 deg | 111.2 deg | 55 deg min | extracted core |
+| Phase margin, VBE-to-current loop | 68.3 deg | 73.1 deg | 75.8 deg | 55 deg min | extracted core |
+| Supply current over one period, 3.3 V, 27 C | | 72.7 uA | | 150 uA | extracted core, tt only |
+| Supply current over one period, three corners at -40, 27 and 125 C | 54.5 uA | 72.7 uA | 101.5 uA | | extracted core, trim runs |
+| The same, 10 mismatch samples at each corner | 51.3 uA | | 104.3 uA | | extracted core, trim runs |
+| Model against transistors, untrimmed reading at -40 and 125 C | 0.005 C | 0.013 C | 0.021 C | 0.5 C | model and extracted core |
 | Logic bench failures, 61 cases | | 0 | | 0 | model and RTL in Icarus |
 | Unknown logic outputs after reset | | 0 | | 0 | RTL in Icarus |
 | Routing violations of wt_digital | | 0 | | 0 | stock OpenROAD flow |
@@ -335,29 +338,30 @@ where the row has them). Typical is the tt corner.
 | Hold slack, slow corner, 5 % derate | | 0.360 ns | | 0 ns min | stock OpenROAD flow |
 | Setup slack, fast corner (1.32 V, -40 C), 5 % derate | | 2.821 ns | | 0 ns min | stock OpenROAD flow |
 | Hold slack, fast corner, 5 % derate | | 0.124 ns | | 0 ns min | stock OpenROAD flow |
-| Smallest saturation margin of mirror, cascodes and tails | 395 mV | 517 mV | 517 mV | 150 mV min | extracted core |
+| Smallest saturation margin of mirror, cascodes, tails and gate-line transconductors | 300 mV | 517 mV | 517 mV | 150 mV min | extracted core |
 | Comparator switching swing, worse of VTH 0.8 and 1.1 V | 26.9 mV | 27.8 mV | 39.0 mV | 50 mV max | schematic comparator, bias from the extracted core |
-| Comparator mean current at VTH 0.8 V | 23.8 uA | 33.5 uA | 49.8 uA | | schematic comparator, bias from the extracted core |
+| Comparator mean current at VTH 0.8 V | 23.8 uA | 33.5 uA | 49.8 uA | | schematic comparator, bias from the extracted core (CI run of commit 9cac227, landed op-amps) |
+| Reading shift during a 3 V/ms supply slew, worse of down and up | | 0.044 C | | 0.25 C (the project's row) | extracted core, tt only |
+| Reading shift under 50 mV of 1 MHz supply ripple, 10 periods | | 0.0003 C | | 0.25 C (the project's row) | extracted core, tt only |
 
 The trimmed error also meets the stretch goal of 1.5 C at the three corners without
-mismatch (worst 0.98 C). The loops' gain margins, read from the same loop runs, are 21 to
-22 dB (PTAT core loop, phase crossing near 2.7 MHz) and 18 to 19 dB (VBE-to-current loop,
-near 4.5 MHz). At ss_cold the PTAT loop's gain comes back to -1.0 dB near 450 kHz, after its
-crossing at 50 kHz, where its phase is far from -180 deg.
+mismatch (worst 0.98 C). The PTAT loop crosses near 40 kHz and the VBE-to-current loop near
+100 to 120 kHz. Their gain margins were not read again for the present op-amps. The start-up is
+slower than with the landed op-amps (25.0 us typical), which signoff/pending keeps open.
 
 Other figures of run A:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DOUT period at -40 / 27 / 125 C | 14.05 / 12.61 / 12.41 us | 16.90 / 15.14 / 14.82 us | 11.46 / 10.30 / 10.16 us |
-| Untrimmed reading error at -40 / 27 / 125 C, no mismatch | +0.03 / -0.02 / +0.09 C | -0.88 / -1.49 / -2.48 C | +0.59 / +0.89 / +1.68 C |
-| Supply current at -40 / 27 / 125 C, no mismatch | 53.0 / 65.5 / 83.5 uA | 47.9 / 59.2 / 75.5 uA | 59.5 / 73.3 / 93.4 uA |
-| PTAT / VBE charging current at -40 C | 390 / 811 nA | 355 / 742 nA | 433 / 896 nA |
+| DOUT period at -40 / 27 / 125 C | 14.05 / 12.61 / 12.41 us | 16.89 / 15.14 / 14.82 us | 11.46 / 10.30 / 10.16 us |
+| Untrimmed reading error at -40 / 27 / 125 C, no mismatch | +0.04 / -0.01 / +0.11 C | -0.87 / -1.48 / -2.46 C | +0.61 / +0.91 / +1.71 C |
+| Supply current at -40 / 27 / 125 C, no mismatch | 60.3 / 72.7 / 90.7 uA | 54.5 / 65.8 / 82.1 uA | 67.5 / 81.4 / 101.5 uA |
+| PTAT / VBE charging current at -40 C (CI run of commit 9cac227, landed op-amps) | 390 / 811 nA | 355 / 742 nA | 433 / 896 nA |
 
 Before trim, the reading of the 33 runs (three corners and their samples) spreads with a
-sigma of 3.0 C at -40 C, 3.3 C at 27 C and 3.5 C at 125 C, and the worst run is 7.8 C off
+sigma of 3.2 C at -40 C, 3.6 C at 27 C and 3.8 C at 125 C, and the worst run is 9.0 C off
 at 125 C. Most of it is the kit's 10 % IS draw of each npn13G2 instance, which the offset
-trim removes. After trim, the samples' sigma is 0.33 to 0.35 C at both ends of every corner.
+trim removes. After trim, the samples' sigma is 0.39 C at -40 C and 0.26 to 0.27 C at 125 C at every corner.
 
 With VTH at 1.1 V (slow and cold) the period grows to 18.6 us, and with VTH at 0.8 V (fast
 and hot) it falls to 8.2 us, both inside the counter's window. Those runs and the crossed
