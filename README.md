@@ -171,7 +171,10 @@ logic faults, each a whole logic bench. The logic bench now runs each testbench 
 at once (benches/logic.py), each shard with the power-up case and about a third of the others,
 the temperature cases together in one. By hand beside that CI run's faults it took 3 minutes
 54 s, with 61 cases and no failure. The drawn core's sign-off now runs beside the whole
-sensor's. The slew, ripple and Miller-to-gate-line fault runs add about 1300 s of CPU in runs
+sensor's. With both, the `.ci/run` of commit 7e76c1f in a clean clone with an empty HOME took
+1930 s (rows 1435 s, faults 486 s; trim 6285 s in 33 runs, longest 290 s), and both
+configurations ended SIGNOFF PASS. That is still 130 s over the 30-minute aim, which stays open
+as review_ci_time in signoff/pending. The slew, ripple and Miller-to-gate-line fault runs add about 1300 s of CPU in runs
 of up to 300 s.
 
 The transients that read one settled period (trim, model, supply, readout and hot) now end as
