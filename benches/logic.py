@@ -97,7 +97,7 @@ def compile_testbench(folder, name):
     """The testbench, the logic and the model in one vvp file"""
     vvp = folder / f"{name}.vvp"
     sources = [f"benches/logic/{name}.sv", *LOGIC]
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", name, "-o", str(vvp),
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "benches/logic"), "-s", name, "-o", str(vvp),
                *(str(ROOT / source) for source in sources)]
     print(f"compiling {name} into {folder}", flush=True)
     try:

@@ -75,8 +75,12 @@ def deck(header, netlist, body, title):
     return f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
 
 
-def run(folder, text, name):
-    """Run one deck in folder and return its log, failing on any simulator error"""
+def run(folder, text, name, expected=None):
+    """Run one deck in folder and return its log, failing on any simulator error
+
+    expected, a compiled pattern, names the error lines that the deck is known to print and that
+    are not failures; they are taken out of the log before it is searched for errors.
+    """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -84,7 +88,7 @@ def run(folder, text, name):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    problems = ERROR.findall(log)
+    problems = ERROR.findall(expected.sub("", log) if expected is not None else log)
     if done.returncode != 0 or problems:
         raise BenchError(f"ngspice failed on {path} (exit {done.returncode}): {problems[:2]}; see {name}.log")
     return log

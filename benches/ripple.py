@@ -3,7 +3,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -76,23 +75,9 @@ def body(source, start, count, threshold, step):
     return "\n".join([oscillator.circuit(supply=source), ".control", *control, ".endc"])
 
 
-def run(folder, text, name):
-    """Run one deck in folder and return its log, failing on any simulator error but the closing search's"""
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    print(f"running {path.name} in {folder}", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = oscillator.ERROR.findall(SEARCH.sub("", log))
-    if done.returncode != 0 or problems:
-        raise oscillator.BenchError(f"ngspice failed on {path} (exit {done.returncode}): {problems[:2]}; see {name}.log")
-    return log
-
-
 def simulate(folder, header, netlist, source, start, count, threshold, step, name):
-    run(folder, oscillator.deck(header, netlist, body(source, start, count, threshold, step), f"sensor, {name}"), name)
+    oscillator.run(folder, oscillator.deck(header, netlist, body(source, start, count, threshold, step), f"sensor, {name}"),
+                   name, expected=SEARCH)
     time, dout = periods.read_run(Path(folder) / "ripple.txt", "time and DOUT columns", 2)
     (Path(folder) / "ripple.txt").rename(Path(folder) / f"{name}.txt")
     return time, dout
