@@ -5,6 +5,8 @@ CONFIG := signoff/wavetherm.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
+# drawn blocks, each from its own script layout/BLOCK.py
+DRAWN = wt_core wt_mirror wt_opamp_ptat wt_opamp_vbe
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all layout-python brownout hot ripple rejection plot-ripple cosim rtl-test readout-package budget budget-inputs test typical readout comparator control logic noise plots plot-mu plot-trim plot-startup plot-loop plot-sweep crossings missing-threshold layout layout-png extracted flow model-parameters model-jitter sweep cpu-ratio signoff clean
@@ -112,12 +114,12 @@ layout-python:
 
 # drawn core from the kit's KLayout PCells
 layout: layout-python
-	$(LAYOUT_PYTHON) layout/wt_core.py build/gds/wt_core.gds
+	for block in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
 # extracted core for every simulation, self-heating off in its units
 extracted: layout
-	$(SIGNOFF) extract layout/extraction.toml wt_core
-	$(PYTHON) layout/extracted.py build/extracted/wt_core.spice build/own/wt_core.spice
+	$(SIGNOFF) extract layout/extraction.toml $(DRAWN)
+	for block in $(DRAWN); do $(PYTHON) layout/extracted.py build/extracted/$$block.spice cells/$$block.spice build/own/$$block.spice || exit 1; done
 
 # doc/wt_core.png is generated: KLayout draws it from the built core
 layout-png: layout layout-python

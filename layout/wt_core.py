@@ -2,102 +2,17 @@
 import os
 import sys
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from layout.draw import (CONT, METAL1, METAL2, METAL3, NWELL, POLY, PSD, THICK_OXIDE,  # noqa: E402
+                         Drawing, pya)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wt_core.gds"
 
-ACTIV, POLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-NWELL, THICK_OXIDE = (31, 0), (44, 0)
-PIN = {METAL1: (8, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL3: (30, 25)}
-METALS = [METAL1, METAL2, METAL3]
-CUTS = [VIA1, VIA2]
-TRACK = 0.4
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("wt_core")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
-    top.shapes(layout.layer(*layer)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def hwire(layer, y, x0, x1, width=TRACK):
-    rect(layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
-
-
-def vwire(layer, x, y0, y1, width=TRACK):
-    rect(layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
-
-
-def via(x, y, lower=METAL1, upper=METAL2):
-    """Stacked vias with a 0.4 um pad on each metal, enough for the minimum area"""
-    for level in range(METALS.index(lower), METALS.index(upper)):
-        rect(CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        for metal in METALS[level:level + 2]:
-            rect(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def contacts(x0, y0, x1, y1):
-    """Contacts from one centre to another, at 0.36 um pitch or a little more"""
-    count = max(1, int(max(abs(x1 - x0), abs(y1 - y0)) / 0.36))
-    for step in range(count + 1):
-        x = snap(x0 + (x1 - x0) * step / count)
-        y = snap(y0 + (y1 - y0) * step / count)
-        rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def label(layer, x, y, name):
-    rect(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(layout.layer(*TEXT[layer])).insert(pya.DText(name, x, y))
-
-
-variants = {}
-
-
-def pcell(name, **params):
-    """Kit PCell variant, built once and then reused"""
-    key = (name, tuple(sorted(params.items())))
-    if key not in variants:
-        variants[key] = layout.create_cell(name, "SG13_dev", params)
-    return variants[key]
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def tap_ring(kind, x0, y0, x1, y1, middle=None):
-    """Ring of 1 um wide ntap1 or ptap1 strips, optionally with one strip across it"""
-    gap = 0.3
-    width, side = round(x1 - x0, 3), round(y1 - y0 - 2 - 2 * gap, 3)
-    place(pcell(kind, w=f"{width}u", l="1u"), x0, y0)
-    place(pcell(kind, w=f"{width}u", l="1u"), x0, y1 - 1)
-    place(pcell(kind, w="1u", l=f"{side}u"), x0, y0 + 1 + gap)
-    place(pcell(kind, w="1u", l=f"{side}u"), x1 - 1, y0 + 1 + gap)
-    joints = [(x, y0 + 0.5, x + 1, y0 + 1.5 + gap) for x in (x0, x1 - 1)]
-    joints += [(x, y1 - 1.5 - gap, x + 1, y1 - 0.5) for x in (x0, x1 - 1)]
-    if middle is not None:
-        place(pcell(kind, w=f"{round(width - 2 - 2 * gap, 3)}u", l="1u"), x0 + 1 + gap, middle)
-        joints += [(x0 + 0.5, middle, x0 + 1.5 + gap, middle + 1),
-                   (x1 - 1.5 - gap, middle, x1 - 0.5, middle + 1)]
-
-    # bridge the gaps between strips in Metal1, and in pSD where a gap would break its spacing
-    for left, bottom, right, upper in joints:
-        rect(METAL1, left + 0.1, bottom + 0.1, right - 0.1, upper - 0.1)
-        if kind == "ptap1":
-            rect(PSD, left - 0.03, bottom - 0.03, right + 0.03, upper + 0.03)
+drawing = Drawing("wt_core")
+layout, top = drawing.layout, drawing.top
+rect, hwire, vwire, via = drawing.rect, drawing.hwire, drawing.vwire, drawing.via
+contacts, label, pcell, place, tap_ring = (drawing.contacts, drawing.label, drawing.pcell, drawing.place,
+                                           drawing.tap_ring)
 
 
 # Bipolar array
@@ -321,7 +236,4 @@ for pair, nets in ((pair1, ("T1", "D1X", "D1Y")), (pair2, ("T2", "D2X", "D2Y")))
     for net in nets:
         label(METAL3, *pair[net], net)
 
-os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-layout.write(OUT)
-box = top.dbbox()
-print(f"wrote {OUT}, {box.width():.2f} x {box.height():.2f} um")
+drawing.write(OUT)
