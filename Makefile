@@ -123,7 +123,9 @@ extracted: layout
 
 # doc/wt_core.png is generated: KLayout draws it from the built core
 layout-png: layout layout-python
-	$(LAYOUT_PYTHON) layout/wt_core_png.py build/gds/wt_core.gds doc/wt_core.png
+	$(LAYOUT_PYTHON) layout/block_png.py doc/wt_core.png build/gds/wt_core.gds
+	$(LAYOUT_PYTHON) layout/block_png.py doc/wt_mirror.png build/gds/wt_mirror.gds
+	$(LAYOUT_PYTHON) layout/block_png.py doc/wt_opamp.png build/gds/wt_opamp_ptat.gds build/gds/wt_opamp_vbe.gds
 
 # whole sensor with VTH at 0 V and its counter, outside CI
 missing-threshold: cosim extracted

@@ -36,3 +36,26 @@ def test_probe_is_a_working_unit_of_the_core(tmp_path):
     other.write_text(".subckt wt_mirror a b\nX1 a a b b npn13g2 nx=1\n.ends\n")
     with pytest.raises(oscillator.BenchError):
         trim.probe_unit(other)
+
+
+def edited(tmp_path):
+    out = tmp_path / "part.spice"
+    extracted.main(["tests/cases/extracted_mirror_part.spice", "tests/cases/schematic_mirror_part.spice", str(out)])
+    return {line.split()[0]: line for line in out.read_text().splitlines() if line[:1] in "XC"}
+
+
+def test_names_come_back_from_the_schematic(tmp_path):
+    lines = edited(tmp_path)
+    # X0 has drain and source swapped, X3 and X4 are halves of XMB1, X2 is a shorted dummy
+    assert set(lines) == {"XMA1", "XMA2", "XMB1", "XMB1_2", "X5", "XMCB", "Cw0"}
+    assert " NB G1 VDD VDD " in lines["XMB1_2"]
+
+
+def test_a_device_on_an_unlabelled_net_keeps_its_extracted_name(tmp_path):
+    assert "net_12_7" in edited(tmp_path)["X5"]
+
+
+def test_a_missing_schematic_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        extracted.main(["tests/cases/extracted_mirror_part.spice", str(tmp_path / "none.spice"),
+                        str(tmp_path / "part.spice")])
