@@ -31,22 +31,22 @@ XMP1 NP G1 VDD VDD sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMCP IP VC NP VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; cascode, 1 unit wide
 
 * VBE-to-current output, 6 degenerated units into R2; gm*Ru near 3 brings loop 2 gain to about 2
-XRV1 VDD SV1 VSS rppd w=0.5u l=385u b=0 ; 200 kOhm, gm*Ru near 3 per unit
+XRV1 VDD SV1 VSS rppd w=0.5u l=12.575u b=28 ; 200 kOhm, gm*Ru near 3 per unit, bent into 29 legs to fit under its unit with the value of 385 um straight
 XMV1 NV G2 SV1 VDD sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit, same W/L as the G1 units so VC serves both
-XRV2 VDD SV2 VSS rppd w=0.5u l=385u b=0 ; 200 kOhm, gm*Ru near 3 per unit
+XRV2 VDD SV2 VSS rppd w=0.5u l=12.575u b=28 ; 200 kOhm, gm*Ru near 3 per unit, bent into 29 legs to fit under its unit with the value of 385 um straight
 XMV2 NV G2 SV2 VDD sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit, same W/L as the G1 units so VC serves both
-XRV3 VDD SV3 VSS rppd w=0.5u l=385u b=0 ; 200 kOhm, gm*Ru near 3 per unit
+XRV3 VDD SV3 VSS rppd w=0.5u l=12.575u b=28 ; 200 kOhm, gm*Ru near 3 per unit, bent into 29 legs to fit under its unit with the value of 385 um straight
 XMV3 NV G2 SV3 VDD sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit, same W/L as the G1 units so VC serves both
-XRV4 VDD SV4 VSS rppd w=0.5u l=385u b=0 ; 200 kOhm, gm*Ru near 3 per unit
+XRV4 VDD SV4 VSS rppd w=0.5u l=12.575u b=28 ; 200 kOhm, gm*Ru near 3 per unit, bent into 29 legs to fit under its unit with the value of 385 um straight
 XMV4 NV G2 SV4 VDD sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit, same W/L as the G1 units so VC serves both
-XRV5 VDD SV5 VSS rppd w=0.5u l=385u b=0 ; 200 kOhm, gm*Ru near 3 per unit
+XRV5 VDD SV5 VSS rppd w=0.5u l=12.575u b=28 ; 200 kOhm, gm*Ru near 3 per unit, bent into 29 legs to fit under its unit with the value of 385 um straight
 XMV5 NV G2 SV5 VDD sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit, same W/L as the G1 units so VC serves both
-XRV6 VDD SV6 VSS rppd w=0.5u l=385u b=0 ; 200 kOhm, gm*Ru near 3 per unit
+XRV6 VDD SV6 VSS rppd w=0.5u l=12.575u b=28 ; 200 kOhm, gm*Ru near 3 per unit, bent into 29 legs to fit under its unit with the value of 385 um straight
 XMV6 NV G2 SV6 VDD sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit, same W/L as the G1 units so VC serves both
 XMCV R2T VC NV VDD sg13_hv_pmos w=24u l=2u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u   ; cascode, 6 units wide
 
 * steered VBE copy, 1 unit = I_V/6
-XRVC VDD SVC VSS rppd w=0.5u l=385u b=0 ; as XRV
+XRVC VDD SVC VSS rppd w=0.5u l=12.575u b=28 ; as XRV
 XMVC NVC G2 SVC VDD sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit, as XMV
 XMCVC IV VC NVC VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; cascode, 1 unit wide
 
