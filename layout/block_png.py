@@ -12,11 +12,11 @@ if not sources:
     raise SystemExit("usage: block_png.py OUT.png BLOCK.gds [BLOCK.gds ...]")
 layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# place the blocks side by side, left to right in the order given
+# stack the blocks, top to bottom in the order given
 layout = db.Layout()
 layout.dbu = 0.001
 sheet = layout.create_cell("blocks")
-x = 0.0
+y = 0.0
 for source in sources:
     part = db.Layout()
     part.read(source)
@@ -24,8 +24,8 @@ for source in sources:
     box = block.dbbox()
     cell = layout.create_cell(block.name)
     cell.copy_tree(block)
-    sheet.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-    x += box.width() + GAP
+    sheet.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(-box.left, y - box.top)))
+    y -= box.height() + GAP
 picture = os.path.join("build", "png", os.path.basename(png).replace(".png", ".gds"))
 os.makedirs(os.path.dirname(picture), exist_ok=True)
 layout.write(picture)
@@ -46,5 +46,8 @@ for node in view.each_layer():
     if (node.source_layer, node.source_datatype) in hidden:
         node.visible = False
 
-print(f"writing {png}")
-view.save_image(png, 900, 720)
+# size the picture to the drawing, 900 pixels wide
+box = sheet.dbbox()
+height = max(240, min(720, round(900 * box.height() / box.width()) + 40))
+print(f"writing {png}, 900 x {height} pixels")
+view.save_image(png, 900, height)
