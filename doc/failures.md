@@ -365,3 +365,15 @@ The degenerated transconductor of op-amp 2 first had W/L 2/4 and 250 kOhm. The h
 which now also reads both gate-line transconductors, gave -36 mV at ss_cold, because the
 source drop grows with the VBE current in the cold and the kit's high rppd corner. At W/L 8/2
 and 220 kOhm it has 300 mV at ss_cold, and the VBE loop keeps 68 deg at ff_hot.
+
+## Op-amp 1's load quad reached VSS only through the substrate
+The first drawing of wt_opamp_ptat put its load quad in a ptap ring that joined VSS nowhere
+but through the substrate, so LVS found the loads' sources open from the block's VSS. The
+quad's VSS tracks now run on to the outer ptap ring, which carries the VSS label.
+
+## Circuit faults stopped reaching drawn blocks
+Once the mirror and both op-amps had their layout keys, the whole sensor simulated their
+extractions, and the planted faults that patched only their schematics (small_miller_cap,
+double_ptat_copy, miller_to_gate_line) no longer changed what was simulated. Each patch now
+makes its slip in the schematic and in the layout script alike, the patched block still
+matches in LVS, and the fault's build reruns `make extracted` before its row.
