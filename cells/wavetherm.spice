@@ -1,7 +1,9 @@
 * wavetherm top level
 * Benches include the nine leaf blocks before this file. The C entries are estimated wire
 * loads of the nets that run between blocks, not devices. The core's nets A, B and R2T have
-* none, because the drawn core's extraction carries their wiring.
+* none, because the drawn core's extraction carries their wiring. The wiring inside the drawn
+* mirror and op-amps is in their extractions, so the estimates on G1, G2, VC and VBP stand
+* for the runs between blocks alone.
 
 * Bias core with both op-amp loops. Each loop is closed one level up by giving its two
 * ports the same net (G1O with G1, G2O with G2), so a loop bench can open it with a probe.
