@@ -79,6 +79,23 @@ class Drawing:
         trans = pya.DTrans(pya.DTrans.M90, x, y) if mirror_x else pya.DTrans(x, y)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
+    def gated(self, device, left, row, width, length, side):
+        """One MOS with wide source and drain metal and its gate contacted beyond the edge on side
+
+        Returns the source and drain x and the gate edge.
+        """
+        right = left + length + 0.68
+        edge = row + width if side > 0 else row
+        self.place(device, left, row)
+
+        # widen source and drain metal for vias, then extend the gate outwards and contact it
+        self.rect(METAL1, left + 0.03, row, left + 0.3, row + width)
+        self.rect(METAL1, right - 0.3, row, right - 0.03, row + width)
+        self.rect(POLY, left + 0.34, edge, right - 0.34, edge + 0.75 * side)
+        self.contacts(left + 0.6, edge + 0.38 * side, right - 0.6, edge + 0.38 * side)
+        self.rect(METAL1, left + 0.44, edge + 0.23 * side, right - 0.44, edge + 0.53 * side)
+        return left + 0.15, right - 0.15, edge
+
     def tap_ring(self, kind, x0, y0, x1, y1, middle=None):
         """Ring of 1 um wide ntap1 or ptap1 strips, optionally with one strip across it"""
         gap = 0.3

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from layout.draw import (CONT, METAL1, METAL2, METAL3, NWELL, POLY, PSD, THICK_OXIDE,  # noqa: E402
+from layout.draw import (METAL1, METAL2, METAL3, NWELL, PSD, THICK_OXIDE,  # noqa: E402
                          Drawing, pya)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wt_core.gds"
@@ -171,14 +171,7 @@ def input_pair(x0, y0, width, length, nets, gate_reach=None):
         for column, role in enumerate(order):
             left = x0 + 2.5 + column * pitch
             right = left + size
-            place(device, left, row)
-
-            # widen source and drain metal for vias, then extend the gate outwards and contact it
-            rect(METAL1, left + 0.03, row, left + 0.3, row + width)
-            rect(METAL1, right - 0.3, row, right - 0.03, row + width)
-            rect(POLY, left + 0.34, edge, right - 0.34, edge + 0.75 * side)
-            contacts(left + 0.6, edge + 0.38 * side, right - 0.6, edge + 0.38 * side)
-            rect(METAL1, left + 0.44, edge + 0.23 * side, right - 0.44, edge + 0.53 * side)
+            drawing.gated(device, left, row, width, length, side)
             if role == "D":
                 rect(METAL1, left + 0.03, edge - 0.3 * side, left + 0.6, edge + 0.53 * side)
                 taps[tail] += [left + 0.15, right - 0.15]

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from layout.draw import METAL1, METAL2, METAL3, NWELL, POLY, THICK_OXIDE, Drawing  # noqa: E402
+from layout.draw import METAL1, METAL2, METAL3, NWELL, THICK_OXIDE, Drawing  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wt_opamp_ptat.gds"
 
@@ -11,21 +11,6 @@ drawing = Drawing("wt_opamp_ptat")
 rect, hwire, vwire, via = drawing.rect, drawing.hwire, drawing.vwire, drawing.via
 contacts, label, pcell, place, tap_ring = (drawing.contacts, drawing.label, drawing.pcell, drawing.place,
                                            drawing.tap_ring)
-
-
-def transistor(device, left, row, width, length, side):
-    """One device with its gate contacted along the edge on side; returns source, drain and gate edge"""
-    right = left + length + 0.68
-    edge = row + width if side > 0 else row
-    place(device, left, row)
-
-    # widen source and drain metal for vias, then extend the gate outwards and contact it
-    rect(METAL1, left + 0.03, row, left + 0.3, row + width)
-    rect(METAL1, right - 0.3, row, right - 0.03, row + width)
-    rect(POLY, left + 0.34, edge, right - 0.34, edge + 0.75 * side)
-    contacts(left + 0.6, edge + 0.38 * side, right - 0.6, edge + 0.38 * side)
-    rect(METAL1, left + 0.44, edge + 0.23 * side, right - 0.44, edge + 0.53 * side)
-    return left + 0.15, right - 0.15, edge
 
 
 def gate_to(left, right, edge, side, track):
@@ -96,7 +81,7 @@ for row, order, side in ((upper, "DXYD", 1), (lower, "DYXD", -1)):
     # only through the substrate.
     taps = {"VSS": [0.5, QUAD_X + 0.5], "DX": [], "DY": []}
     for column, role in enumerate(order):
-        source, drain, _ = transistor(load, QUAD_X + 2.5 + column * LOAD_PITCH, row, LOAD_W, LOAD_L, side)
+        source, drain, _ = drawing.gated(load, QUAD_X + 2.5 + column * LOAD_PITCH, row, LOAD_W, LOAD_L, side)
         if role == "D":
             # strap the dummy's gate to its source
             rect(METAL1, source - 0.12, edge - 0.3 * side, source + 0.45, edge + 0.53 * side)
@@ -133,7 +118,7 @@ driver = pcell("nmosHV", w=f"{DRIVER_W}u", l=f"{DRIVER_L}u", ng="1")
 sources, drains, gates = [], [], []
 # place the parts, with vias on the VSS and OUT tracks
 for part in range(DRIVER_PARTS):
-    source, drain, edge = transistor(driver, DRIVER_X + part * DRIVER_PITCH, DRIVER_Y, DRIVER_W, DRIVER_L, -1)
+    source, drain, edge = drawing.gated(driver, DRIVER_X + part * DRIVER_PITCH, DRIVER_Y, DRIVER_W, DRIVER_L, -1)
     gates.append(gate_to(source, drain, edge, -1, Y_DY))
     sources.append(source)
     drains.append(drain)
@@ -156,7 +141,7 @@ ring_metal = PMOS_Y + 0.5
 
 # diode with its gate strapped to the drain on top, source down to the ring
 diode = pcell("pmosHV", w=f"{DIODE_W}u", l=f"{DIODE_L}u", ng="1")
-source, drain, edge = transistor(diode, PMOS_X + 2.5, ROW_Y, DIODE_W, DIODE_L, 1)
+source, drain, edge = drawing.gated(diode, PMOS_X + 2.5, ROW_Y, DIODE_W, DIODE_L, 1)
 rect(METAL1, drain - 0.45, edge - 0.3, drain + 0.12, edge + 0.53)
 vwire(METAL1, source, ROW_Y, ring_metal)
 drop(drain, ROW_Y, Y_OUT)
@@ -166,7 +151,7 @@ out_taps = [drain]
 unit = pcell("pmosHV", w=f"{UNIT_W}u", l=f"{UNIT_L}u", ng="1")
 t_taps, vbp_gates = [], []
 for column, role in enumerate("DFTFFTFD"):
-    source, drain, edge = transistor(unit, ROW_X + column * UNIT_PITCH, ROW_Y, UNIT_W, UNIT_L, 1)
+    source, drain, edge = drawing.gated(unit, ROW_X + column * UNIT_PITCH, ROW_Y, UNIT_W, UNIT_L, 1)
     vwire(METAL1, source, ROW_Y, ring_metal)
     if role == "D":
         # strap the dummy's gate to its source and take its drain to the ring
