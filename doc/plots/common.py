@@ -48,13 +48,15 @@ def bench_folder(run, bench, corner):
 
 
 def netlist_source(run):
-    """Which netlist of the core a signoff run simulated, in words for a footnote"""
+    """Which blocks a signoff run simulated from their extractions, in words for a footnote"""
     netlists = Path(run) / "netlists"
-    if (netlists / "wt_core.spice").is_file():
-        return "extracted core, other blocks schematic"
-    if (netlists / "wt_core.schematic.spice").is_file():
+    extracted = sorted(path.stem for path in netlists.glob("wt_*.spice") if not path.stem.endswith(".schematic"))
+    schematic = sorted(path.name.split(".")[0] for path in netlists.glob("wt_*.schematic.spice"))
+    if not extracted and not schematic:
+        raise PlotError(f"{shown(netlists)} does not show which netlists the run used")
+    if not extracted:
         return "schematic"
-    raise PlotError(f"{shown(netlists)} does not show which netlist of wt_core the run used")
+    return f"extracted {', '.join(extracted)}, other blocks schematic"
 
 
 def figures(text, names):

@@ -57,7 +57,7 @@ def test_trim_runs_by_corner_and_sample(tmp_path):
     assert sorted(errors) == [("ss_cold", 0), ("ss_cold", 1), ("ss_cold", 2), ("ss_cold", 3)]
     assert errors["ss_cold", 0] == (0.4, 0.0, -1.2)
     assert errors["ss_cold", 1] == (0.5, 0.0, -1.0)
-    assert common.netlist_source(tmp_path) == "extracted core, other blocks schematic"
+    assert common.netlist_source(tmp_path) == "extracted wt_core, other blocks schematic"
 
 
 def test_trim_run_without_errors_fails(tmp_path):
@@ -120,3 +120,14 @@ def test_ripple_log_without_a_figure_fails(tmp_path):
     log.write_text("ripple_hz = 1e6\nshift_signed_c = -0.9\n")
     with pytest.raises(common.PlotError):
         ripple.load(tmp_path, "tt_1mhz")
+
+
+def test_netlist_source_names_every_extracted_block(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for name in ("wt_core.spice", "wt_mirror.spice", "wt_ramp.schematic.spice"):
+        (netlists / name).write_text("* netlist\n")
+    assert common.netlist_source(tmp_path) == "extracted wt_core, wt_mirror, other blocks schematic"
+    (netlists / "wt_core.spice").unlink()
+    (netlists / "wt_mirror.spice").unlink()
+    assert common.netlist_source(tmp_path) == "schematic"

@@ -36,34 +36,37 @@ input error, and every node set from VSS keeps its capacitance to VSS.
 
 ## Results
 
-Every transistor figure below is from the whole sensor with the drawn core simulated from its
-extraction and the other blocks as schematic with estimated wire loads. They were made by
-`.ci/run` in a clean clone of commit e768c10 with an empty HOME, which ran `signoff run` on
-signoff/wt_core.toml and on signoff/wavetherm.toml, and both ended SIGNOFF PASS (wavetherm:
-23 of 23 spec rows, 5 of 5 faults caught). The later commits split the logic bench into shards
-and change documents, and leave every analog figure as it was. doc/datasheet.md is the user
-guide, with min, typical and max of every row from the same run.
+Every transistor figure below is from the whole sensor with the drawn core, mirror bank and
+both op-amps simulated from their extractions, and the other blocks (wt_startup, wt_steer,
+wt_ramp, wt_comparator, wt_control) as schematic with estimated wire loads on the nets between
+blocks. They were made by `.ci/run` in a clean clone of commit c0190ab with an empty HOME,
+which ran `signoff run` on the four drawn blocks' configurations and on
+signoff/wavetherm.toml. The four blocks ended SIGNOFF PASS, and wavetherm met 23 of 23 spec
+rows and caught 5 of its 6 faults. The sixth, extraction_without_names, was judged by the
+headroom row, whose runs stopped with an ngspice error, which signoff counts as no catch; it is
+now judged by the extraction edit's own test (see Planted faults). doc/datasheet.md is the
+user guide, with min, typical and max of every row from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.000 / 0.034 / 0.094 C | | | convert |
-| Trimmed reading error, no mismatch | 3 C | 0.12 C | 0.98 C | 0.80 C | trim |
-| Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.60 C | 1.27 C | 1.18 C | trim |
-| Two-point reading error at -40 C, worst of no mismatch and 10 samples (the project's own row) | 0.5 C | 0.271 C | 0.274 C | 0.277 C | trim |
-| Endpoint-fit nonlinearity | 1 C | 0.153 C | | | linearity |
-| Reading change, 3.0 to 3.6 V | 1 C | 0.0011 C | | | supply |
-| Core settled, mu within 0.1 C, after a 10 us ramp | 100 us | 38.7 us | 45.0 us | 29.5 us | startup |
-| Oscillator settled, period within 2 %, after a 10 us ramp | 100 us | 38.7 us | 45.0 us | 29.5 us | startup |
-| Phase margin, PTAT loop (also in the wt_core configuration) | 55 deg | 111.2 deg | 111.0 deg | 111.2 deg | loop_ptat |
-| Phase margin, VBE-to-current loop | 55 deg | 73.1 deg | 75.8 deg | 68.3 deg | loop_vbe |
+| Untrimmed reading with the counter, -40/27/125 C | 3 C | 0.056 / 0.034 / 0.094 C | | | convert |
+| Trimmed reading error, no mismatch | 3 C | 0.12 C | 0.97 C | 0.81 C | trim |
+| Trimmed reading error, worst of 10 mismatch samples | 3 C | 0.54 C | 1.25 C | 1.23 C | trim |
+| Two-point reading error at -40 C, worst of no mismatch and 10 samples (the project's own row) | 0.5 C | 0.322 C | 0.323 C | 0.337 C | trim |
+| Endpoint-fit nonlinearity | 1 C | 0.154 C | | | linearity |
+| Reading change, 3.0 to 3.6 V | 1 C | 0.0003 C | | | supply |
+| Core settled, mu within 0.1 C, after a 10 us ramp | 100 us | 38.8 us | 45.4 us | 29.7 us | startup |
+| Oscillator settled, period within 2 %, after a 10 us ramp | 100 us | 38.8 us | 45.4 us | 29.7 us | startup |
+| Phase margin, PTAT loop (also in the wt_core and wt_opamp_ptat configurations) | 55 deg | 109.6 deg | 109.4 deg | 109.7 deg | loop_ptat |
+| Phase margin, VBE-to-current loop (also in the wt_mirror and wt_opamp_vbe configurations) | 55 deg | 72.3 deg | 75.0 deg | 67.5 deg | loop_vbe |
 | Supply current over one period | 150 uA | 72.7 uA | | | current |
-| Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.013 C | 0.005 C | 0.021 C | model |
+| Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.015 C | 0.022 C | 0.017 C | model |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
 | Logic routing violations | 0 | 0 | | | flow |
 | Setup / hold slack, slow corner, 5 % derate | 0 ns | 0.388 / 0.360 ns | | | flow |
 | Setup / hold slack, fast corner, 5 % derate | 0 ns | 2.821 / 0.124 ns | | | flow |
-| Reading during a 3 V/ms supply slew, worse of down and up (the project's own row) | 0.25 C | 0.044 C | | | slew |
-| Reading under 50 mV of 1 MHz supply ripple, 10 periods (the project's own row) | 0.25 C | 0.0003 C | | | ripple |
+| Reading during a 3 V/ms supply slew, worse of down and up (the project's own row) | 0.25 C | 0.039 C | | | slew |
+| Reading under 50 mV of 1 MHz supply ripple, 10 periods (the project's own row) | 0.25 C | 0.0012 C | | | ripple |
 | Smallest saturation margin, with the gate-line transconductors (the project's own row) | 150 mV | 517 mV | 300 mV | 509 mV | headroom |
 | Comparator switching swing, worse of VTH 0.8 and 1.1 V (the project's own row) | 50 mV | 27.8 mV | 26.9 mV | 39.0 mV | comparator |
 
@@ -79,9 +82,9 @@ detail, from the same run (benches/spread.py on its trim runs):
 
 | Corner | Trimmed error at -40 C, mean / sigma | at 125 C, mean / sigma | Worst sample |
 |---|---|---|---|
-| tt | -0.05 / 0.39 C | +0.18 / 0.26 C | -0.60 C |
-| ss_cold | +0.52 / 0.39 C | -0.91 / 0.26 C | -1.27 C |
-| ff_hot | -0.40 / 0.39 C | +0.87 / 0.27 C | +1.18 C |
+| tt | -0.04 / 0.35 C | +0.16 / 0.24 C | +0.54 C |
+| ss_cold | +0.53 / 0.35 C | -0.93 / 0.23 C | -1.25 C |
+| ff_hot | -0.39 / 0.34 C | +0.84 / 0.24 C | +1.23 C |
 
 Before trim, the reading spreads as follows over all 33 runs of the three corners and their
 samples (same run). The spread is mostly the kit's 10 % IS draw of each npn13G2 instance and
@@ -89,32 +92,35 @@ the process corners, which the 27 C offset trim removes.
 
 | Temperature | Untrimmed error, mean | sigma | worst |
 |---|---|---|---|
-| -40 C | +0.35 C | 3.19 C | -7.17 C |
-| 27 C | +0.32 C | 3.57 C | -8.32 C |
-| 125 C | +0.36 C | 3.75 C | -9.04 C |
+| -40 C | +0.36 C | 2.89 C | -7.14 C |
+| 27 C | +0.32 C | 3.26 C | -8.20 C |
+| 125 C | +0.33 C | 3.46 C | -8.79 C |
 
 At typical the period is 12.6 us, with 0.5 uA of PTAT current and 0.7 uA of VBE current
 into 3.6 pF and a 1.0 V threshold. The trimmed error is largest at the slow and fast corners,
 where the kit's IS and rppd shifts move VBE in proportion to absolute temperature, as the
 error budget predicts. doc/crossings.md gives the runs at the crossed corners and the ends of
 the threshold range, where every mismatch sample also holds 3 C. The stretch goal of 1.5 C
-holds at the three corners without mismatch (worst 0.98 C) and was missed at the crossings,
+holds at the three corners without mismatch (worst 0.97 C) and was missed at the crossings,
 whose runs predate the present op-amps.
 
 `make budget` prints the error budget after trim at each corner and crossing, with the
 operating-point ratios and dead times that budget/measured.toml holds from the block benches,
-and the transistor figures beside it. Its totals are 1.57, 2.65 and 2.31 K at tt, ss_cold and
-ff_hot, and 3.89 and 3.38 K at the crossings, where the transistors' worst samples are 2.42
-and 2.60 C (with the present comparator, make crossings). That excess stays open as crossed_corners in signoff/pending, after two attempts
-recorded in doc/crossings.md. The budget's random total agrees with 3 sigma of the mismatch
-samples within 0.2 K at every corner. The counter's locked-phase bound at 200 MHz (0.35 to
+and the transistor figures beside it. budget/measured.toml was made again with the drawn
+blocks extracted (`make budget-inputs`, with the trim runs of the CI run named under Results
+copied into build/signoff). The totals are 1.50, 2.58 and 2.24 K at tt, ss_cold and ff_hot,
+and 3.75 and 3.30 K at the crossings, where the transistors' worst samples were 2.42 and
+2.60 C in the earlier `make crossings` runs with only the core drawn (not rerun since). That
+excess stays open as crossed_corners in signoff/pending, after two attempts recorded in
+doc/crossings.md. The budget's random total (1.02, 1.00 and 1.03 K, of which op-amp 1's offset
+is 0.76 to 0.81 K and the mirror's ratios 0.30 to 0.34 K) agrees with 3 sigma of the mismatch
+samples (1.04, 1.05 and 1.03 K) within 0.05 K at the three corners. The counter's locked-phase bound at 200 MHz (0.35 to
 0.44 K) is one of its lines.
 
 Its two-point section gives the error at -40 C after the ratio-domain trims at 27 and 125 C.
-From DOUT edge times it totals 0.55 to 0.58 K at the corners and crossings, of which op-amp 1's
-offset at 3 sigma is 0.49 to 0.52 K, above the row's 0.5 C, while the worst of the 50 mismatch
-samples at the corners and crossings is 0.25 C (their sigma, 0.13 C, is under the budget's
-0.17 K). Its counter lines add the trim readings' error at 0.05 K each, weighted by -1.32 and
+From DOUT edge times it totals 0.54 to 0.58 K at the corners and crossings, of which op-amp 1's
+offset at 3 sigma is 0.49 to 0.52 K, above the row's 0.5 C, while the worst of the 30 mismatch
+samples at the three corners is 0.34 C (their sigma, 0.11 C, is under the budget's 0.17 K). Its counter lines add the trim readings' error at 0.05 K each, weighted by -1.32 and
 +0.40 at -40 C, and the reading's own locked-phase bound of 0.35 to 0.44 K, which takes no
 credit for the jitter's dither.
 
@@ -139,16 +145,30 @@ counter's term.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/small_miller_cap.patch | Miller capacitor of op-amp 2 cut from 4 to 1 pF | phase_margin_vbe |
-| tests/faults/miller_to_gate_line.patch | op-amp 1 compensated by a 4 pF Miller capacitor from DY, set from VSS, to the gate line G1 | supply_slew (-6.61 and +5.39 C) |
-| tests/faults/double_ptat_copy.patch | steered PTAT copy given two mirror units in place of one | nonlinearity (6.4 C) |
-| tests/faults/unjoined_npn_column.patch | one npn column of the drawn core left unjoined | LVS of wt_core |
+| tests/faults/small_miller_cap.patch | Miller capacitor of op-amp 2 entered and drawn at 1 pF in place of 4 pF | phase_margin_vbe (43.9, 49.0 and 36.5 deg) |
+| tests/faults/miller_to_gate_line.patch | op-amp 1 compensated, in its schematic and drawing, by a 4 pF Miller capacitor from DY, set from VSS, to the gate line G1, with XMS at a quarter of its area | supply_slew (6.12 and 5.62 C) |
+| tests/faults/double_ptat_copy.patch | steered PTAT copy given two mirror units in place of one, in the schematic and the drawn array | nonlinearity (6.38 C) |
 | tests/faults/discard_reset_only.patch | the discard of the first conversion armed by reset alone, not by an error or READY rising | logic_bench (12 failures) |
 | tests/faults/no_hysteresis.patch | each flag falls at its set threshold instead of its clear threshold | logic_bench (6 failures) |
+| tests/faults/extraction_without_names.patch | the extraction edit keeps extraction's numbered instance names | the extraction edit's own test (test_names_come_back_from_the_schematic) |
+| tests/faults/unjoined_npn_column.patch | one npn column of the drawn core left unjoined | LVS of wt_core |
+| tests/faults/mirror_b_unit_on_a.patch | one B unit of the drawn mirror strapped to the A track, 17:1 in place of 8:1 | LVS of wt_mirror |
 
-The doubled PTAT copy moves the model too. With it, the model's DC-sweep mu at -40 C rose
-from 0.325 to 0.491 (`signoff sim signoff/wavetherm.toml model_parameters --corner tt` on a
-patched copy), because its currents come from the same mirror.
+The figures are from the CI run named under Results, in which the first five were caught. The
+circuit faults on the drawn blocks make their slip in the schematic and the layout script
+alike, so the patched block still matches in LVS, and their build reruns `make extracted`
+before the row. In op-amp 1 the Miller fault needs XMS at a quarter of its area (w=50.4u
+l=30u): at a sixteenth the loop kept too little phase margin at ff_hot (52.6 deg) and the slew
+runs stopped with an unsettled oscillator at 45 us instead of giving a figure. With the
+extraction edit's names lost, every headroom run stops with "no such device", which voids the
+run. signoff counts a voided run as no catch, so in that CI run the fault failed, and it is now
+judged by the edit's own test (`signoff run` with that fault alone: caught).
+
+The doubled PTAT copy moves the model too, because the model's currents come from the same
+mirror. With the schematic patch alone, before the mirror was drawn, the model's DC-sweep mu
+at -40 C rose from 0.325 to 0.491 (`signoff sim signoff/wavetherm.toml model_parameters
+--corner tt` on a patched copy), and with the present patch the linearity bench's mu at -40 C
+rose from 0.325 to 0.491 on the drawn mirror (`signoff sim` at tt on a patched copy).
 
 The first logic fault was a DOUT synchroniser reset to 0 until the counter began to discard
 the first conversion after reset. That conversion is never published now, so the slip no
@@ -173,9 +193,21 @@ the temperature cases together in one. By hand beside that CI run's faults it to
 54 s, with 61 cases and no failure. The drawn core's sign-off now runs beside the whole
 sensor's. With both, the `.ci/run` of commit 7e76c1f in a clean clone with an empty HOME took
 1930 s (rows 1435 s, faults 486 s; trim 6285 s in 33 runs, longest 290 s), and both
-configurations ended SIGNOFF PASS. That is still 130 s over the 30-minute aim, which stays open
-as review_ci_time in signoff/pending. The slew, ripple and Miller-to-gate-line fault runs add about 1300 s of CPU in runs
-of up to 300 s.
+configurations ended SIGNOFF PASS. The project's CI took 1684 s for commit b629d10, which
+changed only documents after 7e76c1f.
+
+With the mirror and both op-amps extracted, the `.ci/run` of commit c0190ab named under
+Results took 1936 s in a clean clone here, with the rows in 1394 s and the faults in 530 s.
+The extracted blocks cost little: a trim run at tt took 153 s with the mirror and op-amps as
+schematic and 163 s with the mirror and op-amp 1 extracted, run side by side by hand, and the
+rows took 1378 s of wall time against 1435 s for commit 7e76c1f. The slowest benches were trim
+(33 runs, 6514 s in all, longest 268 s), model (3 runs, 853 s, longest 294 s) and slew (2 runs,
+643 s, longest 334 s). The faults phase waits on the Miller-to-gate-line fault, whose two slew
+runs ran one after the other (279 and 221 s). The four drawn blocks' sign-offs run beside the
+whole sensor's and take under a minute each. This machine's clean-clone runs have been about
+250 s slower than the project's CI on the same work (1930 s against 1684 s), and the 30-minute
+aim stays open as review_ci_time in signoff/pending until a CI run shows it with the drawn
+blocks.
 
 The transients that read one settled period (trim, model, supply, readout and hot) now end as
 soon as the first whole period after 45 us has closed, and run on to 85 us only when DOUT does
@@ -260,34 +292,36 @@ Three benches measure this on the whole sensor, and `make rejection` runs them a
   are held meanwhile, so each figure is that node's own. The target is 20 fF or less each, and
   no row judges it.
 
-The same benches gave the figures below at typical with the drawn core extracted and the other
+The same benches gave the figures below at typical. With the drawn core extracted and the other
 blocks as schematic: with the landed op-amps, `make rejection` on commit 6fe6e63, and with the
-present ones, `signoff sim` of each bench on the present cells and benches (commit f5f207f's
-cells with 7d971d0's benches). The CPU time is that of each run's ngspice, as the bench prints
-it.
+present ones, `signoff sim` of each bench on commit f5f207f's cells with 7d971d0's benches.
+The last column is the CI run named under Results, with the core, the mirror bank and both
+op-amps extracted, except its capacitances, which are `signoff sim` of the coupling bench at tt
+on the same cells. The CPU time is that of each run's ngspice, as the bench prints it.
 
-| Case | Figure | Limit | Landed op-amps | Present | CPU, present |
-|---|---|---|---|---|---|
-| Slew 3.6 to 3.0 V, -3 V/ms (supply_slew) | worst and mean of 15 periods | 0.25 C | -5.176 and -5.169 C | -0.044 and -0.040 C | 270 s |
-| Slew 3.0 to 3.6 V, +3 V/ms (supply_slew) | worst and mean of 15 periods | 0.25 C | +4.834 and +4.829 C | +0.043 and +0.040 C | 268 s |
-| Op-amp 1's input error, slew down and up | mean over the slew | | +1.831 and -1.762 mV | +0.018 and -0.018 mV | |
-| 1 MHz ripple, 50 mV (supply_ripple) | average of 10 periods, worst period | 0.25 C | -0.890 C, -2.33 C | +0.0003 C, 0.0032 C | 222 s |
-| Capacitance from VDD, worse phase | RAMP / I_P / I_V | 20 fF each | 2.42 / 2.68 / 8.04 fF | 1.81 / 2.91 / 6.74 fF | |
+| Case | Figure | Limit | Landed op-amps | Present | CPU, present | Drawn blocks |
+|---|---|---|---|---|---|---|
+| Slew 3.6 to 3.0 V, -3 V/ms (supply_slew) | worst and mean of 15 periods | 0.25 C | -5.176 and -5.169 C | -0.044 and -0.040 C | 270 s | -0.039 and -0.036 C |
+| Slew 3.0 to 3.6 V, +3 V/ms (supply_slew) | worst and mean of 15 periods | 0.25 C | +4.834 and +4.829 C | +0.043 and +0.040 C | 268 s | +0.039 and +0.036 C |
+| Op-amp 1's input error, slew down and up | mean over the slew | | +1.831 and -1.762 mV | +0.018 and -0.018 mV | | +0.018 and -0.018 mV |
+| 1 MHz ripple, 50 mV (supply_ripple) | average of 10 periods, worst period | 0.25 C | -0.890 C, -2.33 C | +0.0003 C, 0.0032 C | 222 s | +0.0012 C, +0.051 C |
+| Capacitance from VDD, worse phase | RAMP / I_P / I_V | 20 fF each | 2.42 / 2.68 / 8.04 fF | 1.81 / 2.91 / 6.74 fF | | 2.22 / 4.00 / 8.52 fF |
 
-The slew now moves the reading by 0.015 C per V/ms, and op-amp 1's input error during a slew
+The slew now moves the reading by 0.013 to 0.015 C per V/ms, and op-amp 1's input error during a slew
 is 0.018 mV, which the error budget's supply section puts down to the transconductor's
 gate-drain overlap from DY to G1 (0.049 K at 3 V/ms). The planted fault
 tests/faults/miller_to_gate_line.patch returns op-amp 1 to a Miller capacitor from DY to G1
-with a smaller transconductor. Its PTAT loop stays stable (59.8 deg in a design deck of the loop
-at typical), and the slew bench reads -6.61 and +5.39 C on a patched copy, so supply_slew
-catches it. The rows add about 760 s of CPU to CI
+with a smaller transconductor, in its schematic and its drawing. Its PTAT loop stays stable
+(72.9, 74.7 and 70.4 deg at tt, ss_cold and ff_hot, `signoff run` of signoff/wt_opamp_ptat.toml
+on a patched copy), and in the CI run named under Results the slew bench read 6.12 and 5.62 C
+on the patched copy, so supply_slew catches it. The rows add about 760 s of CPU to CI
 in three runs of up to 270 s each, which run in parallel.
 
 ## Datasheet plots
 
 The scripts in doc/plots/ draw the datasheet's plots with matplotlib (`pip install
 matplotlib`), each from finished runs, and `make plots` draws all of them. Each footnote names
-the run folder, the netlists (extracted core with the other blocks as schematic, schematic,
+the run folder, the netlists (the extracted blocks with the other blocks as schematic, schematic,
 or model) and the script. A script whose input is missing stops with a message and draws
 nothing. The make variables choose the run folders, and `SIGNOFF_RUN` (build/signoff/wavetherm,
 as `make signoff` leaves it) is the default for all but two of them.
@@ -331,23 +365,25 @@ testbenches and the counter's d_cosim build):
 
     make test
 
-Draw the core and make the netlist that every simulation uses, then run the sensor at
-typical and print its readings at -40, 27 and 125 C:
+Draw the core, the mirror and both op-amps and make the netlists that every simulation uses,
+then run the sensor at typical and print its readings at -40, 27 and 125 C:
 
     make extracted
     make typical
 
 CI runs `.ci/run`, which installs what the checks use, starts `make test` in the background,
-draws and extracts the core, runs `signoff run` whole on signoff/wt_core.toml and then
-signoff/wavetherm.toml, and then prints the tests' log and fails if they failed.
+draws and extracts the four drawn blocks, runs `signoff run` whole on each drawn block's
+configuration (signoff/wt_core.toml, wt_mirror.toml, wt_opamp_ptat.toml, wt_opamp_vbe.toml)
+beside signoff/wavetherm.toml, and then prints their logs and the tests' log, and fails if any
+of them failed.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| make layout | draws the core with KLayout into build/gds/wt_core.gds, with the Python that PYTHON_EXE names |
-| make extracted | signoff's extraction of the core, with selft=0 and without shorted dummies, in build/own/wt_core.spice |
-| make layout-png | draws doc/wt_core.png from the built core |
+| make layout | draws the core, the mirror and both op-amps with KLayout into build/gds, with the Python that PYTHON_EXE names |
+| make extracted | signoff's extraction of each drawn block, with selft=0, without shorted dummies and with the schematic's instance names, in build/own |
+| make layout-png | draws doc/wt_core.png, doc/wt_mirror.png and doc/wt_opamp.png from the built blocks |
 | make budget | prints the error budget with the measured inputs in budget/measured.toml |
 | make budget-inputs | reruns the block benches at every corner and rewrites budget/measured.toml |
 | make readout | reruns the typical transistor runs and rewrites benches/readout.txt (A and B) |
@@ -369,27 +405,63 @@ Other targets:
 | make sweep | the model bench and then the model's fine sweep at each corner, without and with jitter, in both trim modes, into build/sweep |
 | make signoff | the sign-off of the whole sensor, as CI runs it |
 
-## Drawn core
+## Drawn blocks
 
-layout/wt_core.py places the kit's PCells and draws its own straight wires, net by net. The
-32 npn13G2 units sit in an 8 by 4 checkerboard of A and B units, ringed by 28 dummy units.
-The 38 rppd segments of R1 and R2 are mirrored about one centre, with two dummy segments at
-each end. Each op-amp input pair is a cross-coupled quad in its own n-well, with dummies at
-both ends and an ntap ring on its tail net, and the whole core sits in a ptap ring on VSS.
-The core measures 163.6 by 130.6 um.
+The bipolar core, the mirror bank and both op-amps are drawn. Each has its own short script
+under layout/ that places the kit's PCells and draws its own straight wires, with the few
+primitives they share (rectangles, vias, contacts, labels, tap rings and a MOS with its gate
+contacted beyond one edge) in layout/draw.py. `make layout` draws them all into build/gds.
+Every port is labelled on metal, and so is every inner net that a device touches, so that the
+extraction keeps the schematic's net names.
+
+| Block | Size | Area | Layout |
+|---|---|---|---|
+| wt_core | 163.6 x 130.6 um | 21,354 um2 | 32 npn13G2 in an 8 x 4 checkerboard of A and B units ringed by 28 dummies, R1 and R2 as 38 rppd segments mirrored about one centre, both input pairs as cross-coupled quads |
+| wt_mirror | 241.6 x 85.6 um | 20,668 um2 | the 20 G1 units in one common-centroid array with a dummy ring, the 7 VBE units over their bent degeneration resistors in a second array, cascodes beside their units, bias devices apart |
+| wt_opamp_ptat | 294.8 x 71.7 um | 21,124 um2 | the loads as a cross-coupled quad with dummies, XMS in three parts, the diode and the VBP units in their own well |
+| wt_opamp_vbe | 352.6 x 56.9 um | 20,049 um2 | the loads as a cross-coupled quad with dummies, the VBP units as one matched row, the Miller capacitor beside XMS, the resistors folded under the devices |
+
+In wt_mirror the G1 array reads, top to bottom, D D D D D D D / D A A B A A D / D A A P A A D /
+D A A N A A D / D A A B A A D / D D D D D D D. A fills four whole columns and the B pair sits at
+both ends of the middle column, so the A group and the B pair share the array's centre, and
+the P and N copies sit half a row from it. The VBE row is D 1 2 3 C 4 5 6 D with the steered
+copy C in the middle. Each 200 kOhm degeneration resistor is bent into 29 legs of 12.575 um,
+which the rppd model gives the length of 385 um straight (cells/wt_mirror.spice). Each op-amp's
+two loads are split into halves in rows D X Y D over D Y X D, as the core's input pairs are.
+In op-amp 2, DY, CZ and DRV stay off the VDD wiring, because DY and DRV are set from VSS. Its
+extraction still gives DRV 2.8 fF to VDD, from the short drain wires of XMP1 to XMP4 that leave
+their well, beside the 4 pF Miller path; the slew and ripple rows run with it.
+
+![wt_mirror](doc/wt_mirror.png)
+
+![wt_opamp_ptat above wt_opamp_vbe](doc/wt_opamp.png)
 
 ![wt_core](doc/wt_core.png)
 
-signoff/wt_core.toml checks the drawn core alone: DRC, LVS and the phase margin of the PTAT
-loop through the extracted core. In the CI run named under Results it passed whole, with no
-DRC marker, an LVS match after the shorted dummies were dropped, 21,354 um2 of area, and a
-planted layout fault (one npn column left unjoined, tests/faults/unjoined_npn_column.patch)
-caught by LVS. In signoff/wavetherm.toml the core has its layout key, so
-every transistor figure of the whole sensor comes from the extracted core, with the other
-blocks as schematic with estimated wire loads. The netlist that is simulated is signoff's
-extraction with two edits, made by `make extracted`. Every npn13G2 gets selft=0, as in the
-schematic, and the dummies whose terminals all sit on one net are left out, because they
-carry no current or charge and they stall ngspice's operating point.
+Each drawn block has its own configuration of kind analog, signoff/BLOCK.toml, which checks
+that block alone: DRC, LVS and one loop's phase margin through the extracted block with the
+other blocks as schematic (the PTAT loop for wt_core and wt_opamp_ptat, the VBE-to-current loop
+for wt_mirror and wt_opamp_vbe). In the CI run named under Results each
+of the four ended SIGNOFF PASS with no DRC marker and an LVS match after the shorted dummies
+were dropped. The phase margins there were 111.0 to 111.2 deg through the extracted core,
+109.2 to 109.6 deg through the extracted op-amp 1, 68.1 to 75.7 deg through the extracted
+mirror and 68.2 to 75.6 deg through the extracted op-amp 2, over the three corners, with the
+other blocks as schematic. Magic's wiring capacitance is 737 fF in the core, 895 fF in the
+mirror, 1043 fF in op-amp 1 (most of it on DY and DX to VSS, under the large gates) and 527 fF
+in op-amp 2. Two layout faults are caught by LVS there: one npn column of the core left
+unjoined, and one B unit of the mirror strapped to the A track.
+
+In signoff/wavetherm.toml each drawn block has its layout key, so every transistor figure of
+the whole sensor comes from the four extracted blocks, with the other blocks as schematic with
+estimated wire loads on the nets between blocks. The netlist that is simulated is signoff's
+extraction with three edits, made by `make extracted` (layout/extracted.py). Every npn13G2
+gets selft=0, as in the schematic. The dummies whose terminals all sit on one net are left out,
+because they carry no current or charge and they stall ngspice's operating point. Each device
+takes back the instance name of the schematic device with its model, nets and size (a device
+drawn as k equal parts in parallel gives NAME and NAME_2 to NAME_k), because the headroom
+bench and the budget read device quantities by instance name, which extraction numbers anew.
+A probe that finds no device is an ngspice error, which voids the run, so a lost name fails
+the bench rather than passing it.
 
 ## Logic
 

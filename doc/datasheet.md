@@ -36,8 +36,9 @@ R2/R1 = 28/10) makes the second derivative of mu vanish at 27 C.
                         -> mu, temperature, warn, shut, fault
 
 The analog macro is the subcircuit wavetherm in cells/wavetherm.spice, built from the leaf
-blocks in cells/. The core wt_core (the bipolar array, R1, R2 and both op-amp input pairs)
-is drawn (layout/wt_core.py). The logic is rtl/wt_digital.sv, which joins the counter
+blocks in cells/. The core wt_core (the bipolar array, R1, R2 and both op-amp input pairs),
+the mirror bank wt_mirror and both op-amps, wt_opamp_ptat and wt_opamp_vbe, are drawn
+(layout/BLOCK.py), and the other five blocks are schematic. The logic is rtl/wt_digital.sv, which joins the counter
 (rtl/wt_convert.sv with rtl/wt_ratio.sv) and the temperature block (rtl/wt_thermal.sv).
 
 ## Pins
@@ -121,6 +122,10 @@ The logic computes each reading as
 in 1/64 C, rounded to the nearest LSB and saturated at -512 and +512 C, with A = 731.4465 C
 and B = -278.0635 C from six typical transistor runs of the whole sensor with the drawn core
 (benches/readout.txt, made by `make readout`, and rtl/wt_readout_pkg.sv generated from it).
+A and B were not made again once the mirror and op-amps were drawn: with them extracted, the
+trim bench's untrimmed readings at tt moved by at most 0.005 C at -40, 27 and 125 C (the tt
+trim run of run B against a `signoff sim` trim run at tt with them as schematic), under the
+0.01 C at which `make readout` is rerun.
 mu is the counter's trimmed code
 
     mu = floor(65536 * n_high / ((1 + x_offset) * n_high + (1 + x_gain) * n_low))
@@ -275,7 +280,9 @@ is small. The model's fine sweep shows it: with both trims taken from averaged m
 the two-point error stays within 0.26 C over the whole range at every corner. The transistor
 figures are from the trim runs of run A (see Electrical characteristics) at the three
 corners, and from those of `make crossings` at the crossed corners (doc/crossings.md), all
-with the drawn core extracted and the other blocks as schematic. The counter's term and the
+with the drawn core extracted and the other blocks as schematic. With the mirror and op-amps
+extracted too, run B's worst two-point error at the three corners is 0.337 C; the other
+figures of this table were not recomputed for run B. The counter's term and the
 last row are from the model (see Real-number model). The figures add the worst of each part,
 which need not fall at the same temperature.
 
@@ -283,17 +290,18 @@ which need not fall at the same temperature.
 
 Each gate line of the bias follows VDD by itself, as a diode to VDD that its op-amp feeds with
 a current, so the reading holds through supply slews and ripple inside 3.0 to 3.6 V. A linear
-slew of 3 V/ms moves every period's reading by 0.044 C (0.015 C per V/ms), with the sign of the
-slew. The table gives the runs at typical, 27 C, with the drawn core extracted and the other
-blocks as schematic. The slews and the 1 MHz row are `signoff sim` runs of the slew and ripple
-benches on the cells of commit f5f207f with the benches of commit 7d971d0. The 64-period rows
-are `make ripple` on the same cells and benches (doc/ripple.md).
+slew of 3 V/ms moves every period's reading by 0.039 C at most (0.013 C per V/ms), with the
+sign of the slew. The table gives the runs at typical, 27 C. The slews and the 10-period 1 MHz
+row are from run B (see Electrical characteristics), with the core, the mirror bank and both
+op-amps extracted and the other blocks as schematic. The 64-period rows are `make ripple` on
+the cells of commit f5f207f with the benches of commit 7d971d0, with only the core extracted
+(doc/ripple.md); they were not rerun with the drawn mirror and op-amps.
 
 | Supply event, 50 mV peak for ripple | Periods read | Average shift | Worst single period |
 |---|---|---|---|
-| Slew 3.6 to 3.0 V at -3 V/ms | 15 | -0.040 C | -0.044 C |
-| Slew 3.0 to 3.6 V at +3 V/ms | 15 | +0.040 C | +0.043 C |
-| Ripple 1 MHz | 10 | +0.0003 C | 0.0032 C |
+| Slew 3.6 to 3.0 V at -3 V/ms | 15 | -0.036 C | -0.039 C |
+| Slew 3.0 to 3.6 V at +3 V/ms | 15 | +0.036 C | +0.039 C |
+| Ripple 1 MHz | 10 | +0.0012 C | +0.051 C |
 | Ripple 10 kHz | 64 | +0.000 C | -0.040 C |
 | Ripple 100 kHz | 64 | -0.001 C | -0.080 C |
 | Ripple 1 MHz | 64 | +0.000 C | +0.003 C |
@@ -301,36 +309,40 @@ are `make ripple` on the same cells and benches (doc/ripple.md).
 | Ripple at the oscillator's own 79.29 kHz, worst of four phases 90 deg apart (0 deg) | 64 | -0.096 C | -0.096 C |
 Every node of the charging path keeps its capacitance to VDD small: the coupling bench reads
 1.8 fF on RAMP, 2.9 fF on I_P and 6.7 fF on I_V from the schematic's devices and wire
-estimates (20 fF or less is the target). The drawn macro will be checked on its extraction.
+estimates (20 fF or less is the target). The top cell will be checked on its extraction once it
+is drawn.
 
 ![Reading under supply ripple](ripple.png)
 
 ## Electrical characteristics
 
-Every transistor figure below is from the whole sensor with the drawn core simulated from
-its extraction and the other blocks as schematic with estimated wire loads. All come from
-one run, `.ci/run` in a clean clone of commit e768c10 with an empty HOME (run A below),
-which ran `signoff run` on signoff/wt_core.toml and signoff/wavetherm.toml, and both ended
-SIGNOFF PASS. The op-amps are those that drive each gate line as a current into a diode to
-VDD. Min and max are taken over the three corners (and their mismatch samples
+Every transistor figure below is from the whole sensor with the drawn core, mirror bank and
+both op-amps simulated from their extractions and the other blocks as schematic with
+estimated wire loads. All come from one run, `.ci/run` in a clean clone of commit c0190ab
+with an empty HOME (run B below), which ran `signoff run` on the four drawn blocks'
+configurations, which ended SIGNOFF PASS, and on signoff/wavetherm.toml, which met all 23
+rows and caught 5 of its 6 faults (the sixth is judged by its own test since, see the
+README's Planted faults). Run A, which some sections below name, is the `.ci/run` of commit
+e768c10, with only the core drawn. The op-amps are those that drive each gate line as a
+current into a diode to VDD. Min and max are taken over the three corners (and their mismatch samples
 where the row has them). Typical is the tt corner.
 
 | Parameter | Min | Typical | Max | Limit | Source |
 |---|---|---|---|---|---|
-| Untrimmed reading error with the counter, at -40, 27 and 125 C | 0.0004 C | 0.034 C | 0.094 C | 3 C | extracted core, tt only |
-| Reading error after the 27 C trim, at -40 and 125 C | 0.12 C | 0.12 C | 0.98 C | 3 C | extracted core |
-| The same, 10 mismatch samples at each corner | 0.14 C | 0.60 C | 1.27 C | 3 C | extracted core |
-| Two-point error at -40 C, no mismatch and 10 samples at each corner | 0.002 C | 0.271 C | 0.277 C | 0.5 C (the project's row) | extracted core |
-| Endpoint-fit nonlinearity of mu, DC sweep in 5 C steps | | 0.153 C | | 1 C | extracted core, tt only |
-| Reading change from 3.0 to 3.6 V at 27 C | | 0.0011 C | | 1 C | extracted core, tt only |
-| PTAT core settled after a 10 us supply ramp | 29.5 us | 38.7 us | 45.0 us | 100 us | extracted core |
-| Oscillator settled after a 10 us supply ramp | 29.5 us | 38.7 us | 45.0 us | 100 us | extracted core |
-| Phase margin, PTAT core loop | 111.0 deg | 111.2 deg | 111.2 deg | 55 deg min | extracted core |
-| Phase margin, VBE-to-current loop | 68.3 deg | 73.1 deg | 75.8 deg | 55 deg min | extracted core |
-| Supply current over one period, 3.3 V, 27 C | | 72.7 uA | | 150 uA | extracted core, tt only |
-| Supply current over one period, three corners at -40, 27 and 125 C | 54.5 uA | 72.7 uA | 101.5 uA | | extracted core, trim runs |
-| The same, 10 mismatch samples at each corner | 51.3 uA | | 104.3 uA | | extracted core, trim runs |
-| Model against transistors, untrimmed reading at -40 and 125 C | 0.005 C | 0.013 C | 0.021 C | 0.5 C | model and extracted core |
+| Untrimmed reading error with the counter, at -40, 27 and 125 C | 0.034 C | 0.034 C | 0.094 C | 3 C | extracted blocks, tt only |
+| Reading error after the 27 C trim, at -40 and 125 C | 0.12 C | 0.12 C | 0.97 C | 3 C | extracted blocks |
+| The same, 10 mismatch samples at each corner | 0.17 C | 0.54 C | 1.25 C | 3 C | extracted blocks |
+| Two-point error at -40 C, no mismatch and 10 samples at each corner | 0.013 C | 0.322 C | 0.337 C | 0.5 C (the project's row) | extracted blocks |
+| Endpoint-fit nonlinearity of mu, DC sweep in 5 C steps | | 0.154 C | | 1 C | extracted blocks, tt only |
+| Reading change from 3.0 to 3.6 V at 27 C | | 0.0003 C | | 1 C | extracted blocks, tt only |
+| PTAT core settled after a 10 us supply ramp | 29.7 us | 38.8 us | 45.4 us | 100 us | extracted blocks |
+| Oscillator settled after a 10 us supply ramp | 29.7 us | 38.8 us | 45.4 us | 100 us | extracted blocks |
+| Phase margin, PTAT core loop | 109.4 deg | 109.6 deg | 109.7 deg | 55 deg min | extracted blocks |
+| Phase margin, VBE-to-current loop | 67.5 deg | 72.3 deg | 75.0 deg | 55 deg min | extracted blocks |
+| Supply current over one period, 3.3 V, 27 C | | 72.7 uA | | 150 uA | extracted blocks, tt only |
+| Supply current over one period, three corners at -40, 27 and 125 C | 54.5 uA | 72.7 uA | 101.5 uA | | extracted blocks, trim runs |
+| The same, 10 mismatch samples at each corner | 50.8 uA | | 105.6 uA | | extracted blocks, trim runs |
+| Model against transistors, untrimmed reading at -40 and 125 C | 0.015 C | 0.015 C | 0.022 C | 0.5 C | model and extracted blocks |
 | Logic bench failures, 61 cases | | 0 | | 0 | model and RTL in Icarus |
 | Unknown logic outputs after reset | | 0 | | 0 | RTL in Icarus |
 | Routing violations of wt_digital | | 0 | | 0 | stock OpenROAD flow |
@@ -338,30 +350,30 @@ where the row has them). Typical is the tt corner.
 | Hold slack, slow corner, 5 % derate | | 0.360 ns | | 0 ns min | stock OpenROAD flow |
 | Setup slack, fast corner (1.32 V, -40 C), 5 % derate | | 2.821 ns | | 0 ns min | stock OpenROAD flow |
 | Hold slack, fast corner, 5 % derate | | 0.124 ns | | 0 ns min | stock OpenROAD flow |
-| Smallest saturation margin of mirror, cascodes, tails and gate-line transconductors | 300 mV | 517 mV | 517 mV | 150 mV min | extracted core |
-| Comparator switching swing, worse of VTH 0.8 and 1.1 V | 26.9 mV | 27.8 mV | 39.0 mV | 50 mV max | schematic comparator, bias from the extracted core |
+| Smallest saturation margin of mirror, cascodes, tails and gate-line transconductors | 300 mV | 517 mV | 517 mV | 150 mV min | extracted blocks |
+| Comparator switching swing, worse of VTH 0.8 and 1.1 V | 26.9 mV | 27.8 mV | 39.0 mV | 50 mV max | schematic comparator, bias from the extracted blocks |
 | Comparator mean current at VTH 0.8 V | 23.8 uA | 33.5 uA | 49.8 uA | | schematic comparator, bias from the extracted core (CI run of commit 9cac227, landed op-amps) |
-| Reading shift during a 3 V/ms supply slew, worse of down and up | | 0.044 C | | 0.25 C (the project's row) | extracted core, tt only |
-| Reading shift under 50 mV of 1 MHz supply ripple, 10 periods | | 0.0003 C | | 0.25 C (the project's row) | extracted core, tt only |
+| Reading shift during a 3 V/ms supply slew, worse of down and up | | 0.039 C | | 0.25 C (the project's row) | extracted blocks, tt only |
+| Reading shift under 50 mV of 1 MHz supply ripple, 10 periods | | 0.0012 C | | 0.25 C (the project's row) | extracted blocks, tt only |
 
 The trimmed error also meets the stretch goal of 1.5 C at the three corners without
-mismatch (worst 0.98 C). The PTAT loop crosses near 40 kHz and the VBE-to-current loop near
+mismatch (worst 0.97 C). The PTAT loop crosses near 40 kHz and the VBE-to-current loop near
 100 to 120 kHz. Their gain margins were not read again for the present op-amps. The start-up is
 slower than with the landed op-amps (25.0 us typical), which signoff/pending keeps open.
 
-Other figures of run A:
+Other figures of run B:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | DOUT period at -40 / 27 / 125 C | 14.05 / 12.61 / 12.41 us | 16.89 / 15.14 / 14.82 us | 11.46 / 10.30 / 10.16 us |
-| Untrimmed reading error at -40 / 27 / 125 C, no mismatch | +0.04 / -0.01 / +0.11 C | -0.87 / -1.48 / -2.46 C | +0.61 / +0.91 / +1.71 C |
+| Untrimmed reading error at -40 / 27 / 125 C, no mismatch | +0.04 / -0.00 / +0.11 C | -0.87 / -1.48 / -2.45 C | +0.61 / +0.91 / +1.72 C |
 | Supply current at -40 / 27 / 125 C, no mismatch | 60.3 / 72.7 / 90.7 uA | 54.5 / 65.8 / 82.1 uA | 67.5 / 81.4 / 101.5 uA |
 | PTAT / VBE charging current at -40 C (CI run of commit 9cac227, landed op-amps) | 390 / 811 nA | 355 / 742 nA | 433 / 896 nA |
 
 Before trim, the reading of the 33 runs (three corners and their samples) spreads with a
-sigma of 3.2 C at -40 C, 3.6 C at 27 C and 3.8 C at 125 C, and the worst run is 9.0 C off
+sigma of 2.9 C at -40 C, 3.3 C at 27 C and 3.5 C at 125 C, and the worst run is 8.8 C off
 at 125 C. Most of it is the kit's 10 % IS draw of each npn13G2 instance, which the offset
-trim removes. After trim, the samples' sigma is 0.39 C at -40 C and 0.26 to 0.27 C at 125 C at every corner.
+trim removes. After trim, the samples' sigma is 0.34 to 0.35 C at -40 C and 0.23 to 0.24 C at 125 C at every corner.
 
 With VTH at 1.1 V (slow and cold) the period grows to 18.6 us, and with VTH at 0.8 V (fast
 and hot) it falls to 8.2 us, both inside the counter's window. Those runs and the crossed
@@ -406,8 +418,8 @@ periods. It runs with the counter of rtl/ in Icarus (model/wt_model_run.sv).
 The model bench (benches/model.py) makes the parameter file in its own run folder at each
 corner, runs the model with the counter (at 1 GHz, so that quantization stays below 0.1 C),
 runs the whole sensor in transistors at -40 and 125 C, and compares the two untrimmed
-readings with the same A and B. In run A the largest difference was 0.014 C at tt,
-0.153 C at ss_cold and 0.024 C at ff_hot. At ss_cold and 125 C the model's mu is 0.0002 low
+readings with the same A and B. In run B the largest difference was 0.015 C at tt,
+0.022 C at ss_cold and 0.017 C at ff_hot. At ss_cold and 125 C the model's mu is 0.0002 low
 with the present comparator (0.027 C with the earlier one), which was not traced further.
 
 `make sweep` runs the model bench and then the model with the counter at its defaults
@@ -442,11 +454,13 @@ Each plot is made by a make target from a finished run, with its generator in do
 | Plot | Target | Data |
 |---|---|---|
 | doc/mu_vs_temperature.png | plot-mu | oscillator runs of `make readout` and the DC sweep of the CI run of commit 82df8d2, with the earlier comparator, tt, extracted core |
-| doc/trimmed_error.png | plot-trim | trim runs of run A, every corner and sample, extracted core |
+| doc/trimmed_error.png | plot-trim | trim runs of run B, every corner and sample, extracted blocks |
 | doc/fine_sweep.png | plot-sweep | the sweeps with jitter of build/sweep8 (see Real-number model), drawn with SWEEP_DIR holding them as CORNER.csv, model |
-| doc/startup.png | plot-startup | startup runs of run A after a 10 us ramp, extracted core |
-| doc/loop_gain.png | plot-loop | loop runs of run A, extracted core |
+| doc/startup.png | plot-startup | startup runs of run B after a 10 us ramp, extracted blocks |
+| doc/loop_gain.png | plot-loop | loop runs of run B, extracted blocks |
 | doc/wt_core.png | layout-png | the drawn core, from `make layout` |
+| doc/wt_mirror.png | layout-png | the drawn mirror bank, from `make layout` |
+| doc/wt_opamp.png | layout-png | the drawn op-amps, op-amp 1 above op-amp 2, from `make layout` |
 
 ![mu against temperature](mu_vs_temperature.png)
 ![trimmed error](trimmed_error.png)
@@ -454,6 +468,8 @@ Each plot is made by a make target from a finished run, with its generator in do
 ![start-up](startup.png)
 ![loop gains](loop_gain.png)
 ![drawn core](wt_core.png)
+![drawn mirror bank](wt_mirror.png)
+![drawn op-amps](wt_opamp.png)
 
 ## What was not run
 
