@@ -204,10 +204,14 @@ rows took 1378 s of wall time against 1435 s for commit 7e76c1f. The slowest ben
 (33 runs, 6514 s in all, longest 268 s), model (3 runs, 853 s, longest 294 s) and slew (2 runs,
 643 s, longest 334 s). The faults phase waits on the Miller-to-gate-line fault, whose two slew
 runs ran one after the other (279 and 221 s). The four drawn blocks' sign-offs run beside the
-whole sensor's and take under a minute each. This machine's clean-clone runs have been about
-250 s slower than the project's CI on the same work (1930 s against 1684 s), and the 30-minute
-aim stays open as review_ci_time in signoff/pending until a CI run shows it with the drawn
-blocks.
+whole sensor's and take under a minute each. The `.ci/run` of commit cc2e32a, which judges the
+extraction-names fault by its own test and changes documents and budget/measured.toml, exited
+0 in a clean clone here with an empty HOME after 1898 s (rows 1347 s, faults 540 s; trim
+6085 s in 33 runs, longest 229 s; model 819 s; slew 684 s, longest 360 s). All four drawn
+blocks and wavetherm ended SIGNOFF PASS (23 of 23 rows, 6 of 6 faults), and 175 tests and both
+RTL testbenches passed. This machine's clean-clone runs have been about 250 s slower than the
+project's CI on the same work (1930 s against 1684 s), and the 30-minute aim stays open as
+review_ci_time in signoff/pending until a CI run shows it with the drawn blocks.
 
 The transients that read one settled period (trim, model, supply, readout and hot) now end as
 soon as the first whole period after 45 us has closed, and run on to 85 us only when DOUT does

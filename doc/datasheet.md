@@ -38,7 +38,18 @@ R2/R1 = 28/10) makes the second derivative of mu vanish at 27 C.
 The analog macro is the subcircuit wavetherm in cells/wavetherm.spice, built from the leaf
 blocks in cells/. The core wt_core (the bipolar array, R1, R2 and both op-amp input pairs),
 the mirror bank wt_mirror and both op-amps, wt_opamp_ptat and wt_opamp_vbe, are drawn
-(layout/BLOCK.py), and the other five blocks are schematic. The logic is rtl/wt_digital.sv, which joins the counter
+(layout/BLOCK.py), and the other five blocks are schematic.
+
+| Drawn block | Size | Area | Own sign-off (run B) |
+|---|---|---|---|
+| wt_core | 163.6 x 130.6 um | 21,354 um2 | DRC clean, LVS match, PTAT loop 111.0 to 111.2 deg |
+| wt_mirror | 241.6 x 85.6 um | 20,668 um2 | DRC clean, LVS match, VBE-to-current loop 68.1 to 75.7 deg |
+| wt_opamp_ptat | 294.8 x 71.7 um | 21,124 um2 | DRC clean, LVS match, PTAT loop 109.2 to 109.6 deg |
+| wt_opamp_vbe | 352.6 x 56.9 um | 20,049 um2 | DRC clean, LVS match, VBE-to-current loop 68.2 to 75.6 deg |
+
+The areas are signoff's figures for each block's own configuration, and each loop figure is the
+range over tt, ss_cold and ff_hot with that block extracted and the others as schematic. The
+drawn blocks add up to 83,195 um2; the oscillator blocks and the top cell are not drawn yet. The logic is rtl/wt_digital.sv, which joins the counter
 (rtl/wt_convert.sv with rtl/wt_ratio.sv) and the temperature block (rtl/wt_thermal.sv).
 
 ## Pins
