@@ -112,16 +112,18 @@ layout-python:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: set it (or LAYOUT_PYTHON) to a Python that has the klayout module, such as /opt/eda/bin/python3" >&2; exit 1; }
 	@test -x "$(LAYOUT_PYTHON)" || command -v "$(LAYOUT_PYTHON)" > /dev/null || { echo "$(LAYOUT_PYTHON) is not a program: set PYTHON_EXE to a Python that has the klayout module" >&2; exit 1; }
 
-# drawn core from the kit's KLayout PCells
+# drawn blocks from the kit's KLayout PCells
 layout: layout-python
 	for block in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
-# extracted core for every simulation, self-heating off in its units
+# extracted blocks for every simulation: self-heating off in the core's units, shorted dummies
+# left out and the schematic's instance names restored
 extracted: layout
 	$(SIGNOFF) extract layout/extraction.toml $(DRAWN)
 	for block in $(DRAWN); do $(PYTHON) layout/extracted.py build/extracted/$$block.spice cells/$$block.spice build/own/$$block.spice || exit 1; done
 
-# doc/wt_core.png is generated: KLayout draws it from the built core
+# doc/wt_core.png, doc/wt_mirror.png and doc/wt_opamp.png are generated: KLayout draws them
+# from the built blocks
 layout-png: layout layout-python
 	$(LAYOUT_PYTHON) layout/block_png.py doc/wt_core.png build/gds/wt_core.gds
 	$(LAYOUT_PYTHON) layout/block_png.py doc/wt_mirror.png build/gds/wt_mirror.gds

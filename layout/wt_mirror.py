@@ -3,14 +3,13 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from layout.draw import METAL1, METAL2, METAL3, NWELL, POLY, THICK_OXIDE, Drawing  # noqa: E402
+from layout.draw import METAL1, METAL2, METAL3, NWELL, THICK_OXIDE, Drawing  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wt_mirror.gds"
 
 drawing = Drawing("wt_mirror")
 rect, hwire, vwire, via = drawing.rect, drawing.hwire, drawing.vwire, drawing.via
-contacts, label, pcell, place, tap_ring = (drawing.contacts, drawing.label, drawing.pcell, drawing.place,
-                                           drawing.tap_ring)
+label, pcell, place, tap_ring = drawing.label, drawing.pcell, drawing.place, drawing.tap_ring
 
 # Track heights in a row, above the bottom edge of its active
 T0, T1, T2, T3 = 0.5, 1.5, 2.5, 3.5
@@ -30,15 +29,7 @@ Y_G1 = 45.0
 def transistor(kind, width, length, left, row, source=None, drain=None, tie=None):
     """One device with its gate brought out on top, and vias from source and drain to their tracks"""
     right = left + length + 0.68
-    edge = row + width
-    place(pcell(kind, w=f"{width}u", l=f"{length}u", ng="1"), left, row)
-
-    # widen source and drain metal for vias, then extend the gate upwards and contact it
-    rect(METAL1, left + 0.03, row, left + 0.3, edge)
-    rect(METAL1, right - 0.3, row, right - 0.03, edge)
-    rect(POLY, left + 0.34, edge, right - 0.34, edge + 0.75)
-    contacts(left + 0.6, edge + GATE, right - 0.6, edge + GATE)
-    rect(METAL1, left + 0.44, edge + 0.23, right - 0.44, edge + 0.53)
+    _, _, edge = drawing.gated(pcell(kind, w=f"{width}u", l=f"{length}u", ng="1"), left, row, width, length, 1)
 
     # tie the gate to the source for a dummy, or to the drain for a diode
     if tie == "source":
@@ -64,6 +55,17 @@ def cascode(left, row, source, drain):
     return transistor("pmosHV", 4, 2, left, row, source, drain)
 
 
+def cascode_row(x0, row, count, middle):
+    """Cascode parts side by side, the middle one on track 2 to track 0, the others on 1 to 3"""
+    lefts = [x0 + part * CASCODE for part in range(count)]
+    for part, left in enumerate(lefts):
+        if part == middle:
+            cascode(left, row, T2, T0)
+        else:
+            cascode(left, row, T1, T3)
+    return lefts
+
+
 def gate_strip(row, width, start, end):
     """Join the gate contacts of a group of devices in Metal1"""
     hwire(METAL1, row + width + GATE, start, end, 0.3)
@@ -81,8 +83,8 @@ def dummy_row(row, columns):
 
 
 # G1 array, top row first
-# A fills four whole columns. The B pair sits at both ends of the middle column with P and N
-# between them, so every group has its centre at the array's centre.
+# A fills four whole columns. The B pair sits at both ends of the middle column, so A and B
+# share the array's centre, and P and N between them sit half a row above and below it.
 G1_PATTERN = ["DDDDDDD",
               "DAABAAD",
               "DAAPAAD",
@@ -121,12 +123,7 @@ for index, pattern in enumerate(G1_PATTERN):
     via(X_G1, row + 4 + GATE, METAL2, METAL3)
 
     # place the cascodes, four parts of XMCA around the middle unit's own
-    parts = [X_CASCODE_G1 + part * CASCODE for part in range(5)]
-    for part, left in enumerate(parts):
-        if part == 2:
-            cascode(left, row, T2, T0)
-        else:
-            cascode(left, row, T1, T3)
+    parts = cascode_row(X_CASCODE_G1, row, 5, 2)
     gate_strip(row, 4, parts[0] + 0.44, X_VC_G1)
     via(X_VC_G1, row + 4 + GATE, METAL1, METAL3)
 
@@ -186,12 +183,7 @@ via(column_x(1) + 10.34, row + 4 + GATE)
 hwire(METAL2, row + 4 + GATE, X_G1, column_x(1) + 10.34)
 
 # place the cascodes, six parts of XMCV around XMCVC
-parts = [X_CASCODE_VBE + part * CASCODE for part in range(7)]
-for part, left in enumerate(parts):
-    if part == 3:
-        cascode(left, row, T2, T0)
-    else:
-        cascode(left, row, T1, T3)
+parts = cascode_row(X_CASCODE_VBE, row, 7, 3)
 X_OUT = parts[6] + 3.2
 gate_strip(row, 4, parts[0] + 0.44, X_OUT)
 via(X_OUT, row + 4 + GATE)

@@ -377,3 +377,16 @@ extractions, and the planted faults that patched only their schematics (small_mi
 double_ptat_copy, miller_to_gate_line) no longer changed what was simulated. Each patch now
 makes its slip in the schematic and in the layout script alike, the patched block still
 matches in LVS, and the fault's build reruns `make extracted` before its row.
+
+## A planted fault was caught only by an error
+The first fault for lost instance names was judged by the headroom row. With the names lost,
+every headroom run stopped with "no such device", and signoff counts a voided run as no catch,
+so the fault failed in CI. The bench is right to stop there, so the fault is now judged by the
+extraction edit's own test, which fails on the patched copy and names the case.
+
+## The gate-line Miller fault stopped the slew bench
+The Miller fault in the drawn op-amp 1 first shrank XMS to a sixteenth of its area, as the
+schematic fault had. With the extraction's capacitances the PTAT loop kept 52.6 deg at ff_hot
+and rang for about 19 us after the start-up kick, so at 45 us the slew bench found the
+oscillator unsettled and gave no figure. XMS at a quarter of its area keeps 70 deg or more and
+the bench reads 6.12 and 5.62 C.
