@@ -3,8 +3,17 @@
 Each block script makes one Drawing, places the kit's PCells and draws its own straight wires.
 Nothing here routes or places on its own.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# Give each drawing its own temporary folder. The kit's PCell library writes a preprocessed
+# module there on import and removes it, so two drawings at once share one file and one of
+# them fails.
+tempfile.tempdir = tempfile.mkdtemp(prefix="wavetherm_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]

@@ -390,3 +390,10 @@ schematic fault had. With the extraction's capacitances the PTAT loop kept 52.6 
 and rang for about 19 us after the start-up kick, so at 45 us the slew bench found the
 oscillator unsettled and gave no figure. XMS at a quarter of its area keeps 70 deg or more and
 the bench reads 6.12 and 5.62 C.
+
+## Fault builds raced on the kit's PCell library
+Two planted faults whose builds ran `make layout` at the same time failed to build in CI: the
+kit's PCell library writes a preprocessed module into the temporary folder on import and
+removes it, and the second drawing found the file gone. layout/draw.py now gives each drawing
+a temporary folder of its own. Four `make layout` runs in four copies at once then all passed
+with GDS equal to the single run's.
