@@ -209,9 +209,16 @@ extraction-names fault by its own test and changes documents and budget/measured
 0 in a clean clone here with an empty HOME after 1898 s (rows 1347 s, faults 540 s; trim
 6085 s in 33 runs, longest 229 s; model 819 s; slew 684 s, longest 360 s). All four drawn
 blocks and wavetherm ended SIGNOFF PASS (23 of 23 rows, 6 of 6 faults), and 175 tests and both
-RTL testbenches passed. This machine's clean-clone runs have been about 250 s slower than the
-project's CI on the same work (1930 s against 1684 s), and the 30-minute aim stays open as
-review_ci_time in signoff/pending until a CI run shows it with the drawn blocks.
+RTL testbenches passed. Its three circuit faults on the drawn blocks rebuilt the layouts at the
+same time and could race on a temporary file of the kit's PCell library (doc/failures.md). The
+run of commit 3df36b9 failed that way, and commit d61a7c7 gives each drawing its own
+temporary folder. The `.ci/run` of commit d61a7c7, in a clean clone here with an empty HOME,
+exited 0 after 2162 s (rows 1588 s, faults 562 s; trim 7164 s in 33 runs, longest 286 s;
+model 985 s; slew 775 s, longest 419 s), with all five configurations SIGNOFF PASS (23 of 23
+rows, 6 of 6 faults) and 175 tests and both RTL testbenches passing. The same work has taken
+1898 to 2162 s here from run to run. This machine's clean-clone runs have been about 250 s
+slower than the project's CI on the same work (1930 s against 1684 s), and the 30-minute aim
+stays open as review_ci_time in signoff/pending until a CI run shows it with the drawn blocks.
 
 The transients that read one settled period (trim, model, supply, readout and hot) now end as
 soon as the first whole period after 45 us has closed, and run on to 85 us only when DOUT does
