@@ -60,7 +60,7 @@ user guide, with min, typical and max of every row from the same run.
 | Phase margin, PTAT loop (also in the wt_core and wt_opamp_ptat configurations) | 55 deg | 109.6 deg | 109.4 deg | 109.7 deg | loop_ptat |
 | Phase margin, VBE-to-current loop (also in the wt_mirror and wt_opamp_vbe configurations) | 55 deg | 72.3 deg | 75.0 deg | 67.5 deg | loop_vbe |
 | Supply current over one period | 150 uA | 72.7 uA | | | current |
-| Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.015 C | 0.022 C | 0.017 C | model |
+| Model against transistors, untrimmed at -40 and 125 C | 0.5 C | 0.015 C | 0.022 C | 0.017 C | model bench, with the parameter files made in the run of c0190ab, and extracted blocks |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
 | Logic routing violations | 0 | 0 | | | flow |
 | Setup / hold slack, slow corner, 5 % derate | 0 ns | 0.388 / 0.360 ns | | | flow |

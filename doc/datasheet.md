@@ -353,7 +353,7 @@ where the row has them). Typical is the tt corner.
 | Supply current over one period, 3.3 V, 27 C | | 72.7 uA | | 150 uA | extracted blocks, tt only |
 | Supply current over one period, three corners at -40, 27 and 125 C | 54.5 uA | 72.7 uA | 101.5 uA | | extracted blocks, trim runs |
 | The same, 10 mismatch samples at each corner | 50.8 uA | | 105.6 uA | | extracted blocks, trim runs |
-| Model against transistors, untrimmed reading at -40 and 125 C | 0.015 C | 0.015 C | 0.022 C | 0.5 C | model and extracted blocks |
+| Model against transistors, untrimmed reading at -40 and 125 C | 0.015 C | 0.015 C | 0.022 C | 0.5 C | model with the parameter files made in run B, and extracted blocks |
 | Logic bench failures, 61 cases | | 0 | | 0 | model and RTL in Icarus |
 | Unknown logic outputs after reset | | 0 | | 0 | RTL in Icarus |
 | Routing violations of wt_digital | | 0 | | 0 | stock OpenROAD flow |
@@ -430,8 +430,9 @@ The model bench (benches/model.py) makes the parameter file in its own run folde
 corner, runs the model with the counter (at 1 GHz, so that quantization stays below 0.1 C),
 runs the whole sensor in transistors at -40 and 125 C, and compares the two untrimmed
 readings with the same A and B. In run B the largest difference was 0.015 C at tt,
-0.022 C at ss_cold and 0.017 C at ff_hot. At ss_cold and 125 C the model's mu is 0.0002 low
-with the present comparator (0.027 C with the earlier one), which was not traced further.
+0.022 C at ss_cold and 0.017 C at ff_hot. These figures are for the files that the bench makes
+in its run. The shipped ss_cold file, from commit 7d988d2, holds a PTAT current slightly low
+above -40 C, so with it the model's mu is 0.0002 low at 125 C (about 0.15 C).
 
 `make sweep` runs the model bench and then the model with the counter at its defaults
 (200 MHz, 64 periods) from -40 to 125 C in 0.1 C steps at each corner, once noiseless and
