@@ -432,7 +432,9 @@ runs the whole sensor in transistors at -40 and 125 C, and compares the two untr
 readings with the same A and B. In run B the largest difference was 0.015 C at tt,
 0.022 C at ss_cold and 0.017 C at ff_hot. These figures are for the files that the bench makes
 in its run. The shipped ss_cold file, from commit 7d988d2, holds a PTAT current slightly low
-above -40 C, so with it the model's mu is 0.0002 low at 125 C (about 0.15 C).
+above -40 C, so with it the model's mu is 0.0002 low at 125 C (about 0.15 C). That figure is
+from a comparison made outside the project's benches, of the model with the shipped file
+against the whole sensor at ss_cold with the drawn blocks extracted.
 
 `make sweep` runs the model bench and then the model with the counter at its defaults
 (200 MHz, 64 periods) from -40 to 125 C in 0.1 C steps at each corner, once noiseless and
